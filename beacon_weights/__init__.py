@@ -1,0 +1,1 @@
+"""Sizing tool and array compiler for low-current segmented current-steering DACs."""

@@ -1,0 +1,83 @@
+"""The beacon-weights command."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from beacon_weights import kits, spec as specs
+
+
+def _build_folder(spec, root):
+    return Path(root) / kits.load(spec.kit).BUILD
+
+
+def _sizing(spec, root):
+    path = _build_folder(spec, root) / "sizing.json"
+    if not path.is_file():
+        raise SystemExit(f"beacon-weights: {path} is missing; run 'beacon-weights size' first")
+    return json.loads(path.read_text())
+
+
+def size(args):
+    from beacon_weights import sizing
+    spec = specs.load(args.spec)
+    result = sizing.size(spec, echo=print)
+    path = sizing.write(result, _build_folder(spec, args.build))
+    print(f"wrote {path}")
+
+
+def netlist(args):
+    from beacon_weights.netlist import cells
+    spec = specs.load(args.spec)
+    sizes = _sizing(spec, args.build)["devices"]
+    for path in cells.write(kits.load(spec.kit), sizes, spec.name, _build_folder(spec, args.build) / "spice"):
+        print(f"wrote {path}")
+
+
+def layout(args):
+    from beacon_weights import layout as tiler
+    spec = specs.load(args.spec)
+    sizes = _sizing(spec, args.build)["devices"]
+    for path in tiler.write(kits.load(spec.kit), sizes, spec.name, _build_folder(spec, args.build) / "gds"):
+        print(f"wrote {path}")
+
+
+def benches(args):
+    from beacon_weights import benches as writers
+    spec = specs.load(args.spec)
+    result = _sizing(spec, args.build)
+    for path in writers.write(spec, kits.load(spec.kit), result, _build_folder(spec, args.build) / "benches"):
+        print(f"wrote {path}")
+
+
+def build(args):
+    for step in (size, netlist, layout, benches):
+        step(args)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="beacon-weights", description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, function, about in (
+        ("size", size, "size the unit cell by the thesis's equations and write sizing.json"),
+        ("netlist", netlist, "write the cells' SPICE netlists"),
+        ("layout", layout, "draw the cells' layouts"),
+        ("benches", benches, "write the benches"),
+        ("build", build, "all of the above"),
+    ):
+        command = commands.add_parser(name, help=about)
+        command.add_argument("spec", help="a spec file, such as specs/dac8_sky130.py")
+        command.add_argument("--build", default="build", help="the build folder (default build)")
+        command.set_defaults(function=function)
+    args = parser.parse_args(argv)
+    try:
+        args.function(args)
+    except (specs.SpecError, ValueError) as error:
+        print(f"beacon-weights: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
