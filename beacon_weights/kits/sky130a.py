@@ -11,3 +11,17 @@ PMOS = "sky130_fd_pr__pfet_01v8"
 MIN_W = 0.42
 MIN_L = 0.15
 GRID = 0.005
+
+# sizing choices: the unit's width sets the array's column pitch
+UNIT_WIDTH = 1.5
+UNIT_LENGTHS = (4.0, 16.0)
+UNIT_LENGTH_STEP = 0.5
+CASCODE_LENGTHS = (0.5, 1.0, 2.0)
+CASCODE_START_W = 0.5
+# switches and dummies no shorter than this, against off leakage at the hot corner
+SWITCH_MIN_L = 0.35
+
+
+def table():
+    from beacon_weights.kits.sky130a_table import TABLE
+    return TABLE

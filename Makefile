@@ -1,0 +1,40 @@
+# beacon-weights: build, test and sign off the DACs
+
+DESIGN ?= dac8_sky130
+KIT ?= sky130A
+PYTHON ?= build/venv/bin/python
+VENV_STAMP = build/venv/.installed
+SIGNOFF ?= signoff
+
+.PHONY: all build size netlist layout benches test pytest signoff kit-table clean
+
+all: build
+
+$(VENV_STAMP): pyproject.toml
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+build: $(VENV_STAMP)
+	$(PYTHON) -m beacon_weights.cli build specs/$(DESIGN).py
+
+size netlist layout benches: $(VENV_STAMP)
+	$(PYTHON) -m beacon_weights.cli $@ specs/$(DESIGN).py
+
+pytest: $(VENV_STAMP)
+	$(PYTHON) -m pytest -q
+
+signoff: build
+	$(SIGNOFF) run signoff/$(DESIGN).toml
+
+# each stage prints its own time for CI's record
+test: $(VENV_STAMP)
+	@t=$$(date +%s); $(MAKE) --no-print-directory build && echo "stage build: $$(( $$(date +%s) - t )) s"
+	@t=$$(date +%s); $(MAKE) --no-print-directory pytest && echo "stage pytest: $$(( $$(date +%s) - t )) s"
+	@t=$$(date +%s); $(SIGNOFF) run signoff/$(DESIGN).toml && echo "stage signoff: $$(( $$(date +%s) - t )) s"
+
+kit-table: $(VENV_STAMP)
+	$(PYTHON) -m beacon_weights.kits.characterise $(KIT)
+
+clean:
+	rm -rf build/sky130 build/signoff build/extracted spec

@@ -1,0 +1,46 @@
+"""The MSB segment bench: 16 units and one switch slice, with OUTP held at its full-scale level."""
+
+
+def deck(spec, result):
+    cell = spec.name.split("_")[0]
+    units = spec.segment_units
+    stand_in = spec.units - units
+    vb2 = result["bias"]["vb2"]
+    lines = [
+        f"{spec.name} MSB segment: current and output resistance at the lowest output level",
+        f".param ilsb={spec.i_lsb:g} rload={spec.r_load:g} vb2={vb2:g} vddd_low={spec.supply_low:g}",
+        "",
+        "* supplies and bias",
+        "Vvdda vdda 0 {vdd}",
+        "Vvss vss 0 0",
+        "Iref vdda vb1 {ilsb}",
+        f"Xdiode vb1 vb1 vss {cell}_unit",
+        "Vvb2 vb2 0 {vb2}",
+        "",
+        "* segment, switched to OUTP by rail gate levels; Q sits at the lowest VDDD, the worst case for the off switch",
+        *[f"Xunit{index} n2 vb1 vss {cell}_unit" for index in range(1, units + 1)],
+        f"Xslice n2 vb2 q qn slice_outp slice_outn vdda vss {cell}_switch",
+        "Vq q 0 {vddd_low}",
+        "Vqn qn 0 0",
+        "Vsense outp slice_outp 0",
+        "Vsensen outn slice_outn 0",
+        "",
+        "* loads, and the rest of full scale as a stand-in current",
+        "Rloadp vdda outp {rload}",
+        "Rloadn vdda outn {rload}",
+        f"Istand outp 0 {{{stand_in}*ilsb}} ac 1",
+        "",
+        ".control",
+        "op",
+        "let segment_ua = i(vsense) * 1e6",
+        "let outp_v = v(outp)",
+        "* magnitude, because at the cold corner the drain junctions' reverse current can outweigh the channel",
+        "let off_leak_na = abs(i(vsensen)) * 1e9",
+        "print segment_ua outp_v off_leak_na",
+        "ac lin 1 1 1",
+        "let rout_mohm = mag(v(outp)) / mag(i(vsense)) / 1e6",
+        "print rout_mohm",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"

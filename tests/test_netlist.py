@@ -1,0 +1,54 @@
+import re
+
+from beacon_weights.kits import sky130a
+from beacon_weights.netlist import cells
+
+SIZES = {
+    "unit": {"w": 1.5, "l": 12.0},
+    "cascode": {"w": 1.0, "l": 1.0},
+    "switch": {"w": 0.84, "l": 0.5},
+    "dummy": {"w": 0.42, "l": 0.5},
+}
+
+
+def devices(text):
+    return {words[0]: words[1:] for words in (line.split() for line in text.splitlines()) if words[0].startswith("X")}
+
+
+def test_switch_to_outp_takes_qn():
+    # a PMOS conducts with its gate low, so the bit's 1 (QN low) must steer the current into OUTP
+    found = devices(cells.switch(sky130a, SIZES, "dac8_switch"))
+    drain, gate, source, body = found["XMsw_p"][:4]
+    assert (drain, gate, source, body) == ("OUTP", "QN", "N3", "VDDA")
+    assert found["XMsw_n"][:4] == ["OUTN", "Q", "N3", "VDDA"]
+
+
+def test_dummies_are_half_area_and_driven_by_the_other_phase():
+    found = devices(cells.switch(sky130a, SIZES, "dac8_switch"))
+    assert found["XMdummy_p"][:3] == ["OUTP", "Q", "OUTP"]
+    assert found["XMdummy_n"][:3] == ["OUTN", "QN", "OUTN"]
+    area = {name: float(re.search(r"W=(\S+)", " ".join(words))[1]) * float(re.search(r"L=(\S+)", " ".join(words))[1])
+            for name, words in found.items()}
+    assert area["XMdummy_p"] == area["XMsw_p"] / 2
+
+
+def test_unit_is_one_device_at_the_size_asked():
+    text = cells.unit(sky130a, SIZES, "dac8_unit")
+    assert text.splitlines()[0] == ".subckt dac8_unit D VB1 VSS"
+    assert devices(text) == {"XM1": ["D", "VB1", "VSS", "VSS", sky130a.NMOS, "W=1.5", "L=12", "nf=1"]}
+
+
+def test_no_multiplier_on_any_device():
+    for text in (cells.unit(sky130a, SIZES, "u"), cells.switch(sky130a, SIZES, "s")):
+        assert not re.search(r"\bm\s*=", text, re.I)
+
+
+def test_missing_size_fails():
+    broken = dict(SIZES)
+    del broken["dummy"]
+    try:
+        cells.switch(sky130a, broken, "dac8_switch")
+    except KeyError as error:
+        assert "dummy" in str(error)
+    else:
+        raise AssertionError("a switch without dummy sizes was written")

@@ -1,0 +1,32 @@
+# beacon-weights
+
+beacon-weights sizes and lays out low-current segmented current-steering DACs. A designer writes one spec in Python. The tool sizes the unit cell by the equations of *Design of a digital-to-analog converter for a Bluetooth transmitter in CMOS technology* (Chapters 2 and 3), in the order of its design strategy, writes the SPICE netlists, draws the layouts with klayout.db and writes the ngspice benches. The block is then proved by `signoff` after extraction.
+
+The proof block is an 8-bit DAC with 4 unary and 4 binary bits, 100 nA per LSB and 1 MS/s, on SKY130 (`specs/dac8_sky130.py`). Today the repository carries the unit current source (`dac8_unit`) and the analog switch slice (`dac8_switch`) through sizing, netlist, layout and sign-off. Everything that is not built yet is listed in `signoff/pending`.
+
+## Set-up and use
+
+Two commands do all of the set-up on a fresh machine. Both create a Python environment in `build/venv` on first use.
+
+| Command | What it does |
+|---|---|
+| `make` | builds the default design (dac8_sky130) from source: sizing, netlists, layouts and benches under `build/sky130/` |
+| `make test` | builds, runs pytest and then `signoff run signoff/dac8_sky130.toml` |
+
+Other targets are `make size`, `make netlist`, `make layout`, `make benches` and `make kit-table KIT=sky130A`, which regenerates the committed device table from ngspice runs on the kit's own models. The sizing alone is `build/venv/bin/beacon-weights size specs/dac8_sky130.py`; it prints one line per step of the strategy and writes `build/sky130/sizing.json`.
+
+## Tools the project needs
+
+The machine must have ngspice, Magic, Netgen and KLayout on the PATH, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges DRC, LVS, extraction, the specification rows over corners and mismatch, and the planted faults. Its last line is the verdict, and only a last line of `SIGNOFF PASS` means that the design is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `beacon_weights/` | spec, kit modules and tables, equation core, sizing, netlister, tiler, bench writers, command line |
+| `specs/` | one spec file per design |
+| `signoff/` | signoff configurations, locked limits (copies) and the pending list |
+| `tests/` | pytest tests, our own inputs in `cases/`, planted faults in `faults/` |
+| `doc/` | design documents and the design review table |
+
+Everything under `build/` is made from source and never committed.
