@@ -17,10 +17,6 @@ Fs, k, T, CL, Cov, Cox, W, L, Veff = sp.symbols("F_s k_B T C_L C_ov C_ox W L V_e
 # 2.8.0.1 finite output resistance
 output_current = (I * X + VDD * G * X) / (1 + G * RL * X)  # (2.17)
 inl_worst = (output_current.subs(X, 2**N - 1) - I * (2**N - 1)) / (2 * I)  # (3.4)
-p = G / RL
-sfdr_rout = (1 - 2 * (2**(N - 1) * p + 1) / (2**(N - 1) * p)
-             * ((2**(N - 1) * p + 1) / (2**(N - 1) * p)
-                - sp.sqrt(((2**(N - 1) * p + 1) / (2**(N - 1) * p))**2 - 1)))**2  # (2.18)
 
 # 2.8.1 mismatch
 sigma_id_square_law = AK / sp.sqrt(WL) + 2 * AVT / (Vov * sp.sqrt(WL))  # (2.20)
@@ -73,7 +69,7 @@ vb2_max_design = vb2_max - dvb2_max  # (3.5)
 Cgd_cs = sp.Symbol("C_overlap") * sp.Symbol("W_CS")  # (3.3)
 
 SECTIONS = {
-    "output_current": "2.8.0.1 (2.17)", "inl_worst": "3.1.5 (3.4)", "sfdr_rout": "2.8.0.1 (2.18)",
+    "output_current": "2.8.0.1 (2.17)", "inl_worst": "3.1.5 (3.4)",
     "sigma_id_square_law": "2.8.1 (2.20)", "sigma_id_ekv": "2.8.1 (2.20)", "sigma_inl": "2.8.1 (2.21)",
     "sigma_dnl": "2.8.1 (2.22)", "sfdr_mismatch": "2.8.1 (2.23)", "vb2_max": "2.8.1 (2.25)",
     "dvb2_max": "2.8.1 (2.28)", "vb2_min_square_law": "2.8.1 (2.31)", "dvb2_min": "2.8.1 (2.33)",

@@ -54,7 +54,7 @@ def thermal_voltage(celsius):
 
 
 class Device:
-    """One kit device's fitted table, read through EKV."""
+    """One kit device's fitted table, read through EKV and interpolated in log L."""
 
     def __init__(self, table, model):
         if model not in table:
@@ -62,107 +62,126 @@ class Device:
         self.model = model
         self.data = table[model]
 
+    def _section(self, name):
+        if name not in self.data:
+            raise ValueError(f"kit table: {self.model} has no {name}")
+        return self.data[name]
+
     @staticmethod
-    def _interpolate(points, length, key=None):
+    def _interpolate(points, length):
         lengths = sorted(points)
-        values = [points[each] if key is None else points[each][key] for each in lengths]
+        if not lengths:
+            raise ValueError("kit table: an empty list of lengths")
         if length <= lengths[0]:
-            return values[0]
+            return float(points[lengths[0]])
         if length >= lengths[-1]:
-            return values[-1]
-        return float(np.interp(math.log(length), [math.log(each) for each in lengths], values))
+            return float(points[lengths[-1]])
+        return float(np.interp(math.log(length), [math.log(each) for each in lengths], [points[each] for each in lengths]))
 
-    def _by_length(self, section, width):
-        table = self.data[section]
-        chosen = table.get(width) if isinstance(table, dict) and width in table else None
-        if chosen is None:
-            raise ValueError(f"kit table: {self.model} has no {section} at W = {width} um")
-        return {float(length): entry for length, entry in chosen.items()}
+    def ekv(self, length, corner="tt"):
+        """vt, n and i_spec at L; vt at another corner comes from the corner's own fit."""
+        fits = self._section("ekv")
+        fit = {key: self._interpolate({l: entry[key] for l, entry in fits.items()}, length) for key in ("vt", "n", "i_spec")}
+        if corner != "tt":
+            corners = self._section("vt_corners")
+            key = next((each for each in corners[min(corners)] if each.split("_")[0] == corner), None)
+            if key is None:
+                raise ValueError(f"kit table: {self.model} has no threshold at the {corner} corner")
+            fit["vt"] = self._interpolate({l: entry[key] for l, entry in corners.items()}, length)
+        return fit
 
-    def ekv(self, width, length, corner="tt"):
-        points = self._by_length("ekv", width)
-        return {key: self._interpolate({l: p[corner][key] for l, p in points.items()}, length)
-                for key in ("vt", "n", "i_spec")}
+    def body_factor(self, length):
+        return self._interpolate(self._section("body_effect"), length)
 
     def current(self, vgs, width, length, celsius=27.0, vsb=0.0, corner="tt"):
-        fit = self.ekv(width, length, corner)
-        ut = thermal_voltage(celsius)
-        vt = fit["vt"] + self.body_factor() * vsb
-        x = (vgs - vt) / (2 * fit["n"] * ut)
+        fit = self.ekv(length, corner)
+        vt = fit["vt"] + (self.body_factor(length) * vsb if vsb else 0.0)
+        x = (vgs - vt) / (2 * fit["n"] * thermal_voltage(celsius))
         return fit["i_spec"] * width / length * math.log1p(math.exp(x)) ** 2
 
     def vgs_for(self, current, width, length, celsius=27.0, vsb=0.0, corner="tt"):
+        """Gate-source voltage for the current, with the source vsb above the body."""
         return optimize.brentq(lambda v: self.current(v, width, length, celsius, vsb, corner) - current, -1.0, 3.0, xtol=1e-9)
 
     def inversion(self, current, width, length, corner="tt"):
-        fit = self.ekv(width, length, corner)
-        return current / (fit["i_spec"] * width / length)
+        return current / (self.ekv(length, corner)["i_spec"] * width / length)
 
     def gm_over_id(self, current, width, length, celsius=27.0, corner="tt"):
-        fit = self.ekv(width, length, corner)
         root = math.sqrt(self.inversion(current, width, length, corner))
-        # ln(1+e^x) = sqrt(IC), so gm/ID = (1 - e^-sqrt(IC)) / (n UT sqrt(IC))
-        return (1 - math.exp(-root)) / (fit["n"] * thermal_voltage(celsius) * root)
+        # ln(1 + e^x) = sqrt(IC), so gm/ID = (1 - e^-sqrt(IC)) / (n UT sqrt(IC))
+        return (1 - math.exp(-root)) / (self.ekv(length, corner)["n"] * thermal_voltage(celsius) * root)
 
     def vdsat(self, current, width, length, celsius=27.0, corner="tt"):
         ic = self.inversion(current, width, length, corner)
         return thermal_voltage(celsius) * (2 * math.sqrt(ic + 0.25) + 3)
 
-    def body_factor(self):
-        return float(self.data["body_factor"])
+    def early_voltage(self, current_key, length, vds):
+        points = self._section("early_voltage")
+        if current_key not in points:
+            raise ValueError(f"kit table: {self.model} has no Early voltage at {current_key} A")
+        by_length = points[current_key]
+        nearest = {l: entry["va"][min(entry["va"], key=lambda each: abs(float(each) - vds))] for l, entry in by_length.items()}
+        return self._interpolate(nearest, length)
 
-    def early_voltage(self, width, length, vds):
-        points = self._by_length("early_voltage", width)
-        key = min(points[min(points)], key=lambda each: abs(float(each) - vds))
-        return self._interpolate({l: p[key] for l, p in points.items()}, length)
+    def early_currents(self):
+        return sorted(self._section("early_voltage"), key=float)
 
-    def sigma_sqrt_wl(self, current, width, length):
-        """sigma(ID)/ID x sqrt(WL) in um, the larger of the two libraries, the worst corner."""
-        table = self.data["sigma_id_sqrt_wl"]
-        key = min(table, key=lambda each: abs(float(each) - current))
-        if abs(float(key) - current) > 0.05 * current:
-            raise ValueError(f"kit table: {self.model} has no mismatch point near {current:.3g} A")
-        by_length = {float(l): entry for l, entry in table[key][width].items()}
+    def sigma_sqrt_wl(self, current_key, length):
+        """sigma(ID)/ID x sqrt(WL) in um of each library, the worst corner, and the larger of the two."""
+        typical = self._section("sigma_id_sqrt_wl")
+        if current_key not in typical:
+            raise ValueError(f"kit table: {self.model} has no mismatch point at {current_key} A")
+        tables = [typical[current_key]] + [each[current_key] for each in self.data.get("sigma_id_sqrt_wl_corners", {}).values()]
         worst = {}
         for library in ("combined", "ngspice"):
-            worst[library] = max(self._interpolate({l: e[corner][library] for l, e in by_length.items()}, length)
-                                 for corner in by_length[min(by_length)])
+            worst[library] = max(self._interpolate({l: entry[library] for l, entry in table.items()}, length) for table in tables)
         worst["design"] = max(worst["combined"], worst["ngspice"])
         return worst
 
     def pelgrom(self):
-        entry = self.data["pelgrom"]
-        return float(entry["a_vt"]["design"]), float(entry["a_k"]["design"])
+        design = self._section("pelgrom")["design"]
+        return float(design["a_vt"]), float(design["a_k"])
 
     def cox(self):
-        return float(self.data["cox"])
+        return float(self._section("cox"))
 
     def overlap(self):
-        return float(self.data["overlap"])
+        return float(self._section("cgdo")) + float(self.data.get("cf", 0.0))
 
-    def off_current(self, width, length, skew):
-        """Worst off current at the hot corner with the gate skew volts below the source's supply."""
-        table = self.data["off_current"]
-        widths = sorted(float(each) for each in table)
-        nearest = min(widths, key=lambda each: abs(each - width))
-        points = {float(l): {float(s): v for s, v in entry.items()} for l, entry in table[_key(table, nearest)].items()}
-        lengths = sorted(points)
-        if length < lengths[0]:
-            raise ValueError(f"kit table: no off current below L = {lengths[0]} um")
-        chosen = max(each for each in lengths if each <= length + 1e-9)
-        levels = sorted(points[chosen])
-        low, high = levels[0], levels[-1]
-        logs = np.interp(skew, [low, high], [math.log(points[chosen][low]), math.log(points[chosen][high])])
-        return math.exp(float(logs)) * width / nearest, chosen
+    def off_current(self, width, length, skew, supply):
+        """Off current at the hot corner with the gate skew volts below the supply, from the two tabulated gate levels.
 
-    def off_lengths(self, width):
-        table = self.data["off_current"]
-        nearest = min((float(each) for each in table), key=lambda each: abs(each - width))
-        return sorted(float(l) for l in table[_key(table, nearest)])
+        Subthreshold current is exponential in VSG, so the levels between are interpolated in log current."""
+        table = self._section("off_current")
+        gates = sorted(table, key=float)
+        if len(gates) < 2:
+            raise ValueError(f"kit table: {self.model} needs two gate levels of off current")
+        skews = [supply - float(gate) for gate in gates]
+        if not min(skews) - 1e-9 <= skew <= max(skews) + 1e-9:
+            raise ValueError(f"kit table: off current tabulated for VSG {min(skews):.2f} to {max(skews):.2f} V, not {skew:.2f} V")
+        logs = []
+        for gate in gates:
+            widths = table[gate]
+            nearest = min(widths, key=lambda each: abs(float(each) - width))
+            lengths = widths[nearest]
+            if length not in lengths:
+                raise ValueError(f"kit table: no off current at L = {length} um")
+            logs.append(math.log(lengths[length] * width / float(nearest)))
+        order = sorted(range(len(skews)), key=lambda index: skews[index])
+        return math.exp(float(np.interp(skew, [skews[i] for i in order], [logs[i] for i in order])))
+
+    def off_lengths(self):
+        table = self._section("off_current")
+        first = table[sorted(table, key=float)[0]]
+        return sorted(first[sorted(first, key=float)[0]])
 
 
-def _key(table, number):
-    return next(each for each in table if abs(float(each) - number) < 1e-9)
+def _point(section, current, what):
+    """The table's key for a bias current, which must lie within 5% of the one asked for."""
+    for key in section:
+        if abs(float(key) - current) <= 0.05 * current:
+            return key
+    raise ValueError(f"kit table: no {what} point at {current:.3g} A (has {', '.join(sorted(section, key=float)) or 'none'})")
 
 
 def count_yield(samples, needed_fraction):
@@ -195,6 +214,9 @@ def size(spec, echo=print, table=None):
     kit = kits.load(spec.kit)
     table = table if table is not None else kit.table()
     nmos, pmos = Device(table, kit.NMOS), Device(table, kit.PMOS)
+    unit_key = _point(nmos.data.get("sigma_id_sqrt_wl", {}), spec.i_lsb, "mismatch")
+    cascode_key = _point(nmos.data.get("early_voltage", {}), spec.segment_units * spec.i_lsb, "Early voltage")
+    off_supply = float(table["meta"]["off_current"]["body"])
     steps = []
 
     def record(step):
@@ -218,26 +240,27 @@ def size(spec, echo=print, table=None):
     sample_yield = count_yield(spec.yield_samples, spec.yield_target)
     guard = float(stats.norm.ppf((1 + sample_yield) / 2))
     width = kit.UNIT_WIDTH
-    length = kit.UNIT_LENGTHS[0]
-    iterations = 0
+    shortest, longest = kit.UNIT_LENGTHS
+    # the shortest unit on the length grid whose own sigma gives (3.1) no more than its area
+    length, iterations = shortest, 0
     while True:
         iterations += 1
-        mismatch = nmos.sigma_sqrt_wl(spec.i_lsb, width, length)
+        mismatch = nmos.sigma_sqrt_wl(unit_key, length)
         area = FORMS["area_from_table"](S=guard, sigma=sigma_target, sigma_sqrt_wl=mismatch["design"])
-        wanted = max(kit.UNIT_LENGTHS[0], math.ceil(area / width / kit.UNIT_LENGTH_STEP - 1e-9) * kit.UNIT_LENGTH_STEP)
-        sigma_unit = mismatch["design"] / math.sqrt(width * wanted)
-        array_yield = behavioural_yield(spec, sigma_unit)
-        if wanted <= length + 1e-9 and array_yield >= sample_yield:
-            break
-        length = max(wanted, length + (kit.UNIT_LENGTH_STEP if wanted <= length + 1e-9 else 0))
-        if length > kit.UNIT_LENGTHS[-1] or iterations > 50:
-            raise SizingError("3.1.2", "unit sigma meets the yield target", f"no unit up to L = {kit.UNIT_LENGTHS[-1]} um")
-    length = max(length, wanted)
-    mismatch = nmos.sigma_sqrt_wl(spec.i_lsb, width, length)
+        sigma_unit = mismatch["design"] / math.sqrt(width * length)
+        if area <= width * length + 1e-9:
+            array_yield = behavioural_yield(spec, sigma_unit)
+            if array_yield >= sample_yield:
+                break
+        if length + kit.UNIT_LENGTH_STEP > longest + 1e-9:
+            raise SizingError("3.1.2", "(3.1) with the array yield at the unit sigma",
+                              f"{area:.1f} um2 wanted, no unit up to L = {longest} um meets it")
+        length += kit.UNIT_LENGTH_STEP
+    mismatch = nmos.sigma_sqrt_wl(unit_key, length)
     sigma_unit = mismatch["design"] / math.sqrt(width * length)
     a_vt, a_k = nmos.pelgrom()
     vgs_unit = nmos.vgs_for(spec.i_lsb, width, length)
-    vov = vgs_unit - nmos.ekv(width, length)["vt"]
+    vov = vgs_unit - nmos.ekv(length)["vt"]
     area_square = FORMS["area_square_law"](S=guard, sigma=sigma_target, A_K=a_k, A_VT=a_vt, V_ov=max(vov, 1e-3))
     record(Step("3.1.2", "unit area", f"W = {width} um, L = {length:g} um ({width * length:.1f} um2, table needs {area:.1f}, square law {area_square:.1f}); "
                 f"sigma {sigma_unit:.2%} at S = {guard:.2f}; array yield {array_yield:.1%} against {sample_yield:.1%}", iterations,
@@ -274,9 +297,8 @@ def size(spec, echo=print, table=None):
 
     g_max = optimize.brentq(lambda g: inl_rout(g, spec.supply_high) - inl_share, 1e-16, 1e-3, xtol=1e-22)
     r_lsb = 1 / g_max
-    sfdr_rout = -10 * math.log10(FORMS["sfdr_rout"](G_LSB=g_max, R_L=spec.r_load, N=n_bits))
-    record(Step("3.1.5", "LSB output resistance", f"R_LSB >= {r_lsb / 1e9:.2f} GOhm for INL {inl_share} LSB at {spec.supply_high:.2f} V; "
-                f"SFDR {sfdr_rout:.0f} dB at that value", 1, {"r_lsb_min": r_lsb, "sfdr_rout_db": sfdr_rout}))
+    record(Step("3.1.5", "LSB output resistance", f"R_LSB >= {r_lsb / 1e9:.2f} GOhm for INL {inl_share} LSB at {spec.supply_high:.2f} V",
+                1, {"r_lsb_min": r_lsb}))
 
     # 3.1.6 MCS
     vb1 = vgs_unit
@@ -296,11 +318,11 @@ def size(spec, echo=print, table=None):
     switch_w = 2 * dummy_w
     leak_budget = inl_share / 2
     switch_l, leak, leak_inl, tried = None, None, None, 0
-    for candidate in pmos.off_lengths(switch_w):
+    for candidate in pmos.off_lengths():
         if candidate < kit.SWITCH_MIN_L - 1e-9:
             continue
         tried += 1
-        leak, _ = pmos.off_current(switch_w, candidate, spec.supply_skew)
+        leak = pmos.off_current(switch_w, candidate, spec.supply_skew, off_supply)
         leak_inl = slices * leak / spec.i_lsb
         if leak_inl <= leak_budget:
             switch_l = candidate
@@ -313,8 +335,7 @@ def size(spec, echo=print, table=None):
     segment_current = spec.segment_units * spec.i_lsb
     low = spec.supply_low
     v_out_low = low - spec.full_scale_drop
-    a_vt_p, _ = pmos.pelgrom()
-    sw_fit = pmos.ekv(1.0, switch_l, "ss")
+    sw_fit = pmos.ekv(switch_l, "ss")
     mu_cox_p = sw_fit["i_spec"] / (2 * sw_fit["n"] * thermal_voltage(cold) ** 2)
     cascode_lengths = kit.CASCODE_LENGTHS
     cas_w, cas_l_index, iterations = kit.CASCODE_START_W, 0, 0
@@ -327,9 +348,9 @@ def size(spec, echo=print, table=None):
         vgs_cas = nmos.vgs_for(segment_current, cas_w, cas_l, vsb=vdsat_cs)
         v2_upper = vdsat_cs
         for _ in range(5):
-            vt_cas = nmos.ekv(cas_w, cas_l)["vt"] + nmos.body_factor() * v2_upper
+            vt_cas = nmos.ekv(cas_l)["vt"] + nmos.body_factor(cas_l) * v2_upper
             v2_upper = v3 - nmos.vdsat(segment_current, cas_w, cas_l)
-        vov_cas = max(vgs_cas - nmos.ekv(cas_w, cas_l)["vt"] - nmos.body_factor() * vdsat_cs, 1e-3)
+        vov_cas = max(vgs_cas - nmos.ekv(cas_l)["vt"] - nmos.body_factor(cas_l) * vdsat_cs, 1e-3)
         beta_cas = 2 * segment_current / vov_cas ** 2
         d_vt_cas = guard * a_vt / math.sqrt(cas_w * cas_l)
         d_beta = guard * a_k / math.sqrt(cas_w * cas_l)
@@ -339,10 +360,10 @@ def size(spec, echo=print, table=None):
         d_upper = FORMS["dvb2_max"](I_LSB=spec.i_lsb, N=n_bits, R_L=spec.r_load, dI_rel=d_current, dRL_rel=0.0, dVt_CAS=d_vt_cas)
         lower = FORMS["vb2_min"](V_GS_CAS=vgs_cas, V_DSAT_CS=vdsat_cs)
         d_lower = FORMS["dvb2_min"](I_seg=segment_current, beta=beta_cas, dI_rel=d_current, dbeta_rel=d_beta, dVt_CAS=d_vt_cas, dVt_CS=d_vt_cs)
-        window = (lower + abs(d_lower), upper - abs(d_upper))
+        window = (lower + abs(d_lower), min(upper - abs(d_upper), low - kit.BIAS_HEADROOM))
         gm_cas = segment_current * nmos.gm_over_id(segment_current, cas_w, cas_l)
-        va_cas = nmos.early_voltage(1.0, cas_l, 1.0) if cas_l < min(kit.UNIT_LENGTHS) else nmos.early_voltage(width, cas_l, 1.0)
-        va_cs = nmos.early_voltage(width, length, 0.3)
+        va_cas = nmos.early_voltage(cascode_key, cas_l, 1.0)
+        va_cs = nmos.early_voltage(unit_key, length, 0.3)
         r_cs = va_cs / segment_current
         r_cas = va_cas / segment_current
         r_segment = r_cs + r_cas + gm_cas * r_cas * r_cs

@@ -1,0 +1,179 @@
+import copy
+import dataclasses
+import math
+
+import pytest
+from scipy import stats
+
+from beacon_weights import sizing, spec as specs
+from beacon_weights.kits import sky130a
+from beacon_weights.sizing import Device, SizingError
+
+NMOS, PMOS = sky130a.NMOS, sky130a.PMOS
+
+
+@pytest.fixture(scope="module")
+def proof():
+    return specs.load("specs/dac8_sky130.py")
+
+
+@pytest.fixture(scope="module")
+def result(proof):
+    return sizing.size(proof, echo=lambda line: None)
+
+
+def changed(spec, **values):
+    return dataclasses.replace(spec, **values)
+
+
+def test_steps_run_in_the_thesis_order(result):
+    assert [step["section"] for step in result["steps"]] == ["3.1.1", "3.1.2", "3.1.3", "3.1.4", "3.1.5", "3.1.6", "3.1.7"]
+
+
+def test_unit_meets_the_yield_target_with_the_larger_library(result):
+    unit = result["steps"][1]["values"]
+    assert unit["sigma_unit"] == pytest.approx(unit["sigma_sqrt_wl"]["design"] / math.sqrt(unit["w"] * unit["l"]))
+    assert unit["sigma_sqrt_wl"]["design"] == max(unit["sigma_sqrt_wl"]["combined"], unit["sigma_sqrt_wl"]["ngspice"])
+    assert unit["array_yield"] >= unit["sample_yield"]
+    assert unit["guard"] * unit["sigma_unit"] <= result["steps"][0]["values"]["sigma_target"]
+
+
+def test_unit_is_the_shortest_that_holds(proof, result):
+    # one length step shorter, (3.1) or the array yield must fail
+    unit = result["steps"][1]["values"]
+    table = sky130a.table()
+    shorter = unit["l"] - sky130a.UNIT_LENGTH_STEP
+    mismatch = Device(table, NMOS).sigma_sqrt_wl("100e-9", shorter)["design"]
+    area = (unit["guard"] * mismatch / result["steps"][0]["values"]["sigma_target"]) ** 2
+    fails_area = area > unit["w"] * shorter
+    fails_yield = sizing.behavioural_yield(proof, mismatch / math.sqrt(unit["w"] * shorter)) < unit["sample_yield"]
+    assert fails_area or fails_yield
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_larger_library_is_taken_in_both_orders(swap):
+    table = copy.deepcopy(sky130a.table())
+    if swap:
+        for entry in table[NMOS]["sigma_id_sqrt_wl"]["100e-9"].values():
+            entry["combined"], entry["ngspice"] = entry["ngspice"], entry["combined"]
+        for corner in table[NMOS]["sigma_id_sqrt_wl_corners"].values():
+            for entry in corner["100e-9"].values():
+                entry["combined"], entry["ngspice"] = entry["ngspice"], entry["combined"]
+    found = Device(table, NMOS).sigma_sqrt_wl("100e-9", 12.0)
+    reference = Device(sky130a.table(), NMOS).sigma_sqrt_wl("100e-9", 12.0)
+    assert found["design"] == pytest.approx(reference["design"])
+    assert found["design"] == max(found["combined"], found["ngspice"])
+
+
+def test_worst_corner_is_taken_in_both_orders():
+    table = copy.deepcopy(sky130a.table())
+    corners = table[NMOS]["sigma_id_sqrt_wl_corners"]
+    first, second = sorted(corners)
+    base = Device(table, NMOS).sigma_sqrt_wl("100e-9", 12.0)["ngspice"]
+    corners[first]["100e-9"][12.0]["ngspice"] = base * 1.5
+    assert Device(table, NMOS).sigma_sqrt_wl("100e-9", 12.0)["ngspice"] == pytest.approx(base * 1.5)
+    corners[first]["100e-9"][12.0]["ngspice"] = base * 0.5
+    corners[second]["100e-9"][12.0]["ngspice"] = base * 1.5
+    assert Device(table, NMOS).sigma_sqrt_wl("100e-9", 12.0)["ngspice"] == pytest.approx(base * 1.5)
+
+
+def test_switch_length_follows_the_leakage_at_the_supply_skew(proof, result):
+    # with VDDD 0.36 V below VDDA, 19 slices at L = 0.35 um leak past a quarter LSB; at 0.5 um they do not
+    pmos = Device(sky130a.table(), PMOS)
+    supply = sky130a.table()["meta"]["off_current"]["body"]
+    assert 19 * pmos.off_current(0.84, 0.35, 0.36, supply) / 100e-9 > 0.25
+    assert 19 * pmos.off_current(0.84, 0.5, 0.36, supply) / 100e-9 <= 0.25
+    assert result["devices"]["switch"]["l"] == 0.5
+    without_skew = sizing.size(changed(proof, supply_skew=0.0), echo=lambda line: None)
+    assert without_skew["devices"]["switch"]["l"] == 0.35
+
+
+def test_minimum_length_switch_of_the_first_review_is_refused():
+    # R1: at L = 0.15 um the off switch leaks nanoamperes at ff_hot even with VSG = 0
+    pmos = Device(sky130a.table(), PMOS)
+    supply = sky130a.table()["meta"]["off_current"]["body"]
+    assert pmos.off_current(0.84, 0.15, 0.0, supply) > 1e-9
+    assert sky130a.SWITCH_MIN_L >= 0.35
+
+
+def test_leakage_interpolates_between_gate_levels():
+    pmos = Device(sky130a.table(), PMOS)
+    supply = sky130a.table()["meta"]["off_current"]["body"]
+    low, high = pmos.off_current(0.84, 0.5, 0.0, supply), pmos.off_current(0.84, 0.5, 0.36, supply)
+    middle = pmos.off_current(0.84, 0.5, 0.18, supply)
+    assert middle == pytest.approx(math.sqrt(low * high))
+    with pytest.raises(ValueError, match="not 0.50 V"):
+        pmos.off_current(0.84, 0.5, 0.5, supply)
+
+
+def test_vb2_lies_inside_its_window(result):
+    low, high = result["bias"]["window"]
+    assert low < result["bias"]["vb2"] < high
+    assert high <= 1.62 - sky130a.BIAS_HEADROOM + 1e-9
+
+
+def test_output_pole_just_past_one_update(proof):
+    limit = 1 / (math.log(2 * 255) * proof.r_load * proof.c_load)
+    with pytest.raises(SizingError, match=r"3.1.3: ln\(2\(2\^N-1\)\) RL CL < 1/Fs"):
+        sizing.size(changed(proof, update_rate=limit * 1.01), echo=lambda line: None)
+    lines = []
+    sizing.size(changed(proof, update_rate=limit * 0.99), echo=lines.append)
+    assert any(line.startswith("3.1.3") for line in lines)
+
+
+def test_noise_condition_just_past_its_limit(proof, result):
+    ratio = result["steps"][3]["values"]["noise_ratio"]
+    faster = changed(proof, update_rate=proof.update_rate * ratio / 10 * 1.02, c_load=1e-15)
+    with pytest.raises(SizingError, match=r"3.1.4: Sq > 10 St"):
+        sizing.size(faster, echo=lambda line: None)
+    lines = []
+    try:
+        sizing.size(changed(faster, update_rate=proof.update_rate * ratio / 10 * 0.98), echo=lines.append)
+    except SizingError as error:
+        assert error.step != "3.1.4"
+    assert any(line.startswith("3.1.4") for line in lines)
+
+
+def test_closed_window_is_named(proof):
+    with pytest.raises(SizingError, match=r"3.1.7: VB2min \+ \|dVB2min\| < VB2 < VB2max - \|dVB2max\|"):
+        sizing.size(changed(proof, r_load=60e3), echo=lambda line: None)
+
+
+def test_count_yield_just_past_the_confidence():
+    needed = sizing.count_yield(40, 0.9)
+    assert stats.binom.sf(35, 40, needed) == pytest.approx(sizing.COUNT_CONFIDENCE, abs=1e-9)
+    assert stats.binom.sf(35, 40, needed - 0.002) < sizing.COUNT_CONFIDENCE
+
+
+def test_behavioural_yield_of_a_perfect_and_a_poor_array(proof):
+    assert sizing.behavioural_yield(proof, 0.0) == 1.0
+    assert sizing.behavioural_yield(proof, 0.02) > sizing.behavioural_yield(proof, 0.04)
+
+
+def test_behavioural_dnl_against_the_carry_sigma(proof):
+    # at the major carries DNL has sigma sqrt(31) sigma_unit, so at 4% a 0.5 LSB DNL is a 2.2-sigma event;
+    # with INL loose, the yield must sit between the single-carry and the fifteen-carry estimates
+    loose = changed(proof, inl_limit=100.0)
+    sigma = 0.04
+    single = 2 * stats.norm.sf(0.5 / (math.sqrt(31) * sigma))
+    found = 1 - sizing.behavioural_yield(loose, sigma, samples=20000)
+    assert single <= found <= 15 * single
+
+
+def test_missing_table_section_fails():
+    table = copy.deepcopy(sky130a.table())
+    del table[PMOS]["off_current"]
+    with pytest.raises(ValueError, match="has no off_current"):
+        Device(table, PMOS).off_lengths()
+
+
+def test_missing_bias_point_fails(proof):
+    with pytest.raises(ValueError, match="no mismatch point at 5e-08 A"):
+        sizing.size(changed(proof, i_lsb=50e-9), echo=lambda line: None)
+
+
+def test_written_sizes_are_what_the_steps_chose(result):
+    unit = result["steps"][1]["values"]
+    assert result["devices"]["unit"] == {"model": NMOS, "w": unit["w"], "l": unit["l"]}
+    assert result["devices"]["dummy"]["w"] * 2 == result["devices"]["switch"]["w"]
+    assert result["devices"]["dummy"]["l"] == result["devices"]["switch"]["l"]
