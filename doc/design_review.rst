@@ -3,7 +3,7 @@ Design review
 
 The plan of the 8-bit DAC went through two reviews before any design work. The first found R1 to R10 and ran
 small ngspice decks on the kit models for each. The second found C1 and C2 by reading the plan and the
-specification, without simulation. This table gives each finding with the test or run that now covers it,
+specification, without simulation, and we ran the shortest simulation that shows each. This table gives each finding with the test or run that now covers it,
 or the row of ``signoff/pending`` that it waits on while its part is not built.
 
 .. list-table::
@@ -77,14 +77,18 @@ or the row of ``signoff/pending`` that it waits on while its part is not built.
      - The locked file holds every row.
      - signoff's lock check, in every ``signoff run``.
    * - C1 VDDD below VDDA turns the off switches partly on
-     - high
+     - not rated
      - With VDDA at 1.98 V and VDDD at 1.62 V, both in tolerance, the off switch sees VSG = 0.36 V at 125 C.
+       The kit table gives 3.1 nA for a 0.84 um switch at L 0.35 um there, so 19 slices can reach 0.58 LSB
+       against a 0.25 LSB leakage share. The case held for the plan's shortest switch.
      - The spec states the largest VDDA - VDDD (0.36 V, both supplies at opposite ends of their tolerance),
        the sizing bounds the leakage at that skew, and the benches drive the off gate from the lowest VDDD.
-     - The ``off_switch_leakage`` row of the segment bench, whose Q sits at 1.62 V at every corner. The dc
+     - The sizing now draws the switches at L 0.5 um (0.77 nA in the kit table, 0.15 LSB for 19 slices), and
+       ``tests/test_sizing.py`` holds both lengths. The ``off_switch_leakage`` row of the segment bench,
+       whose Q sits at 1.62 V at every corner, measured 0.774 nA at ff_hot on the extracted slice. The dc
        and core sweeps with VDDD low wait on ``unbuilt/bench/dc_vddd_low`` and ``unbuilt/bench/mc_vddd_low``.
    * - C2 the unit array has no substrate taps inside it
-     - medium
+     - not rated
      - The central units of an 8 x 32 grid lie more than 35 um from the ring's taps, against 15 um on SKY130
        and 20 um on SG13G2.
      - Every unit cell carries its own p-tap tied to VSS, so all units see the same surroundings and no
