@@ -242,3 +242,60 @@ def test_table_has_every_figure_the_sizing_reads():
             assert all(positive(off[gate][w][l]) for l in (0.15, 0.35, 0.5, 0.75, 1.0))
     for key in ("100e-9", "1.6e-6"):
         assert positive(table[PMOS]["sigma_id_sqrt_wl"][key][0.5]["design"])
+
+
+# hand calculations against the generated table
+
+def _gm_over_id(entry, current, width, length, celsius=27.0):
+    ut = 1.380649e-23 * (celsius + 273.15) / 1.602176634e-19
+    root = math.sqrt(current / (entry["i_spec"] * width / length))
+    return (1 - math.exp(-root)) / (entry["n"] * ut * root)
+
+
+def test_combined_sigma_against_the_kit_constant():
+    # the combined library draws only delvto, so sigma(ID)/ID = gm/ID x sigma(VT), with the kit's own W and L factors
+    TABLE = sky130a_table.TABLE
+    nfet = TABLE["sky130_fd_pr__nfet_01v8"]
+    constant = TABLE["meta"]["mismatch"]["models"]["combined"]["sky130_fd_pr__nfet_01v8"]["constants"]["sw_mm_vth0_sky130_fd_pr__nfet_01v8"]
+    w, l = 1.5, 12.0
+    factors = (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
+    sigma_vt = constant * factors / math.sqrt(w * l)
+    hand = _gm_over_id(nfet["ekv"][l], 100e-9, w, l) * sigma_vt
+    table = nfet["sigma_id_sqrt_wl"]["100e-9"][l]["combined"] / math.sqrt(w * l)
+    assert table == pytest.approx(hand, rel=0.08)
+
+
+def test_ngspice_sigma_lies_between_its_threshold_and_its_threshold_with_voff_draws():
+    # vth0 alone gives the floor; vth0 and voff added in full give the ceiling
+    TABLE = sky130a_table.TABLE
+    nfet = TABLE["sky130_fd_pr__nfet_01v8"]
+    constants = TABLE["meta"]["mismatch"]["models"]["ngspice"]["sky130_fd_pr__nfet_01v8"]["by_length"][12.0]
+    w, l = 1.5, 12.0
+    gm_id = _gm_over_id(nfet["ekv"][l], 100e-9, w, l)
+    floor = gm_id * constants["vth0"] / math.sqrt(w * l)
+    ceiling = gm_id * math.hypot(constants["vth0"], constants["voff"]) / math.sqrt(w * l)
+    table = nfet["sigma_id_sqrt_wl"]["100e-9"][l]["ngspice"] / math.sqrt(w * l)
+    assert floor < table < ceiling
+
+
+def test_ekv_fit_gives_the_current_of_the_drain_sweep_bias():
+    # the drain sweep's gate was set for 100 nA at VDS = 0.3 V; the fit, taken at VDS = 1 V, must read
+    # that plus the Early rise between the two drain voltages
+    TABLE = sky130a_table.TABLE
+    nfet = TABLE["sky130_fd_pr__nfet_01v8"]
+    entry, bias = nfet["ekv"][12.0], nfet["early_voltage"]["100e-9"][12.0]
+    ut = 1.380649e-23 * 300.15 / 1.602176634e-19
+    fitted = entry["i_spec"] * 1.5 / 12.0 * math.log1p(math.exp((bias["vgs"] - entry["vt"]) / (2 * entry["n"] * ut))) ** 2
+    early_rise = 1 + (1.0 - 0.3) / bias["va"][0.3]
+    assert fitted == pytest.approx(100e-9 * early_rise, rel=0.05)
+
+
+def test_off_current_falls_with_a_subthreshold_slope_between_gate_levels():
+    # 0.36 V of gate swing at 125 C must span ln(ratio) = 0.36 / (n UT) with n of a real device
+    TABLE = sky130a_table.TABLE
+    off = TABLE["sky130_fd_pr__pfet_01v8"]["off_current"]
+    ut = 1.380649e-23 * 398.15 / 1.602176634e-19
+    for length in (0.5, 0.75, 1.0):
+        ratio = off[1.62][0.84][length] / off[1.98][0.84][length]
+        slope = 0.36 / (ut * math.log(ratio))
+        assert 1.1 < slope < 1.8, (length, slope)

@@ -177,3 +177,15 @@ def test_written_sizes_are_what_the_steps_chose(result):
     assert result["devices"]["unit"] == {"model": NMOS, "w": unit["w"], "l": unit["l"]}
     assert result["devices"]["dummy"]["w"] * 2 == result["devices"]["switch"]["w"]
     assert result["devices"]["dummy"]["l"] == result["devices"]["switch"]["l"]
+
+
+def test_reported_noise_ratio_against_hand_calculation(result):
+    # at 125 C: n UT = 1.44 x 34.3 mV, IC of the 1.5/10 unit near 0.8, so gm/ID is about 13.6 /V;
+    # Sq = 6.67e-13 V2/Hz, St = 8/3 kT gm/ID I 255 RL^2 + 8 kT RL = 5.1e-16 + 4.4e-16
+    assert result["steps"][3]["values"]["noise_ratio"] == pytest.approx(6.67e-13 / 9.5e-16, rel=0.05)
+
+
+def test_reported_settling_against_the_output_pole(result):
+    # P2 and P3 sit well above the output pole, so the model settles in about RL CL ln(510) = 62 ns
+    assert result["model"]["settling_s"] == pytest.approx(10e-9 * math.log(510), rel=0.1)
+    assert result["model"]["p2"] > 5 * result["model"]["p_out"]
