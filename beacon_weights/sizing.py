@@ -256,8 +256,6 @@ def size(spec, echo=print, table=None):
             raise SizingError("3.1.2", "(3.1) with the array yield at the unit sigma",
                               f"{area:.1f} um2 wanted, no unit up to L = {longest} um meets it")
         length += kit.UNIT_LENGTH_STEP
-    mismatch = nmos.sigma_sqrt_wl(unit_key, length)
-    sigma_unit = mismatch["design"] / math.sqrt(width * length)
     a_vt, a_k = nmos.pelgrom()
     vgs_unit = nmos.vgs_for(spec.i_lsb, width, length)
     vov = vgs_unit - nmos.ekv(length)["vt"]
@@ -346,10 +344,8 @@ def size(spec, echo=print, table=None):
         v3 = v_out_low - segment_current * on_resistance
         # lower edge with node 2 at VDSAT of MCS, upper edge with node 2 where MCAS leaves saturation
         vgs_cas = nmos.vgs_for(segment_current, cas_w, cas_l, vsb=vdsat_cs)
-        v2_upper = vdsat_cs
-        for _ in range(5):
-            vt_cas = nmos.ekv(cas_l)["vt"] + nmos.body_factor(cas_l) * v2_upper
-            v2_upper = v3 - nmos.vdsat(segment_current, cas_w, cas_l)
+        v2_upper = v3 - nmos.vdsat(segment_current, cas_w, cas_l)
+        vt_cas = nmos.ekv(cas_l)["vt"] + nmos.body_factor(cas_l) * v2_upper
         vov_cas = max(vgs_cas - nmos.ekv(cas_l)["vt"] - nmos.body_factor(cas_l) * vdsat_cs, 1e-3)
         beta_cas = 2 * segment_current / vov_cas ** 2
         d_vt_cas = guard * a_vt / math.sqrt(cas_w * cas_l)
@@ -384,7 +380,7 @@ def size(spec, echo=print, table=None):
         else:
             cas_w = round(cas_w * 1.25 / kit.GRID) * kit.GRID
     vb2 = (window[0] + window[1]) / 2
-    vb2_nominal = ((lower + upper) / 2)
+    vb2_nominal = (lower + upper) / 2
     record(Step("3.1.7", "cascode MCAS, switch MSW, VB2", f"MCAS {cas_w:.2f}/{cas_l:g}, MSW {switch_w:.2f}/{switch_l:g}, dummies {dummy_w:.2f}/{switch_l:g}; "
                 f"VB2 = {vb2:.3f} V in [{window[0]:.3f}, {window[1]:.3f}] V at {low:.2f} V", iterations,
                 {"vb2": vb2, "vb2_without_mismatch": vb2_nominal, "window": window, "window_nominal": (lower, upper),

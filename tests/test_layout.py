@@ -1,4 +1,6 @@
 import copy
+import json
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -8,12 +10,7 @@ from beacon_weights.kits import sky130a
 from beacon_weights.layout import cells
 from beacon_weights.netlist import cells as netlists
 
-SIZES = {
-    "unit": {"w": 1.5, "l": 12.0},
-    "cascode": {"w": 1.0, "l": 1.0},
-    "switch": {"w": 0.84, "l": 0.5},
-    "dummy": {"w": 0.42, "l": 0.5},
-}
+SIZES = json.loads(Path("tests/cases/cell_sizes.json").read_text())
 
 
 def read(path):

@@ -1,14 +1,11 @@
+import json
 import re
+from pathlib import Path
 
 from beacon_weights.kits import sky130a
 from beacon_weights.netlist import cells
 
-SIZES = {
-    "unit": {"w": 1.5, "l": 12.0},
-    "cascode": {"w": 1.0, "l": 1.0},
-    "switch": {"w": 0.84, "l": 0.5},
-    "dummy": {"w": 0.42, "l": 0.5},
-}
+SIZES = json.loads(Path("tests/cases/cell_sizes.json").read_text())
 
 
 def devices(text):
