@@ -21,14 +21,16 @@ build: $(VENV_STAMP)
 size netlist layout benches: $(VENV_STAMP)
 	$(PYTHON) -m beacon_weights.cli $@ specs/$(DESIGN).py
 
-pytest: $(VENV_STAMP)
+pytest:
+	@t=$$(date +%s); $(MAKE) --no-print-directory $(VENV_STAMP) && echo "stage python environment: $$(( $$(date +%s) - t )) s"
 	$(PYTHON) -m pytest -q
 
 signoff: build
 	$(SIGNOFF) run signoff/$(DESIGN).toml
 
 # each stage prints its own time for CI's record
-test: $(VENV_STAMP)
+test:
+	@t=$$(date +%s); $(MAKE) --no-print-directory $(VENV_STAMP) && echo "stage python environment: $$(( $$(date +%s) - t )) s"
 	@t=$$(date +%s); $(MAKE) --no-print-directory build && echo "stage build: $$(( $$(date +%s) - t )) s"
 	@t=$$(date +%s); $(MAKE) --no-print-directory pytest && echo "stage pytest: $$(( $$(date +%s) - t )) s"
 	@t=$$(date +%s); $(SIGNOFF) run signoff/$(DESIGN).toml && echo "stage signoff: $$(( $$(date +%s) - t )) s"
