@@ -21,8 +21,7 @@ build: $(VENV_STAMP)
 size netlist layout benches: $(VENV_STAMP)
 	$(PYTHON) -m beacon_weights.cli $@ specs/$(DESIGN).py
 
-pytest:
-	@t=$$(date +%s); $(MAKE) --no-print-directory $(VENV_STAMP) && echo "stage python environment: $$(( $$(date +%s) - t )) s"
+pytest: $(VENV_STAMP)
 	$(PYTHON) -m pytest -q
 
 signoff: build
