@@ -21,7 +21,7 @@ or the row of ``signoff/pending`` that it waits on while its part is not built.
        which bent a stand-in core by 0.85 LSB against a 0.5 LSB share.
      - Switches and dummies at L of at least 0.35 um, the off current at the hot corner in the kit table, and a
        leakage bound in the sizing beside the output-resistance share.
-     - The sizing's switch step and invariant 4 (``tests/test_sizing.py``, including the 23 nA case of R1),
+     - The sizing's switch step and invariant 4 (``tests/test_sizing.py``, including the minimum-length case of R1),
        and the ``off_switch_leakage`` row of the segment bench at all three corners. The whole-core case
        waits on ``unbuilt/bench/mc``.
    * - R2 the ``.dc`` code sweep keeps the previous code's solution
