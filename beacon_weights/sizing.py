@@ -84,10 +84,9 @@ class Device:
         fit = {key: self._interpolate({l: entry[key] for l, entry in fits.items()}, length) for key in ("vt", "n", "i_spec")}
         if corner != "tt":
             corners = self._section("vt_corners")
-            key = next((each for each in corners[min(corners)] if each.split("_")[0] == corner), None)
-            if key is None:
+            if corner not in corners[min(corners)]:
                 raise ValueError(f"kit table: {self.model} has no threshold at the {corner} corner")
-            fit["vt"] = self._interpolate({l: entry[key] for l, entry in corners.items()}, length)
+            fit["vt"] = self._interpolate({l: entry[corner] for l, entry in corners.items()}, length)
         return fit
 
     def body_factor(self, length):
@@ -122,9 +121,6 @@ class Device:
         by_length = points[current_key]
         nearest = {l: entry["va"][min(entry["va"], key=lambda each: abs(float(each) - vds))] for l, entry in by_length.items()}
         return self._interpolate(nearest, length)
-
-    def early_currents(self):
-        return sorted(self._section("early_voltage"), key=float)
 
     def sigma_sqrt_wl(self, current_key, length):
         """sigma(ID)/ID x sqrt(WL) in um of each library, the worst corner, and the larger of the two."""

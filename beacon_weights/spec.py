@@ -99,6 +99,11 @@ class DacSpec:
         return self.full_scale_current * self.r_load
 
 
+def cell_name(design, part):
+    """A cell's name, from the design's family: dac8_sky130 draws dac8_unit and dac8_switch."""
+    return f"{design.split('_')[0]}_{part}"
+
+
 def _is_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 

@@ -91,3 +91,8 @@ def test_file_without_spec_fails():
 def test_missing_spec_file_fails():
     with pytest.raises(SpecError, match="^file: .*does not exist"):
         specs.load(f"{CASES}/no_such_spec.py")
+
+
+def test_cell_names_follow_the_design_family():
+    assert specs.cell_name("dac8_sky130", "unit") == "dac8_unit"
+    assert specs.cell_name("dac6trim_sky130", "switch") == "dac6trim_switch"

@@ -1,8 +1,10 @@
 """The MSB segment bench: 16 units and one switch slice, with OUTP held at its full-scale level."""
 
+from beacon_weights.spec import cell_name
+
 
 def deck(spec, result):
-    cell = spec.name.split("_")[0]
+    unit, switch = cell_name(spec.name, "unit"), cell_name(spec.name, "switch")
     units = spec.segment_units
     stand_in = spec.units - units
     vb2 = result["bias"]["vb2"]
@@ -14,12 +16,12 @@ def deck(spec, result):
         "Vvdda vdda 0 {vdd}",
         "Vvss vss 0 0",
         "Iref vdda vb1 {ilsb}",
-        f"Xdiode vb1 vb1 vss {cell}_unit",
+        f"Xdiode vb1 vb1 vss {unit}",
         "Vvb2 vb2 0 {vb2}",
         "",
         "* segment, switched to OUTP by rail gate levels; Q sits at the lowest VDDD, the worst case for the off switch",
-        *[f"Xunit{index} n2 vb1 vss {cell}_unit" for index in range(1, units + 1)],
-        f"Xslice n2 vb2 q qn slice_outp slice_outn vdda vss {cell}_switch",
+        *[f"Xunit{index} n2 vb1 vss {unit}" for index in range(1, units + 1)],
+        f"Xslice n2 vb2 q qn slice_outp slice_outn vdda vss {switch}",
         "Vq q 0 {vddd_low}",
         "Vqn qn 0 0",
         "Vsense outp slice_outp 0",

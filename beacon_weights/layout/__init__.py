@@ -3,15 +3,15 @@
 from pathlib import Path
 
 from beacon_weights.layout import cells
+from beacon_weights.spec import cell_name
 
 
 def write(kit, sizes, design, folder):
     """Draw both cells into folder as CELL.gds and return the paths."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    prefix = design.split("_")[0]
     written = []
     for suffix, builder in (("unit", cells.unit), ("switch", cells.switch)):
-        name = f"{prefix}_{suffix}"
+        name = cell_name(design, suffix)
         written.append(builder(kit, sizes, name).write(folder / f"{name}.gds"))
     return written

@@ -1,5 +1,7 @@
 """SPICE subcircuits of the unit current source and the analog switch slice."""
 
+from beacon_weights.spec import cell_name
+
 
 def _um(value):
     return f"{value:.3f}".rstrip("0").rstrip(".")
@@ -38,7 +40,7 @@ def write(kit, sizes, design, folder):
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for suffix, builder in (("unit", unit), ("switch", switch)):
-        name = f"{design.split('_')[0]}_{suffix}"
+        name = cell_name(design, suffix)
         path = folder / f"{name}.spice"
         path.write_text(f"* {name}, written by beacon_weights.netlist\n{builder(kit, sizes, name)}\n")
         written.append(path)
