@@ -79,13 +79,13 @@ or the row of ``signoff/pending`` that it waits on while its part is not built.
    * - C1 VDDD below VDDA turns the off switches partly on
      - not rated
      - With VDDA at 1.98 V and VDDD at 1.62 V, both in tolerance, the off switch sees VSG = 0.36 V at 125 C.
-       The kit table gives 3.1 nA for a 0.84 um switch at L 0.35 um there, so 19 slices can reach 0.58 LSB
+       The kit table from ``make kit-table KIT=sky130A`` gives 3.1 nA for a 0.84 um switch at L 0.35 um there, so 19 slices can reach 0.58 LSB
        against a 0.25 LSB leakage share. The case held for the plan's shortest switch.
      - The spec states the largest VDDA - VDDD (0.36 V, both supplies at opposite ends of their tolerance),
        the sizing bounds the leakage at that skew, and the benches drive the off gate from the lowest VDDD.
      - The sizing now draws the switches at L 0.5 um (0.77 nA in the kit table, 0.15 LSB for 19 slices), and
        ``tests/test_sizing.py`` holds both lengths. The ``off_switch_leakage`` row of the segment bench,
-       whose Q sits at 1.62 V at every corner, measured 0.774 nA at ff_hot on the extracted slice. The dc
+       whose Q sits at 1.62 V at every corner, measured 0.774 nA at ff_hot on the extracted slice in the signoff run of commit 61fce97. The dc
        and core sweeps with VDDD low wait on ``unbuilt/bench/dc_vddd_low`` and ``unbuilt/bench/mc_vddd_low``.
    * - C2 the unit array has no substrate taps inside it
      - not rated
