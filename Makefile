@@ -6,7 +6,7 @@ PYTHON ?= build/venv/bin/python
 VENV_STAMP = build/venv/.installed
 SIGNOFF ?= signoff
 
-.PHONY: all build size netlist layout benches test pytest signoff kit-table clean
+.PHONY: all build size netlist layout benches sweep test pytest signoff kit-table clean
 
 all: build
 
@@ -20,6 +20,9 @@ build: $(VENV_STAMP)
 
 size netlist layout benches: $(VENV_STAMP)
 	$(PYTHON) -m beacon_weights.cli $@ specs/$(DESIGN).py
+
+sweep: $(VENV_STAMP)
+	$(PYTHON) -m beacon_weights.cli sweep tests/cases/spec_sweep.py
 
 pytest: $(VENV_STAMP)
 	$(PYTHON) -m pytest -q

@@ -1,8 +1,10 @@
 """The beacon-weights command."""
 
 import argparse
+import importlib.util
 import json
 import sys
+import time
 from pathlib import Path
 
 from beacon_weights import kits, spec as specs
@@ -51,6 +53,38 @@ def benches(args):
         print(f"wrote {path}")
 
 
+def sweep(args):
+    """Size every spec of a case file and print one row each: the sizes chosen, or the step that refuses it."""
+    from beacon_weights import sizing
+    path = Path(args.spec)
+    if not path.is_file():
+        raise specs.SpecError("file", f"{path} does not exist")
+    module_spec = importlib.util.spec_from_file_location(f"_cases_{path.stem}", path)
+    module = importlib.util.module_from_spec(module_spec)
+    module_spec.loader.exec_module(module)
+    cases = getattr(module, "CASES", None)
+    if not cases:
+        raise specs.SpecError("CASES", f"{path} defines no CASES")
+    print("| Case | Bits | I_LSB | R_L | Supply | Fs | Yield | Result | Time |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    start = time.monotonic()
+    for label, spec, _ in cases:
+        begun = time.monotonic()
+        try:
+            result = sizing.size(spec, echo=lambda line: None)
+        except sizing.SizingError as error:
+            outcome = f"refused by {error}"
+        else:
+            devices = result["devices"]
+            outcome = (f"unit {devices['unit']['w']:g}/{devices['unit']['l']:g}, cascode {devices['cascode']['w']:g}/"
+                       f"{devices['cascode']['l']:g}, switch {devices['switch']['w']:g}/{devices['switch']['l']:g}, "
+                       f"VB2 {result['bias']['vb2']:.3f} V")
+        print(f"| {label} | {spec.unary_bits}+{spec.binary_bits} | {spec.i_lsb * 1e9:g} nA | {spec.r_load / 1e3:g} kOhm | "
+              f"{spec.supply:g} V +-{spec.supply_tolerance:.0%} | {spec.update_rate / 1e6:g} MS/s | {spec.yield_target:g} | "
+              f"{outcome} | {time.monotonic() - begun:.1f} s |")
+    print(f"{len(cases)} specs in {time.monotonic() - start:.1f} s")
+
+
 def build(args):
     for step in (size, netlist, layout, benches):
         step(args)
@@ -65,6 +99,7 @@ def main(argv=None):
         ("layout", layout, "draw the cells' layouts"),
         ("benches", benches, "write the benches"),
         ("build", build, "all of the above"),
+        ("sweep", sweep, "size every spec of a case file and print the table"),
     ):
         command = commands.add_parser(name, help=about)
         command.add_argument("spec", help="a spec file, such as specs/dac8_sky130.py")

@@ -5,7 +5,14 @@ units of the 100 nA design sit in moderate inversion, the square-law factor 2/(V
 from the EKV interpolation, and the square-law form stays beside it for the report.
 """
 
+import dataclasses
+import math
+import numbers
+import typing
+
+import numpy as np
 import sympy as sp
+from scipy import optimize
 
 # symbols
 I, G, RL, X, VDD, N, Nbin, Nseg = sp.symbols("I_LSB G_LSB R_L X V_DD N N_bin N_seg", positive=True)
@@ -15,8 +22,15 @@ Iseg, beta, dI, dbeta, dRL, dVt_cas, dVt_cs = sp.symbols("I_seg beta dI_rel dbet
 Fs, k, T, CL, Cov, Cox, W, L, Veff = sp.symbols("F_s k_B T C_L C_ov C_ox W L V_eff", positive=True)
 
 # 2.8.0.1 finite output resistance
-output_current = (I * X + VDD * G * X) / (1 + G * RL * X)  # (2.17)
-inl_worst = (output_current.subs(X, 2**N - 1) - I * (2**N - 1)) / (2 * I)  # (3.4)
+# The text's V_DD G_LSB X current is linear in X, so it is a gain error and we leave it out.
+output_current = I * X / (1 + G * RL * X)  # (2.17)
+inl_worst = (I * (2**N - 1) - output_current.subs(X, 2**N - 1)) / (2 * I)  # (3.4)
+
+# (2.18) with p = G_LSB R_L, since the text's G_LSB/R_L carries a unit. For X = 2^(N-1) (1 + sin wt) the
+# bracket is -(q + sqrt(q^2 - 1))^2, the differential H1/H3 amplitude ratio of (2.17), so its square is in power.
+_p = G * RL
+_q = (2**(N - 1) * _p + 1) / (2**(N - 1) * _p)
+sfdr_rout = 10 * sp.log((1 - 2 * _q * (_q + sp.sqrt(_q**2 - 1)))**2, 10)
 
 # 2.8.1 mismatch
 sigma_id_square_law = AK / sp.sqrt(WL) + 2 * AVT / (Vov * sp.sqrt(WL))  # (2.20)
@@ -24,7 +38,7 @@ sigma_id_ekv = AK / sp.sqrt(WL) + gm_id * AVT / sp.sqrt(WL)  # (2.20) with gm/ID
 binary_sum = 2**Nbin - 1
 sigma_inl = sp.Rational(1, 2) * sp.sqrt(sigma**2 * binary_sum + sigma**2 * 2**Nbin * (2**Nseg - 1))  # (2.21)
 sigma_dnl = sp.sqrt(sigma**2 * binary_sum + sigma**2 * 2**Nbin)  # (2.22)
-sfdr_mismatch = 20 * sp.log(3 * sp.pi / 4, 10) + 3 * N - sp.log(sigma**2, 10)  # (2.23)
+sfdr_mismatch = 20 * sp.log(3 * sp.pi / 4, 10) + 3 * N - 10 * sp.log(sigma**2, 10)  # (2.23)
 
 # 2.8.1 VB2 window for the segment that carries Iseg; VDD is the low supply
 vb2_max = VDD - I * (2**N - 1) * RL + Vt_cas  # (2.25)
@@ -44,16 +58,15 @@ feedthrough_channel = W * L * Cox * Veff / (2 * CL)  # (2.39)
 
 # 2.8.3 settling after a switched source, normalised to the final value
 t, Pout, P3, P2, gamma2 = sp.symbols("t P_out P_3 P_2 gamma_2", positive=True)
-_a, _b = P3 / Pout, P2 / Pout
-step_three_pole = 1 - sum(
-    others[0] * others[1] / ((others[0] - pole) * (others[1] - pole)) * sp.exp(-pole * t)
-    for pole, others in ((Pout, (P3, P2)), (P3, (Pout, P2)), (P2, (Pout, P3))))
-# (2.37) takes the third residue with a minus sign and P3 P2 / Pout^2, so that the charge term starts at zero
-# and carries no unit
-charge_return = gamma2 * P3 * P2 / Pout**2 * (
-    sp.exp(-Pout * t) / ((_a - 1) * (_b - 1)) + sp.exp(-P3 * t) / ((_a - 1) * (_a - _b))
-    - sp.exp(-P2 * t) / ((_b - 1) * (_a - _b)))
-settling_response = step_three_pole + charge_return  # (2.37)
+s = sp.Symbol("s")
+# The step I/s enters node 2, and the charge C2 V2(0) that node 2 must lose first opposes it.
+settling_transform = Pout * P3 * P2 / ((s + Pout) * (s + P3) * (s + P2)) * (1 / s - gamma2 / Pout)
+# Figure 2.14 peaks at 1.3 to 1.4 LSB for gamma2 up to 0.75, and this circuit gives no such peak for either
+# sign of the charge, so we record the figure as not reproduced. Three real poles do not overshoot. For a
+# charge that aids the step, 1 - y is (1 - gamma2) h / P_out, with h the impulse response, plus what the step
+# of P3 and P2 alone still lacks, and both parts stay positive while gamma2 < 1.
+settling_response = sp.Add(*(sp.inverse_laplace_transform(term, s, t)
+                             for term in sp.Add.make_args(sp.apart(settling_transform, s))))  # (2.37)
 
 # 3.1.2 smallest unit area for a unit sigma at guard S
 area_square_law = (S / sigma * (AK + 2 * AVT / Vov))**2  # (3.1)
@@ -77,6 +90,7 @@ SECTIONS = {
     "feedthrough_overlap": "2.8.4 (2.38)", "feedthrough_channel": "2.8.4 (2.39)",
     "area_square_law": "3.1.2 (3.1)", "area_from_table": "3.1.2 (3.1)", "noise_condition": "3.1.4 (3.2)",
     "vb2_max_design": "3.1.7 (3.5)", "Cgd_cs": "3.1.4 (3.3)", "settling_response": "2.8.3 (2.37)",
+    "sfdr_rout": "2.8.0.1 (2.18)",
 }
 
 
@@ -99,3 +113,141 @@ def _lambdify(name):
 FORMS = {name: _lambdify(name) for name in SECTIONS}
 
 
+def _number(name, value, least=0.0, strict=True):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise ValueError(f"{name} must be a finite number, not {value!r}")
+    if value < least or (strict and value == least):
+        raise ValueError(f"{name} must be {'above' if strict else 'at least'} {least:g}, not {value!r}")
+    return float(value)
+
+
+def _bits(value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or not 1 <= value <= 24:
+        raise ValueError(f"N must be a whole number of bits from 1 to 24, not {value!r}")
+    return int(value)
+
+
+def _worst(values):
+    return float(values[np.argmax(np.abs(values))])
+
+
+# 2.8.0.1 (2.17) over every code of the differential DAC
+_output_current = sp.lambdify((I, G, RL, X), output_current, "numpy")
+
+
+@dataclasses.dataclass(frozen=True)
+class RoutLinearity:
+    """Static linearity of (2.17), per code of 0 to 2^N - 1 and per step between codes, in LSB."""
+
+    inl: np.ndarray
+    dnl: np.ndarray
+    inl_end_point: np.ndarray
+    dnl_end_point: np.ndarray
+
+    @property
+    def inl_end_point_worst(self):
+        return _worst(self.inl_end_point)
+
+    @property
+    def dnl_end_point_worst(self):
+        return _worst(self.dnl_end_point)
+
+
+def rout_linearity(G_LSB, I_LSB, R_L, N):
+    """INL and DNL that the finite output resistance of (2.17) gives, with OUTP on code X and OUTN on 2^N - 1 - X.
+
+    inl is the curve of Figure 2.12(a), (I_LSB X - Iout(X)) / (2 I_LSB), and dnl the step of the differential
+    output against its ideal 2 I_LSB. inl_end_point and dnl_end_point are taken on OUTN - OUTP against its
+    end-point line and end-point LSB, as the dc bench measures them.
+    """
+    conductance = _number("G_LSB", G_LSB, strict=False)
+    current = _number("I_LSB", I_LSB)
+    load = _number("R_L", R_L)
+    top = 2**_bits(N) - 1
+    codes = np.arange(top + 1, dtype=float)
+
+    # OUTN - OUTP is R_L times the OUTP current less the OUTN current
+    outp = _output_current(current, conductance, load, codes)
+    outn = _output_current(current, conductance, load, top - codes)
+    differential = outp - outn
+
+    # end-point line of the differential output
+    end_point_lsb = (differential[-1] - differential[0]) / top
+    line = differential[0] + end_point_lsb * codes
+
+    return RoutLinearity(
+        inl=(current * codes - outp) / (2 * current),
+        dnl=np.diff(differential) / (2 * current) - 1,
+        inl_end_point=(differential - line) / end_point_lsb,
+        dnl_end_point=np.diff(differential) / end_point_lsb - 1,
+    )
+
+
+# 2.8.3 (2.37) on a time grid
+_settling_response = sp.lambdify((t, Pout, P3, P2, gamma2), settling_response, "numpy")
+
+
+def settling_time(P_out, P_3, P_2, gamma_2, tolerance):
+    """Last time, in seconds, at which (2.37) lies more than tolerance from its final value of 1."""
+    poles = [_number(name, value) for name, value in (("P_out", P_out), ("P_3", P_3), ("P_2", P_2))]
+    charge = _number("gamma_2", gamma_2, least=-math.inf)
+    limit = _number("tolerance", tolerance)
+    if limit >= 1:
+        raise ValueError(f"tolerance must be below the final value of 1, not {tolerance!r}")
+
+    # The residue form loses digits as two poles meet, so we refuse poles closer than one part per million.
+    for index, pole in enumerate(poles):
+        for other in poles[index + 1:]:
+            if abs(pole - other) <= 1e-6 * max(pole, other):
+                raise ValueError(f"(2.37) needs distinct poles, not {pole:g} and {other:g}")
+
+    def error(time):
+        return abs(_settling_response(time, *poles, charge) - 1) - limit
+
+    # last grid point outside, then the crossing after it
+    grid = np.linspace(0.0, 20 / poles[0], 4001)
+    outside = np.flatnonzero(error(grid) > 0)
+    last = outside[-1]
+    if last == grid.size - 1:
+        raise ValueError(f"(2.37) has not settled to {limit:g} within 20 / P_out = {grid[-1]:.3g} s")
+    return optimize.brentq(error, grid[last], grid[last + 1], xtol=1e-6 * grid[1])
+
+
+# 2.8.1 VB2 window guards as a root-sum-square of the (2.28) and (2.33) terms
+class Guard(typing.NamedTuple):
+    total: float
+    terms: dict
+
+
+def deviation_terms(name, deviations, **values):
+    """Magnitude of each term of the signed form name, one deviation at a time with the others at zero.
+
+    Mismatch moves either way and (2.33) is not odd in its deviations, so each term takes the larger
+    magnitude of the two signs.
+    """
+    form = FORMS[name]
+    quiet = dict.fromkeys(deviations, 0.0)
+    return {deviation: max(abs(form(**values, **dict(quiet, **{deviation: sign * size}))) for sign in (1.0, -1.0))
+            for deviation, size in deviations.items()}
+
+
+def _guard(name, guard, sigmas, **values):
+    factor = _number("S", guard)
+    deviations = {deviation: _number(label, value, strict=False) for deviation, (label, value) in sigmas.items()}
+    terms = deviation_terms(name, deviations, **values)
+    return Guard(factor * math.sqrt(sum(term**2 for term in terms.values())), terms)
+
+
+def vb2_upper_guard(S, I_LSB, N, R_L, sigma_I, sigma_RL, sigma_Vt_CAS):
+    """S times the root-sum-square of the one-sigma terms of (2.28), in volts, with those terms by deviation."""
+    values = dict(I_LSB=_number("I_LSB", I_LSB), N=_bits(N), R_L=_number("R_L", R_L))
+    sigmas = {"dI_rel": ("sigma_I", sigma_I), "dRL_rel": ("sigma_RL", sigma_RL), "dVt_CAS": ("sigma_Vt_CAS", sigma_Vt_CAS)}
+    return _guard("dvb2_max", S, sigmas, **values)
+
+
+def vb2_lower_guard(S, I_seg, beta, sigma_I, sigma_beta, sigma_Vt_CAS, sigma_Vt_CS):
+    """S times the root-sum-square of the one-sigma terms of (2.33), in volts, with those terms by deviation."""
+    values = dict(I_seg=_number("I_seg", I_seg), beta=_number("beta", beta))
+    sigmas = {"dI_rel": ("sigma_I", sigma_I), "dbeta_rel": ("sigma_beta", sigma_beta),
+              "dVt_CAS": ("sigma_Vt_CAS", sigma_Vt_CAS), "dVt_CS": ("sigma_Vt_CS", sigma_Vt_CS)}
+    return _guard("dvb2_min", S, sigmas, **values)

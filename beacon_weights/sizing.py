@@ -1,9 +1,9 @@
 """Sizing of the unit cell in the order of the thesis's design strategy.
 
-Each step of Section 3.1 either chooses its variable or, where the spec fixes it (segmentation, R_L,
-I_LSB), checks the inequality that the step would have chosen it by. Device behaviour comes from the
-kit's fitted table through the EKV interpolation, and every expression from beacon_weights.equations.
-The invariants are asserted before anything is written.
+Each step of Section 3.1 is one function that takes the spec, the kit's devices and the earlier steps, and
+returns its Step. A step either chooses its variable or, where the spec fixes it (segmentation, R_L, I_LSB),
+checks the inequality that the step would have chosen it by, and every search is bounded by count. Device
+behaviour comes from the kit's fitted table and every expression from beacon_weights.equations.
 """
 
 import json
@@ -14,11 +14,8 @@ import numpy as np
 from scipy import optimize, stats
 
 from beacon_weights import kits
-from beacon_weights.equations import FORMS
-
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
-KELVIN = 273.15
+from beacon_weights.equations import FORMS, rout_linearity, settling_time, vb2_lower_guard, vb2_upper_guard
+from beacon_weights.kits.device import BOLTZMANN, KELVIN, Device, thermal_voltage
 
 # confidence that a run of the yield row's samples meets its count
 COUNT_CONFIDENCE = 0.99
@@ -27,14 +24,16 @@ MONTE_CARLO_SAMPLES = 4000
 MONTE_CARLO_SEED = 7
 # the node-2 pole must sit this far above the output pole
 POLE_RATIO = 5.0
+# corner temperatures, C
+HOT, COLD, TYPICAL = 125.0, -40.0, 27.0
 
 
 class SizingError(ValueError):
-    """An inequality of the strategy that does not hold, by name."""
+    """An inequality of the strategy that does not hold, by name, with the figure that fails it."""
 
     def __init__(self, step, inequality, detail):
         super().__init__(f"{step}: {inequality} does not hold ({detail})")
-        self.step, self.inequality = step, inequality
+        self.step, self.inequality, self.detail = step, inequality, detail
 
 
 @dataclass
@@ -49,154 +48,59 @@ class Step:
         return f"{self.section:<6} {self.name:<32} {self.result}  [{self.iterations} iteration{'s' * (self.iterations != 1)}]"
 
 
-def thermal_voltage(celsius):
-    return BOLTZMANN * (celsius + KELVIN) / CHARGE
+@dataclass(frozen=True)
+class KitDevices:
+    kit: object
+    table: dict
+    nmos: Device
+    pmos: Device
+
+    @property
+    def off_supply(self):
+        return float(self.table["meta"]["off_current"]["body"])
 
 
-class Device:
-    """One kit device's fitted table, read through EKV and interpolated in log L."""
-
-    def __init__(self, table, model):
-        if model not in table:
-            raise ValueError(f"kit table: no entry for {model}")
-        self.model = model
-        self.data = table[model]
-
-    def _section(self, name):
-        if name not in self.data:
-            raise ValueError(f"kit table: {self.model} has no {name}")
-        return self.data[name]
-
-    @staticmethod
-    def _interpolate(points, length):
-        lengths = sorted(points)
-        if not lengths:
-            raise ValueError("kit table: an empty list of lengths")
-        if length <= lengths[0]:
-            return float(points[lengths[0]])
-        if length >= lengths[-1]:
-            return float(points[lengths[-1]])
-        return float(np.interp(math.log(length), [math.log(each) for each in lengths], [points[each] for each in lengths]))
-
-    def ekv(self, length, corner="tt"):
-        """vt, n and i_spec at L; vt at another corner comes from the corner's own fit."""
-        fits = self._section("ekv")
-        fit = {key: self._interpolate({l: entry[key] for l, entry in fits.items()}, length) for key in ("vt", "n", "i_spec")}
-        if corner != "tt":
-            corners = self._section("vt_corners")
-            if corner not in corners[min(corners)]:
-                raise ValueError(f"kit table: {self.model} has no threshold at the {corner} corner")
-            fit["vt"] = self._interpolate({l: entry[corner] for l, entry in corners.items()}, length)
-        return fit
-
-    def body_factor(self, length):
-        return self._interpolate(self._section("body_effect"), length)
-
-    def current(self, vgs, width, length, celsius=27.0, vsb=0.0, corner="tt"):
-        fit = self.ekv(length, corner)
-        vt = fit["vt"] + (self.body_factor(length) * vsb if vsb else 0.0)
-        x = (vgs - vt) / (2 * fit["n"] * thermal_voltage(celsius))
-        return fit["i_spec"] * width / length * math.log1p(math.exp(x)) ** 2
-
-    def vgs_for(self, current, width, length, celsius=27.0, vsb=0.0, corner="tt"):
-        """Gate-source voltage for the current, with the source vsb above the body."""
-        return optimize.brentq(lambda v: self.current(v, width, length, celsius, vsb, corner) - current, -1.0, 3.0, xtol=1e-9)
-
-    def inversion(self, current, width, length, corner="tt"):
-        return current / (self.ekv(length, corner)["i_spec"] * width / length)
-
-    def gm_over_id(self, current, width, length, celsius=27.0, corner="tt"):
-        root = math.sqrt(self.inversion(current, width, length, corner))
-        # ln(1 + e^x) = sqrt(IC), so gm/ID = (1 - e^-sqrt(IC)) / (n UT sqrt(IC))
-        return (1 - math.exp(-root)) / (self.ekv(length, corner)["n"] * thermal_voltage(celsius) * root)
-
-    def vdsat(self, current, width, length, celsius=27.0, corner="tt"):
-        ic = self.inversion(current, width, length, corner)
-        return thermal_voltage(celsius) * (2 * math.sqrt(ic + 0.25) + 3)
-
-    def early_voltage(self, current_key, length, vds):
-        points = self._section("early_voltage")
-        if current_key not in points:
-            raise ValueError(f"kit table: {self.model} has no Early voltage at {current_key} A")
-        by_length = points[current_key]
-        nearest = {l: entry["va"][min(entry["va"], key=lambda each: abs(float(each) - vds))] for l, entry in by_length.items()}
-        return self._interpolate(nearest, length)
-
-    def sigma_sqrt_wl(self, current_key, length):
-        """sigma(ID)/ID x sqrt(WL) in um of each library, the worst corner, and the larger of the two."""
-        typical = self._section("sigma_id_sqrt_wl")
-        if current_key not in typical:
-            raise ValueError(f"kit table: {self.model} has no mismatch point at {current_key} A")
-        tables = [typical[current_key]] + [each[current_key] for each in self.data.get("sigma_id_sqrt_wl_corners", {}).values()]
-        worst = {}
-        for library in ("combined", "ngspice"):
-            worst[library] = max(self._interpolate({l: entry[library] for l, entry in table.items()}, length) for table in tables)
-        worst["design"] = max(worst["combined"], worst["ngspice"])
-        return worst
-
-    def pelgrom(self):
-        design = self._section("pelgrom")["design"]
-        return float(design["a_vt"]), float(design["a_k"])
-
-    def cox(self):
-        return float(self._section("cox"))
-
-    def overlap(self):
-        return float(self._section("cgdo")) + float(self.data.get("cf", 0.0))
-
-    def off_current(self, width, length, skew, supply):
-        """Off current at the hot corner with the gate skew volts below the supply, from the two tabulated gate levels.
-
-        Subthreshold current is exponential in VSG, so the levels between are interpolated in log current."""
-        table = self._section("off_current")
-        gates = sorted(table, key=float)
-        if len(gates) < 2:
-            raise ValueError(f"kit table: {self.model} needs two gate levels of off current")
-        skews = [supply - float(gate) for gate in gates]
-        if not min(skews) - 1e-9 <= skew <= max(skews) + 1e-9:
-            raise ValueError(f"kit table: off current tabulated for VSG {min(skews):.2f} to {max(skews):.2f} V, not {skew:.2f} V")
-        logs = []
-        for gate in gates:
-            widths = table[gate]
-            nearest = min(widths, key=lambda each: abs(float(each) - width))
-            lengths = widths[nearest]
-            if length not in lengths:
-                raise ValueError(f"kit table: no off current at L = {length} um")
-            logs.append(math.log(lengths[length] * width / float(nearest)))
-        order = sorted(range(len(skews)), key=lambda index: skews[index])
-        return math.exp(float(np.interp(skew, [skews[i] for i in order], [logs[i] for i in order])))
-
-    def off_lengths(self):
-        table = self._section("off_current")
-        first = table[sorted(table, key=float)[0]]
-        return sorted(first[sorted(first, key=float)[0]])
+def kit_devices(spec, table=None):
+    kit = kits.load(spec.kit)
+    table = table if table is not None else kit.table()
+    return KitDevices(kit, table, Device(table, kit.NMOS), Device(table, kit.PMOS))
 
 
-def _point(section, current, what):
-    """The table's key for a bias current, which must lie within 5% of the one asked for."""
-    for key in section:
-        if abs(float(key) - current) <= 0.05 * current:
-            return key
-    raise ValueError(f"kit table: no {what} point at {current:.3g} A (has {', '.join(sorted(section, key=float)) or 'none'})")
+def largest_source_units(spec):
+    """Units in the largest switched source: a unary segment, or the binary MSB when there is no unary bit."""
+    if spec.unary_segments:
+        return spec.segment_units
+    return 2 ** (spec.binary_bits - 1)
 
 
 def count_yield(samples, needed_fraction):
     """The smallest sample yield at which a run of this many samples meets its count with COUNT_CONFIDENCE."""
     needed = math.ceil(needed_fraction * samples - 1e-9)
-    return optimize.brentq(lambda y: stats.binom.sf(needed - 1, samples, y) - COUNT_CONFIDENCE, needed_fraction, 1 - 1e-12)
+
+    def shortfall(y):
+        return stats.binom.sf(needed - 1, samples, y) - COUNT_CONFIDENCE
+
+    # a count of all the samples needs a sample yield below the fraction itself, so the bracket turns round
+    if shortfall(needed_fraction) < 0:
+        return optimize.brentq(shortfall, needed_fraction, 1 - 1e-12)
+    return optimize.brentq(shortfall, 1e-9, needed_fraction)
 
 
 def behavioural_yield(spec, sigma, samples=MONTE_CARLO_SAMPLES, seed=MONTE_CARLO_SEED):
     """Share of arrays with unit sigma that meet the DNL and INL limits, end-point, on the differential output."""
     generator = np.random.default_rng(seed)
-    weights = np.array([2 ** bit for bit in range(spec.binary_bits)])
+    weights = np.array([2 ** bit for bit in range(spec.binary_bits)], dtype=int)
     units = 1 + sigma * generator.standard_normal((samples, spec.units))
     binary_units = units[:, : weights.sum()]
-    binary = np.stack([binary_units[:, weights[:b].sum(): weights[: b + 1].sum()].sum(axis=1) for b in range(len(weights))], axis=1)
-    unary = units[:, weights.sum():].reshape(samples, spec.unary_segments, spec.segment_units).sum(axis=2)
     codes = np.arange(spec.codes)
-    bits = (codes[:, None] >> np.arange(spec.binary_bits)) & 1
-    output = binary @ bits.T + np.cumsum(np.concatenate([np.zeros((samples, 1)), unary], axis=1), axis=1)[:, codes >> spec.binary_bits]
+    output = np.zeros((samples, spec.codes))
+    if spec.binary_bits:
+        binary = np.stack([binary_units[:, weights[:b].sum(): weights[: b + 1].sum()].sum(axis=1) for b in range(len(weights))], axis=1)
+        bits = (codes[:, None] >> np.arange(spec.binary_bits)) & 1
+        output += binary @ bits.T
+    if spec.unary_segments:
+        unary = units[:, weights.sum():].reshape(samples, spec.unary_segments, spec.segment_units).sum(axis=2)
+        output += np.cumsum(np.concatenate([np.zeros((samples, 1)), unary], axis=1), axis=1)[:, codes >> spec.binary_bits]
     lsb = (output[:, -1] - output[:, 0]) / (spec.codes - 1)
     ideal = output[:, :1] + lsb[:, None] * codes
     inl = np.abs(output - ideal).max(axis=1) / lsb
@@ -205,230 +109,395 @@ def behavioural_yield(spec, sigma, samples=MONTE_CARLO_SAMPLES, seed=MONTE_CARLO
     return float(passed.mean())
 
 
-def size(spec, echo=print, table=None):
-    """Run the strategy and return the result as a plain dict (sizing.json)."""
-    kit = kits.load(spec.kit)
-    table = table if table is not None else kit.table()
-    nmos, pmos = Device(table, kit.NMOS), Device(table, kit.PMOS)
-    unit_key = _point(nmos.data.get("sigma_id_sqrt_wl", {}), spec.i_lsb, "mismatch")
-    cascode_key = _point(nmos.data.get("early_voltage", {}), spec.segment_units * spec.i_lsb, "Early voltage")
-    off_supply = float(table["meta"]["off_current"]["body"])
-    steps = []
+# kit range
 
-    def record(step):
-        steps.append(step)
-        echo(step.line())
+def kit_range(spec, kit):
+    """The spec must lie where the kit's devices and table are meant to work."""
+    if spec.supply_high > kit.kit.SUPPLY_MAX + 1e-9:
+        raise SizingError("kit", f"VDD (1 + tolerance) <= {kit.kit.SUPPLY_MAX} V of the {kit.kit.NAME} core devices",
+                          f"{spec.supply_high:.2f} V")
 
-    n_bits, n_bin, n_seg = spec.resolution, spec.binary_bits, spec.unary_bits
+
+# 3.1.1
+
+def segmentation(spec, kit, earlier):
+    """The unit sigma that the INL and DNL shares allow, for the segmentation that the spec fixes."""
     inl_share = spec.inl_limit / 2
-    hot, cold = 125.0, -40.0
-
-    # 3.1.1 segmentation, fixed by the spec
-    sigma_inl_one = FORMS["sigma_inl"](sigma=1.0, N_bin=n_bin, N_seg=n_seg)
-    sigma_dnl_one = FORMS["sigma_dnl"](sigma=1.0, N_bin=n_bin)
+    sigma_inl_one = FORMS["sigma_inl"](sigma=1.0, N_bin=spec.binary_bits, N_seg=spec.unary_bits)
+    sigma_dnl_one = FORMS["sigma_dnl"](sigma=1.0, N_bin=spec.binary_bits)
     target_inl, target_dnl = inl_share / sigma_inl_one, spec.dnl_limit / sigma_dnl_one
     sigma_target = min(target_inl, target_dnl)
     binding = "INL" if target_inl <= target_dnl else "DNL"
-    record(Step("3.1.1", "segmentation", f"{n_seg} unary + {n_bin} binary bits; unit sigma <= {sigma_target:.2%} ({binding} binds)", 1,
-                {"sigma_target": sigma_target, "sigma_inl_per_sigma": sigma_inl_one, "sigma_dnl_per_sigma": sigma_dnl_one}))
+    return Step("3.1.1", "segmentation", f"{spec.unary_bits} unary + {spec.binary_bits} binary bits; unit sigma <= {sigma_target:.2%} "
+                f"({binding} binds)", 1,
+                {"sigma_target": sigma_target, "sigma_inl_per_sigma": sigma_inl_one, "sigma_dnl_per_sigma": sigma_dnl_one})
 
-    # 3.1.2 unit area from the yield target
+
+# 3.1.2
+
+def unit_area(spec, kit, earlier):
+    """The shortest unit on the length grid, at the kit's unit width, whose own sigma meets (3.1) and the array yield.
+
+    Past the longest length the unit widens on the same grid, so the unit stays as narrow as the area allows."""
+    sigma_target = earlier["segmentation"].values["sigma_target"]
     sample_yield = count_yield(spec.yield_samples, spec.yield_target)
     guard = float(stats.norm.ppf((1 + sample_yield) / 2))
-    width = kit.UNIT_WIDTH
-    shortest, longest = kit.UNIT_LENGTHS
-    # the shortest unit on the length grid whose own sigma gives (3.1) no more than its area
-    length, iterations = shortest, 0
-    while True:
-        iterations += 1
-        mismatch = nmos.sigma_sqrt_wl(unit_key, length)
+    shortest, longest = kit.kit.UNIT_LENGTHS
+    candidates = [(kit.kit.UNIT_WIDTH, shortest + step * kit.kit.UNIT_LENGTH_STEP)
+                  for step in range(round((longest - shortest) / kit.kit.UNIT_LENGTH_STEP) + 1)]
+    widths = round((kit.kit.UNIT_MAX_WIDTH - kit.kit.UNIT_WIDTH) / kit.kit.UNIT_WIDTH_STEP)
+    candidates += [(kit.kit.UNIT_WIDTH + step * kit.kit.UNIT_WIDTH_STEP, longest) for step in range(1, widths + 1)]
+    table_width = kit.nmos._mismatch_width()
+    chosen = None
+    for iterations, (width, length) in enumerate(candidates, start=1):
+        try:
+            mismatch = kit.nmos.sigma_sqrt_wl(spec.i_lsb, length, None if width == table_width else width)
+        except ValueError as error:
+            raise SizingError("3.1.2", "the unit's mismatch inside the kit table", str(error)) from None
         area = FORMS["area_from_table"](S=guard, sigma=sigma_target, sigma_sqrt_wl=mismatch["design"])
         sigma_unit = mismatch["design"] / math.sqrt(width * length)
         if area <= width * length + 1e-9:
             array_yield = behavioural_yield(spec, sigma_unit)
             if array_yield >= sample_yield:
+                chosen = width, length
                 break
-        if length + kit.UNIT_LENGTH_STEP > longest + 1e-9:
-            raise SizingError("3.1.2", "(3.1) with the array yield at the unit sigma",
-                              f"{area:.1f} um2 wanted, no unit up to L = {longest} um meets it")
-        length += kit.UNIT_LENGTH_STEP
-    a_vt, a_k = nmos.pelgrom()
-    vgs_unit = nmos.vgs_for(spec.i_lsb, width, length)
-    vov = vgs_unit - nmos.ekv(length)["vt"]
+    if chosen is None:
+        raise SizingError("3.1.2", "(3.1) with the array yield at the unit sigma",
+                          f"{area:.1f} um2 wanted at sigma {sigma_unit:.2%}; no unit up to W = {width:g} um, L = {longest:g} um "
+                          f"meets it in {iterations} tries")
+    width, length = chosen
+    a_vt, a_k = kit.nmos.pelgrom()
+    vgs_unit = source_gate(spec, kit, width, length, "3.1.2")
+    vov = vgs_unit - kit.nmos.ekv(length)["vt"]
     area_square = FORMS["area_square_law"](S=guard, sigma=sigma_target, A_K=a_k, A_VT=a_vt, V_ov=max(vov, 1e-3))
-    record(Step("3.1.2", "unit area", f"W = {width} um, L = {length:g} um ({width * length:.1f} um2, table needs {area:.1f}, square law {area_square:.1f}); "
-                f"sigma {sigma_unit:.2%} at S = {guard:.2f}; array yield {array_yield:.1%} against {sample_yield:.1%}", iterations,
+    return Step("3.1.2", "unit area", f"W = {width:g} um, L = {length:g} um ({width * length:.1f} um2, table needs {area:.1f}, "
+                f"square law {area_square:.1f}); sigma {sigma_unit:.2%} at S = {guard:.2f}; array yield {array_yield:.1%} against "
+                f"{sample_yield:.1%}", iterations,
                 {"w": width, "l": length, "area_needed": area, "area_square_law": area_square, "guard": guard, "sample_yield": sample_yield,
                  "array_yield": array_yield, "sigma_unit": sigma_unit, "sigma_sqrt_wl": mismatch,
-                 "sigma_combined": mismatch["combined"] / math.sqrt(width * length), "sigma_ngspice": mismatch["ngspice"] / math.sqrt(width * length)}))
+                 "sigma_combined": mismatch["combined"] / math.sqrt(width * length),
+                 "sigma_ngspice": mismatch["ngspice"] / math.sqrt(width * length)})
 
-    # 3.1.3 R_L, fixed by the spec: the output pole settles a full-scale step to 0.5 LSB within one update
+
+def source_gate(spec, kit, width, length, step):
+    try:
+        return kit.nmos.vgs_for(spec.i_lsb, width, length)
+    except ValueError as error:
+        raise SizingError(step, "the unit carries I_LSB", str(error)) from None
+
+
+# 3.1.3
+
+def load_resistance(spec, kit, earlier):
+    """R_L is the spec's: the output pole must settle a full-scale step to 0.5 LSB within one update."""
     pole_settling = math.log(2 * spec.units) * spec.r_load * spec.c_load
     if pole_settling >= 1 / spec.update_rate:
         raise SizingError("3.1.3", "ln(2(2^N-1)) RL CL < 1/Fs", f"{pole_settling * 1e9:.0f} ns against {1e9 / spec.update_rate:.0f} ns")
-    record(Step("3.1.3", "load resistance", f"R_L = {spec.r_load / 1e3:g} kOhm; output pole settles in {pole_settling * 1e9:.0f} ns "
-                f"of {1e9 / spec.update_rate:.0f} ns", 1, {"pole_settling": pole_settling}))
+    return Step("3.1.3", "load resistance", f"R_L = {spec.r_load / 1e3:g} kOhm; output pole settles in {pole_settling * 1e9:.0f} ns "
+                f"of {1e9 / spec.update_rate:.0f} ns", 1, {"pole_settling": pole_settling})
 
-    # 3.1.4 I_LSB, fixed by the spec: quantisation noise over ten times the thermal noise
-    gm_id_unit = nmos.gm_over_id(spec.i_lsb, width, length)
-    noise = dict(I_LSB=spec.i_lsb, R_L=spec.r_load, F_s=spec.update_rate, k_B=BOLTZMANN, N=n_bits)
+
+# 3.1.4
+
+def lsb_current(spec, kit, earlier):
+    """I_LSB is the spec's: quantisation noise must exceed ten times the thermal noise at every corner temperature."""
+    unit = earlier["unit_area"].values
+    width, length = unit["w"], unit["l"]
+    gm_id_unit = kit.nmos.gm_over_id(spec.i_lsb, width, length)
+    noise = dict(I_LSB=spec.i_lsb, R_L=spec.r_load, F_s=spec.update_rate, k_B=BOLTZMANN, N=spec.resolution)
     quantisation = FORMS["noise_quantisation"](**{k: noise[k] for k in FORMS["noise_quantisation"].symbols})
     ratios = {}
-    for celsius in (cold, 27.0, hot):
-        gm_id = nmos.gm_over_id(spec.i_lsb, width, length, celsius)
+    for celsius in (COLD, TYPICAL, HOT):
+        gm_id = kit.nmos.gm_over_id(spec.i_lsb, width, length, celsius)
         thermal = FORMS["noise_thermal"](T=celsius + KELVIN, gm_over_id=gm_id, **{k: noise[k] for k in ("I_LSB", "R_L", "k_B", "N")})
         ratios[celsius] = quantisation / thermal
     noise_ratio = min(ratios.values())
     if noise_ratio <= 10:
         raise SizingError("3.1.4", "Sq > 10 St (3.2)", f"ratio {noise_ratio:.1f}")
-    record(Step("3.1.4", "LSB current", f"I_LSB = {spec.i_lsb * 1e9:g} nA; Sq/St = {noise_ratio:.0f} (> 10) at 125 C; gm/ID {gm_id_unit:.1f} /V", 1,
-                {"noise_ratio": noise_ratio, "noise_ratio_by_temp": {str(k): v for k, v in ratios.items()},
-                 "gm_over_id": gm_id_unit}))
+    return Step("3.1.4", "LSB current", f"I_LSB = {spec.i_lsb * 1e9:g} nA; Sq/St = {noise_ratio:.0f} (> 10) at 125 C; "
+                f"gm/ID {gm_id_unit:.1f} /V", 1,
+                {"noise_ratio": noise_ratio, "noise_ratio_by_temp": {str(k): v for k, v in ratios.items()}, "gm_over_id": gm_id_unit})
 
-    # 3.1.5 output resistance of the LSB source
-    def inl_rout(conductance, supply):
-        return abs(FORMS["inl_worst"](G_LSB=conductance, I_LSB=spec.i_lsb, N=n_bits, R_L=spec.r_load, V_DD=supply))
 
-    g_max = optimize.brentq(lambda g: inl_rout(g, spec.supply_high) - inl_share, 1e-16, 1e-3, xtol=1e-22)
+# 3.1.5
+
+def inl_rout(spec, conductance):
+    return FORMS["inl_worst"](G_LSB=conductance, I_LSB=spec.i_lsb, N=spec.resolution, R_L=spec.r_load)
+
+
+def output_resistance(spec, kit, earlier):
+    """The smallest LSB output resistance that keeps the worst-code INL of (3.4) within its share.
+
+    Beside it we print the end-point INL of (2.17) on OUTN - OUTP over every code, which is what the dc bench
+    measures, and the SFDR of (2.18) at the same resistance, as the step asks."""
+    inl_share = spec.inl_limit / 2
+    low, high = 1e-18, 1.0
+    if inl_rout(spec, high) <= inl_share:
+        # a DAC this short holds its share with any source of 1 Ohm or more
+        g_max = high
+    else:
+        g_max = optimize.brentq(lambda g: inl_rout(spec, g) - inl_share, low, high, xtol=1e-24)
     r_lsb = 1 / g_max
-    record(Step("3.1.5", "LSB output resistance", f"R_LSB >= {r_lsb / 1e9:.2f} GOhm for INL {inl_share} LSB at {spec.supply_high:.2f} V",
-                1, {"r_lsb_min": r_lsb}))
+    linearity = rout_linearity(g_max, spec.i_lsb, spec.r_load, spec.resolution)
+    end_point = abs(linearity.inl_end_point_worst)
+    sfdr = FORMS["sfdr_rout"](G_LSB=g_max, R_L=spec.r_load, N=spec.resolution)
+    return Step("3.1.5", "LSB output resistance", f"R_LSB >= {r_lsb / 1e9:.2f} GOhm for (3.4) INL {inl_share} LSB; end-point INL of "
+                f"OUTN - OUTP {end_point:.2g} LSB; SFDR (2.18) {sfdr:.1f} dB", 1,
+                {"r_lsb_min": r_lsb, "inl_end_point": end_point, "sfdr_rout_db": sfdr})
 
-    # 3.1.6 MCS
-    vb1 = vgs_unit
-    vdsat_cs = nmos.vdsat(spec.segment_units * spec.i_lsb, width * spec.segment_units, length)
-    c_overlap = nmos.overlap()
-    c2_estimate = FORMS["Cgd_cs"](C_overlap=c_overlap, W_CS=width * spec.segment_units)
+
+# 3.1.6
+
+def current_source(spec, kit, earlier):
+    """MCS at the unit's size, its gate VB1, and the cascode transconductance that keeps P2 above the output pole."""
+    unit = earlier["unit_area"].values
+    width, length = unit["w"], unit["l"]
+    units = largest_source_units(spec)
+    vb1 = source_gate(spec, kit, width, length, "3.1.6")
+    vdsat_cs = kit.nmos.vdsat(units * spec.i_lsb, width * units, length)
+    c2_estimate = FORMS["Cgd_cs"](C_overlap=kit.nmos.overlap(), W_CS=width * units)
     p_out = 1 / (spec.r_load * spec.c_load)
     gm_needed = POLE_RATIO * p_out * c2_estimate
-    record(Step("3.1.6", "current source MCS", f"W/L = {width}/{length:g}, VB1 = {vb1:.3f} V, IC = {nmos.inversion(spec.i_lsb, width, length):.2f}, "
+    inversion = kit.nmos.inversion(spec.i_lsb, width, length)
+    return Step("3.1.6", "current source MCS", f"W/L = {width:g}/{length:g}, VB1 = {vb1:.3f} V, IC = {inversion:.2f}, "
                 f"VDSAT = {vdsat_cs * 1e3:.0f} mV; g'm(CAS) >= {gm_needed * 1e6:.1f} uS", 1,
-                {"vb1": vb1, "vdsat": vdsat_cs, "inversion": nmos.inversion(spec.i_lsb, width, length), "gm_cas_needed": gm_needed,
-                 "c2_overlap": c2_estimate}))
+                {"vb1": vb1, "vdsat": vdsat_cs, "inversion": inversion, "gm_cas_needed": gm_needed, "c2_overlap": c2_estimate})
 
-    # 3.1.7 MSW: length from the off leakage at the hot corner, width from the half-area dummies
+
+# 3.1.7
+
+def switch(spec, kit, earlier):
+    """MSW: the shortest length whose off leakage at the hot corner, with the supply skew, keeps within a quarter of the INL share.
+
+    The dummies are half the switch's width at its length, so the switch is twice the kit's narrowest device."""
+    inl_share = spec.inl_limit / 2
     slices = spec.unary_segments + spec.binary_bits
-    dummy_w = kit.MIN_W
+    dummy_w = kit.kit.MIN_W
     switch_w = 2 * dummy_w
     leak_budget = inl_share / 2
     switch_l, leak, leak_inl, tried = None, None, None, 0
-    for candidate in pmos.off_lengths():
-        if candidate < kit.SWITCH_MIN_L - 1e-9:
+    for candidate in kit.pmos.off_lengths():
+        if candidate < kit.kit.SWITCH_MIN_L - 1e-9:
             continue
         tried += 1
-        leak = pmos.off_current(switch_w, candidate, spec.supply_skew, off_supply)
+        leak = kit.pmos.off_current(switch_w, candidate, spec.supply_skew, kit.off_supply)
         leak_inl = slices * leak / spec.i_lsb
         if leak_inl <= leak_budget:
             switch_l = candidate
             break
     if switch_l is None:
         raise SizingError("3.1.7", "off-switch leakage INL within its share",
-                          f"{leak_inl:.2f} LSB at the longest switch with VDDA - VDDD = {spec.supply_skew} V")
+                          f"{leak_inl:.2f} LSB against {leak_budget:.3f} at the longest switch with VDDA - VDDD = {spec.supply_skew} V")
+    return Step("3.1.7", "switch MSW", f"MSW {switch_w:.2f}/{switch_l:g}, dummies {dummy_w:.2f}/{switch_l:g}; off leakage "
+                f"{leak_inl:.3f} LSB at 125 C", tried,
+                {"w": switch_w, "l": switch_l, "dummy_w": dummy_w, "leakage_a": leak, "leakage_inl": leak_inl,
+                 "switch_lengths_tried": tried})
 
-    # 3.1.7 MCAS and VB2, for the MSB segment at the low supply
-    segment_current = spec.segment_units * spec.i_lsb
+
+def _cascode_point(spec, kit, width, length, current, vdsat_cs, v3):
+    """Gate voltage, threshold at the upper edge, square-law factor, own mismatch, gm and Early voltage of MCAS."""
+    nmos = kit.nmos
+    vgs = nmos.vgs_for(current, width, length, vsb=vdsat_cs)
+    fit = nmos.ekv(length)
+    v2_upper = v3 - nmos.vdsat(current, width, length)
+    vt_upper = fit["vt"] + nmos.body_factor(length) * v2_upper
+    overdrive = max(vgs - fit["vt"] - nmos.body_factor(length) * vdsat_cs, 1e-3)
+    beta = 2 * current / overdrive ** 2
+    sigma_vt = nmos.mismatch_at_size(width, length, current)["design"]
+    gm = current * nmos.gm_over_id(current, width, length)
+    va = nmos.early_voltage(current, length, 1.0, width=width)
+    return vgs, vt_upper, beta, sigma_vt, gm, va
+
+
+def cascode(spec, kit, earlier):
+    """MCAS and VB2 for the largest source at the low supply, searched on a bounded grid of lengths and widths."""
+    unit = earlier["unit_area"].values
+    source = earlier["current_source"].values
+    sw = earlier["switch"].values
+    width, length, guard, sigma_unit = unit["w"], unit["l"], unit["guard"], unit["sigma_unit"]
+    vdsat_cs, gm_needed = source["vdsat"], source["gm_cas_needed"]
+    switch_w, switch_l = sw["w"], sw["l"]
+    r_lsb = earlier["output_resistance"].values["r_lsb_min"]
+    nmos, pmos = kit.nmos, kit.pmos
+    gm_id_unit = earlier["lsb_current"].values["gm_over_id"]
+    units = largest_source_units(spec)
+    segment_current = units * spec.i_lsb
     low = spec.supply_low
     v_out_low = low - spec.full_scale_drop
+    cap = low - kit.kit.BIAS_HEADROOM
+
+    # the switch at the slow corner and the lowest output
     sw_fit = pmos.ekv(switch_l, "ss")
-    mu_cox_p = sw_fit["i_spec"] / (2 * sw_fit["n"] * thermal_voltage(cold) ** 2)
-    cascode_lengths = kit.CASCODE_LENGTHS
-    cas_w, cas_l_index, iterations = kit.CASCODE_START_W, 0, 0
+    overdrive = v_out_low - abs(sw_fit["vt"])
+    mu_cox_p = sw_fit["i_spec"] / (2 * sw_fit["n"] * thermal_voltage(COLD) ** 2)
+
+    try:
+        va_cs = nmos.early_voltage(spec.i_lsb, length, 0.3, width=width)
+    except ValueError as error:
+        raise SizingError("3.1.7", "the unit's output resistance inside the kit table", str(error)) from None
+
+    widths = [kit.kit.CASCODE_START_W]
+    while widths[-1] * 1.25 <= kit.kit.CASCODE_MAX_W + 1e-9:
+        widths.append(round(widths[-1] * 1.25 / kit.kit.GRID) * kit.kit.GRID)
+    lengths = kit.kit.CASCODE_LENGTHS
+    width_index, length_index, iterations = 0, 0, 0
     while True:
         iterations += 1
-        cas_l = cascode_lengths[cas_l_index]
-        on_resistance = 1 / (mu_cox_p * switch_w / switch_l * max(v_out_low - abs(sw_fit["vt"]), 1e-3))
+        cas_w, cas_l = widths[width_index], lengths[length_index]
+        on_resistance = 1 / (mu_cox_p * switch_w / switch_l * max(overdrive, 1e-3))
         v3 = v_out_low - segment_current * on_resistance
-        # lower edge with node 2 at VDSAT of MCS, upper edge with node 2 where MCAS leaves saturation
-        vgs_cas = nmos.vgs_for(segment_current, cas_w, cas_l, vsb=vdsat_cs)
-        v2_upper = v3 - nmos.vdsat(segment_current, cas_w, cas_l)
-        vt_cas = nmos.ekv(cas_l)["vt"] + nmos.body_factor(cas_l) * v2_upper
-        vov_cas = max(vgs_cas - nmos.ekv(cas_l)["vt"] - nmos.body_factor(cas_l) * vdsat_cs, 1e-3)
-        beta_cas = 2 * segment_current / vov_cas ** 2
-        d_vt_cas = guard * a_vt / math.sqrt(cas_w * cas_l)
-        d_beta = guard * a_k / math.sqrt(cas_w * cas_l)
-        d_vt_cs = guard * a_vt / math.sqrt(width * length * spec.segment_units)
-        d_current = guard * sigma_unit
-        upper = FORMS["vb2_max"](V_DD=v3 + spec.full_scale_drop, I_LSB=spec.i_lsb, N=n_bits, R_L=spec.r_load, Vt_CAS=vt_cas)
-        d_upper = FORMS["dvb2_max"](I_LSB=spec.i_lsb, N=n_bits, R_L=spec.r_load, dI_rel=d_current, dRL_rel=0.0, dVt_CAS=d_vt_cas)
+
+        # A cascode too narrow for the table's currents, or for the current itself, is passed over for a wider one.
+        try:
+            cascode_point = _cascode_point(spec, kit, cas_w, cas_l, segment_current, vdsat_cs, v3)
+        except ValueError as error:
+            if width_index + 1 < len(widths):
+                width_index += 1
+                continue
+            raise SizingError("3.1.7", "MCAS inside the kit table", f"{error}, at MCAS W/L = {cas_w:.2f}/{cas_l:g} after {iterations} tries") \
+                from None
+        vgs_cas, vt_cas, beta_cas, sigma_vt_cas, gm_cas, va_cas = cascode_point
+
+        # one-sigma deviations: the cascode at its own size, and the source's units against their reference
+        sigma_vt_cs = sigma_unit / gm_id_unit / math.sqrt(units)
+        sigma_source = sigma_unit / math.sqrt(units)
+        upper = FORMS["vb2_max"](V_DD=v3 + spec.full_scale_drop, I_LSB=spec.i_lsb, N=spec.resolution, R_L=spec.r_load, Vt_CAS=vt_cas)
+        upper_guard = vb2_upper_guard(S=guard, I_LSB=spec.i_lsb, N=spec.resolution, R_L=spec.r_load, sigma_I=sigma_unit,
+                                      sigma_RL=0.0, sigma_Vt_CAS=sigma_vt_cas)
         lower = FORMS["vb2_min"](V_GS_CAS=vgs_cas, V_DSAT_CS=vdsat_cs)
-        d_lower = FORMS["dvb2_min"](I_seg=segment_current, beta=beta_cas, dI_rel=d_current, dbeta_rel=d_beta, dVt_CAS=d_vt_cas, dVt_CS=d_vt_cs)
-        window = (lower + abs(d_lower), min(upper - abs(d_upper), low - kit.BIAS_HEADROOM))
-        gm_cas = segment_current * nmos.gm_over_id(segment_current, cas_w, cas_l)
-        va_cas = nmos.early_voltage(cascode_key, cas_l, 1.0)
-        va_cs = nmos.early_voltage(unit_key, length, 0.3)
+        lower_guard = vb2_lower_guard(S=guard, I_seg=segment_current, beta=beta_cas, sigma_I=sigma_source, sigma_beta=0.0,
+                                      sigma_Vt_CAS=sigma_vt_cas, sigma_Vt_CS=sigma_vt_cs)
+        d_upper, d_lower = upper_guard.total, lower_guard.total
+        window = (lower + d_lower, min(upper - d_upper, cap))
         r_cs = va_cs / segment_current
         r_cas = va_cas / segment_current
         r_segment = r_cs + r_cas + gm_cas * r_cas * r_cs
         problems = []
-        if r_segment * spec.segment_units < r_lsb:
-            problems.append("rout")
+        if r_segment * units < r_lsb:
+            problems.append(f"segment rout {r_segment / 1e6:.0f} MOhm below {r_lsb / units / 1e6:.0f} MOhm")
         if window[0] >= window[1]:
-            problems.append("window")
+            if cap <= upper - d_upper:
+                binding = f"the bias headroom cap VDD - {kit.kit.BIAS_HEADROOM} V"
+            else:
+                binding = "(2.25) less (2.28)"
+            reason = ""
+            if overdrive <= 0:
+                reason = (f", because MSW does not conduct: VSG is {v_out_low:.2f} V at the lowest output against |Vt| "
+                          f"{abs(sw_fit['vt']):.2f} V at ss")
+            problems.append(f"the lower edge VB2min + |dVB2min| = {window[0]:.3f} V lies above the upper edge {window[1]:.3f} V, "
+                            f"set by {binding}{reason}")
         if gm_cas < gm_needed:
-            problems.append("gm")
+            problems.append(f"g'm {gm_cas * 1e6:.1f} uS below {gm_needed * 1e6:.1f} uS")
         if not problems:
             break
-        if iterations > 60:
-            raise SizingError("3.1.7", "VB2min + |dVB2min| < VB2 < VB2max - |dVB2max| with rout and g'm met",
-                              f"{', '.join(problems)} still fail at W/L = {cas_w:.2f}/{cas_l}")
-        if "rout" in problems and cas_l_index + 1 < len(cascode_lengths):
-            cas_l_index += 1
+        if overdrive <= 0:
+            # no cascode size helps when the switch itself is off at the lowest output
+            raise SizingError("3.1.7", "VB2min + |dVB2min| < VB2 < VB2max - |dVB2max|", "; ".join(problems))
+        rout_only = len(problems) == 1 and problems[0].startswith("segment rout")
+        if rout_only and length_index + 1 < len(lengths):
+            length_index += 1
+        elif width_index + 1 < len(widths):
+            width_index += 1
         else:
-            cas_w = round(cas_w * 1.25 / kit.GRID) * kit.GRID
+            raise SizingError("3.1.7", "VB2min + |dVB2min| < VB2 < VB2max - |dVB2max| with rout and g'm met",
+                              f"{'; '.join(problems)}, at MCAS W/L = {cas_w:.2f}/{cas_l:g} after {iterations} tries")
     vb2 = (window[0] + window[1]) / 2
     vb2_nominal = (lower + upper) / 2
-    record(Step("3.1.7", "cascode MCAS, switch MSW, VB2", f"MCAS {cas_w:.2f}/{cas_l:g}, MSW {switch_w:.2f}/{switch_l:g}, dummies {dummy_w:.2f}/{switch_l:g}; "
-                f"VB2 = {vb2:.3f} V in [{window[0]:.3f}, {window[1]:.3f}] V at {low:.2f} V", iterations,
-                {"vb2": vb2, "vb2_without_mismatch": vb2_nominal, "window": window, "window_nominal": (lower, upper),
-                 "d_lower": d_lower, "d_upper": d_upper, "gm_cas": gm_cas, "r_segment": r_segment, "switch_on_resistance": on_resistance,
-                 "v3_low": v3, "leakage_a": leak, "leakage_inl": leak_inl, "switch_lengths_tried": tried}))
+    # the earlier guard, every term at +S sigma with its sign, kept for the report
+    lower_signed = FORMS["dvb2_min"](I_seg=segment_current, beta=beta_cas, dI_rel=guard * sigma_source, dbeta_rel=0.0,
+                                     dVt_CAS=guard * sigma_vt_cas, dVt_CS=guard * sigma_vt_cs)
+    return Step("3.1.7", "cascode MCAS and VB2", f"MCAS {cas_w:.2f}/{cas_l:g}; VB2 = {vb2:.3f} V in [{window[0]:.3f}, {window[1]:.3f}] V "
+                f"at {low:.2f} V; guards {d_lower * 1e3:.1f} and {d_upper * 1e3:.1f} mV", iterations,
+                {"w": round(cas_w, 3), "l": cas_l, "vb2": vb2, "vb2_without_mismatch": vb2_nominal, "window": window,
+                 "window_nominal": (lower, upper), "d_lower": d_lower, "d_upper": d_upper,
+                 "d_lower_signed": lower_signed, "d_lower_terms": lower_guard.terms, "d_upper_terms": upper_guard.terms,
+                 "gm_cas": gm_cas, "vgs": vgs_cas,
+                 "r_segment": r_segment, "switch_on_resistance": on_resistance, "v3_low": v3, "v_out_low": v_out_low})
 
-    # invariants
-    c_ox = pmos.cox()
-    c3 = switch_w * switch_l * c_ox + 2 * pmos.overlap() * switch_w
-    p3 = 1 / ((spec.r_load + on_resistance) * c3)
-    c2 = c2_estimate + 2 / 3 * cas_w * cas_l * nmos.cox()
-    p2 = gm_cas / c2
-    gamma2 = (vb2 - vgs_cas) * c2 / ((spec.full_scale_drop) * spec.c_load)
-    tolerance = 0.5 / spec.units
 
-    def error(t):
-        return FORMS["settling_response"](t=t, P_out=p_out, P_3=p3, P_2=p2, gamma_2=gamma2) - 1
+STEPS = (segmentation, unit_area, load_resistance, lsb_current, output_resistance, current_source, switch, cascode)
 
-    grid = np.linspace(0, 20 / p_out, 4001)
-    outside = [t for t in grid if abs(error(t)) > tolerance]
-    settle = optimize.brentq(lambda t: abs(error(t)) - tolerance, outside[-1], outside[-1] + grid[1]) if outside else 0.0
-    feed_overlap = FORMS["feedthrough_overlap"](C_ov=pmos.overlap(), W=switch_w, V_DD=spec.supply, C_L=spec.c_load)
-    feed_channel = FORMS["feedthrough_channel"](W=switch_w, L=switch_l, C_ox=c_ox, V_eff=max(v_out_low - abs(sw_fit["vt"]), 0), C_L=spec.c_load)
-    inl_total = inl_rout(1 / (r_segment * spec.segment_units), spec.supply_high) + leak_inl
-    checks = [
-        ("1 unit sigma meets the yield target", sigma_unit * guard <= sigma_target + 1e-12 and array_yield >= sample_yield,
-         f"{sigma_unit:.2%} x {guard:.2f} against {sigma_target:.2%}, array yield {array_yield:.1%}"),
+
+# invariants and models
+
+def invariants(spec, kit, earlier):
+    """The INL of output resistance and leakage, and the four invariants as (name, holds, detail)."""
+    inl_share = spec.inl_limit / 2
+    unit = earlier["unit_area"].values
+    window, vb2 = earlier["cascode"].values["window"], earlier["cascode"].values["vb2"]
+    noise_ratio = earlier["lsb_current"].values["noise_ratio"]
+    r_segment = earlier["cascode"].values["r_segment"]
+    sigma_target = earlier["segmentation"].values["sigma_target"]
+    inl_total = inl_rout(spec, 1 / (r_segment * largest_source_units(spec))) + earlier["switch"].values["leakage_inl"]
+    return inl_total, [
+        ("1 unit sigma meets the yield target", unit["sigma_unit"] * unit["guard"] <= sigma_target + 1e-12
+         and unit["array_yield"] >= unit["sample_yield"],
+         f"{unit['sigma_unit']:.2%} x {unit['guard']:.2f} against {sigma_target:.2%}, array yield {unit['array_yield']:.1%}"),
         ("2 VB2 inside its window with mismatch", window[0] < vb2 < window[1], f"{window[0]:.3f} < {vb2:.3f} < {window[1]:.3f} V"),
         ("3 quantisation noise over 10 x thermal", noise_ratio > 10, f"{noise_ratio:.0f}"),
         ("4 output-resistance plus leakage INL within its share", inl_total <= inl_share, f"{inl_total:.3f} of {inl_share} LSB"),
     ]
+
+
+def models(spec, kit, earlier):
+    """Three-pole settling of (2.37) and the feedthrough of (2.38) and (2.39), for the benches to compare."""
+    nmos, pmos = kit.nmos, kit.pmos
+    cas, sw = earlier["cascode"].values, earlier["switch"].values
+    c_ox = pmos.cox()
+    p_out = 1 / (spec.r_load * spec.c_load)
+    c3 = sw["w"] * sw["l"] * c_ox + 2 * pmos.overlap() * sw["w"]
+    p3 = 1 / ((spec.r_load + cas["switch_on_resistance"]) * c3)
+    c2 = earlier["current_source"].values["c2_overlap"] + 2 / 3 * cas["w"] * cas["l"] * nmos.cox()
+    p2 = cas["gm_cas"] / c2
+    gamma2 = (cas["vb2"] - cas["vgs"]) * c2 / (spec.full_scale_drop * spec.c_load)
+    try:
+        settle = settling_time(p_out, p3, p2, gamma2, 0.5 / spec.units)
+    except ValueError as error:
+        raise SizingError("model", "(2.37) settles to 0.5 LSB within 20 output time constants", str(error)) from None
+    sw_vt = pmos.ekv(sw["l"], "ss")["vt"]
+    feed_overlap = FORMS["feedthrough_overlap"](C_ov=pmos.overlap(), W=sw["w"], V_DD=spec.supply, C_L=spec.c_load)
+    feed_channel = FORMS["feedthrough_channel"](W=sw["w"], L=sw["l"], C_ox=c_ox, V_eff=max(cas["v_out_low"] - abs(sw_vt), 0),
+                                                C_L=spec.c_load)
+    return {"settling_s": settle, "p_out": p_out, "p3": p3, "p2": p2, "gamma2": gamma2,
+            "feedthrough_overlap_v": feed_overlap, "feedthrough_channel_v": feed_channel}
+
+
+def size(spec, echo=print, table=None):
+    """Run the strategy and return the result as a plain dict (sizing.json)."""
+    kit = kit_devices(spec, table)
+    kit_range(spec, kit)
+    earlier = {}
+    for function in STEPS:
+        step = function(spec, kit, earlier)
+        earlier[function.__name__] = step
+        echo(step.line())
+
+    inl_total, checks = invariants(spec, kit, earlier)
     for name, holds, detail in checks:
         if not holds:
             raise SizingError("invariant", name, detail)
         echo(f"check  {name}: {detail}")
-    echo(f"model  three-pole settling {settle * 1e9:.1f} ns to 0.5 LSB; feedthrough {feed_overlap * 1e3:.3f} mV overlap, "
-         f"{feed_channel * 1e3:.3f} mV channel per switch")
+    model = models(spec, kit, earlier)
+    echo(f"model  three-pole settling {model['settling_s'] * 1e9:.1f} ns to 0.5 LSB; feedthrough {model['feedthrough_overlap_v'] * 1e3:.3f} mV "
+         f"overlap, {model['feedthrough_channel_v'] * 1e3:.3f} mV channel per switch")
+    model["inl_rout_leakage"] = inl_total
 
+    unit, cas, sw = earlier["unit_area"].values, earlier["cascode"].values, earlier["switch"].values
+    r_lsb = earlier["output_resistance"].values["r_lsb_min"]
     return {
         "design": spec.name, "kit": spec.kit,
         "spec": {key: getattr(spec, key) for key in spec.__dataclass_fields__},
         "devices": {
-            "unit": {"model": kit.NMOS, "w": width, "l": length},
-            "cascode": {"model": kit.NMOS, "w": round(cas_w, 3), "l": cas_l},
-            "switch": {"model": kit.PMOS, "w": switch_w, "l": switch_l},
-            "dummy": {"model": kit.PMOS, "w": dummy_w, "l": switch_l},
+            "unit": {"model": kit.kit.NMOS, "w": unit["w"], "l": unit["l"]},
+            "cascode": {"model": kit.kit.NMOS, "w": cas["w"], "l": cas["l"]},
+            "switch": {"model": kit.kit.PMOS, "w": sw["w"], "l": sw["l"]},
+            "dummy": {"model": kit.kit.PMOS, "w": sw["dummy_w"], "l": sw["l"]},
         },
-        "bias": {"vb1": vb1, "vb2": round(vb2, 3), "window": window},
-        "model": {"settling_s": settle, "p_out": p_out, "p3": p3, "p2": p2, "gamma2": gamma2,
-                  "feedthrough_overlap_v": feed_overlap, "feedthrough_channel_v": feed_channel, "inl_rout_leakage": inl_total},
-        "segment": {"current": segment_current, "r_out_min": r_lsb / spec.segment_units},
-        "steps": [{"section": s.section, "name": s.name, "result": s.result, "iterations": s.iterations, "values": s.values} for s in steps],
+        "bias": {"vb1": earlier["current_source"].values["vb1"], "vb2": round(cas["vb2"], 3), "window": cas["window"]},
+        "model": model,
+        "segment": {"current": largest_source_units(spec) * spec.i_lsb, "r_out_min": r_lsb / largest_source_units(spec)},
+        "steps": [{"section": s.section, "name": s.name, "result": s.result, "iterations": s.iterations, "values": s.values}
+                  for s in earlier.values()],
     }
 
 

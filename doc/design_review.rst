@@ -95,3 +95,101 @@ or the row of ``signoff/pending`` that it waits on while its part is not built.
        n-diffusion of the array is more than a few um from a tap.
      - ``dac8_unit``'s layout, clean in signoff's DRC and LVS. The tap distance check of both kits waits on
        ``unbuilt/check/rules``.
+
+Review of the landed cells and the equation core
+------------------------------------------------
+
+After the first cells landed, the equation core was run on the thesis's worked numbers and the sizing's claims
+were measured in ngspice on the landed schematic netlists. A further review of the revised plan found P1 to
+P5. This table gives each finding with what covers it now, or the row of ``signoff/pending`` that it waits on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1 (3.4) with (2.17) keeps a gain term
+     - high
+     - At the numbers of Figure 2.12 the form gave 15.0 LSB, where the figure shows about 0.25 LSB.
+     - (2.17) without its V_DD G_LSB X current, and the end-point INL of the differential output computed
+       beside (3.4).
+     - ``tests/test_equations.py`` at the figure's numbers (0.2434 LSB). Step 3.1.5 prints both figures, and
+       ``tests/test_sizing.py`` holds its R_LSB to a hand calculation. The comparison with a measured INL waits
+       on ``unbuilt/bench/dc``.
+   * - E2 (2.23) mixes dB and a bare logarithm
+     - medium
+     - 34.6 dB at sigma 2.5% and N = 8.
+     - -10 log10(sigma^2).
+     - ``tests/test_equations.py`` (63.5 dB). The comparison with the sfdr_mismatch row waits on
+       ``unbuilt/bench/mc``.
+   * - E3 (2.37) as read cannot show what Section 2.8.3 describes
+     - medium
+     - The charge term never overshot and settled faster as gamma2 grew.
+     - The response derived in sympy from the three-pole circuit by an inverse Laplace transform.
+     - ``tests/test_equations.py``: a larger gamma2 gives a lower response at every time and a longer settling,
+       and distant P3 and P2 give the single pole. The peak of 1.3 to 1.4 LSB in Figure 2.14 is not reproduced
+       for either sign of the charge. The comparison with ngspice waits on ``unbuilt/check/models``.
+   * - E4 (2.18) was left out
+     - low
+     - None.
+     - (2.18) with p = G_LSB R_L, printed in step 3.1.5.
+     - ``tests/test_equations.py`` against a discrete Fourier transform of (2.17), 132.8 dB at the thesis's
+       numbers.
+   * - E5 the window's lower edge at VDS = VDSAT does not deliver the current
+     - high
+     - At VB2 = 0.910 V the segment gave 4.3% less current than at 1.165 V at ss_cold.
+     - Edges from what the segment must deliver, and the segment rows held at both guarded edges.
+     - ``unbuilt/check/window``.
+   * - E6 the lower edge's mismatch term is too small
+     - medium
+     - The lower edge moved with sigma 14.2 mV against 8.9 mV implied by the guard.
+     - The mismatch of each device at its own size and bias in the kit table.
+     - The kit table's ``mismatch_at_size`` section from ``make kit-table KIT=sky130A``, read by the cascode step
+       through ``beacon_weights.kits.device`` (``tests/test_device.py``). The ratio of simulated to modelled
+       sigma waits on ``unbuilt/check/window``.
+   * - E7 the feedthrough estimate is 2.4 to 4.2 times below ngspice
+     - medium
+     - One slice with its dummy gates held still, against 0.62 mV.
+     - A case with the segment current flowing, and overlap and channel charge at each corner.
+     - ``unbuilt/check/models``.
+   * - E8 the switch's on-resistance is 4.6 times the model's
+     - low
+     - 34.4 kOhm against 7.53 kOhm at ss_cold.
+     - On-resistance from the EKV current at the corner.
+     - ``unbuilt/check/models``.
+   * - E9 settling of all 19 slices is 6 to 9% slower than the model
+     - low
+     - 66.4 to 68.0 ns against 62.6 ns.
+     - The outputs' own capacitance in the model.
+     - ``unbuilt/check/models``.
+   * - P1 an absolute-current window edge flags clean samples
+     - high
+     - 7 of 40 clean samples flagged at ss_cold.
+     - Each sample's edge from its own curves, and the absolute rows on the run without mismatch.
+     - ``unbuilt/check/window``.
+   * - P2 the lower-edge guard is smaller than the cascode's own threshold sigma
+     - medium
+     - 18.98 mV at S = 2.13 against a simulated spread of 14.5 to 14.8 mV.
+     - A root-sum-square of the terms' magnitudes times the guard, and VB2 swept on 2 mV or finer.
+     - ``vb2_lower_guard`` and ``vb2_upper_guard`` in the equation core, with the case of the cascode's threshold
+       term in ``tests/test_equations.py`` and ``tests/test_sizing.py``. The sweep waits on
+       ``unbuilt/check/window``.
+   * - P3 the sigma-ratio rule cannot judge a capped upper edge
+     - medium
+     - A cap with a spread of 1.2 mV against a guard sigma of 18 mV.
+     - The capped edge modelled with the generator's own sigma.
+     - ``unbuilt/cell/dac8_bias`` and ``unbuilt/check/window``.
+   * - P4 settling, SFDR and supply current were first measured after the layout
+     - medium
+     - An ideal staircase already reads 54.2 to 59.4 dB against the 48 dB row.
+     - The dynamic benches on the schematic top before the layout.
+     - ``unbuilt/bench/step``, ``unbuilt/bench/fft``, ``unbuilt/bench/glitch`` and ``unbuilt/bench/noise``.
+   * - P5 the Figure 2.12 test cannot pass as first written
+     - low
+     - No reading gives the figure's DNL of 1.7 to 1.8e-3.
+     - INL held to the figure, DNL within 10% of 1.8e-3.
+     - ``tests/test_equations.py`` (1.907 to 1.910e-3).

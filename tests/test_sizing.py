@@ -1,13 +1,15 @@
 import copy
 import dataclasses
 import math
+import re
 
 import pytest
 from scipy import stats
 
 from beacon_weights import sizing, spec as specs
 from beacon_weights.kits import sky130a
-from beacon_weights.sizing import Device, SizingError
+from beacon_weights.kits.device import Device
+from beacon_weights.sizing import SizingError
 
 NMOS, PMOS = sky130a.NMOS, sky130a.PMOS
 
@@ -27,7 +29,8 @@ def changed(spec, **values):
 
 
 def test_steps_run_in_the_thesis_order(result):
-    assert [step["section"] for step in result["steps"]] == ["3.1.1", "3.1.2", "3.1.3", "3.1.4", "3.1.5", "3.1.6", "3.1.7"]
+    assert [step["section"] for step in result["steps"]] == ["3.1.1", "3.1.2", "3.1.3", "3.1.4", "3.1.5", "3.1.6", "3.1.7", "3.1.7"]
+    assert [step["name"] for step in result["steps"]][-2:] == ["switch MSW", "cascode MCAS and VB2"]
 
 
 def test_unit_meets_the_yield_target_with_the_larger_library(result):
@@ -43,7 +46,7 @@ def test_unit_is_the_shortest_that_holds(proof, result):
     unit = result["steps"][1]["values"]
     table = sky130a.table()
     shorter = unit["l"] - sky130a.UNIT_LENGTH_STEP
-    mismatch = Device(table, NMOS).sigma_sqrt_wl("100e-9", shorter)["design"]
+    mismatch = Device(table, NMOS).sigma_sqrt_wl(100e-9, shorter)["design"]
     area = (unit["guard"] * mismatch / result["steps"][0]["values"]["sigma_target"]) ** 2
     fails_area = area > unit["w"] * shorter
     fails_yield = sizing.behavioural_yield(proof, mismatch / math.sqrt(unit["w"] * shorter)) < unit["sample_yield"]
@@ -59,8 +62,8 @@ def test_larger_library_is_taken_in_both_orders(swap):
         for corner in table[NMOS]["sigma_id_sqrt_wl_corners"].values():
             for entry in corner["100e-9"].values():
                 entry["combined"], entry["ngspice"] = entry["ngspice"], entry["combined"]
-    found = Device(table, NMOS).sigma_sqrt_wl("100e-9", 12.0)
-    reference = Device(sky130a.table(), NMOS).sigma_sqrt_wl("100e-9", 12.0)
+    found = Device(table, NMOS).sigma_sqrt_wl(100e-9, 12.0)
+    reference = Device(sky130a.table(), NMOS).sigma_sqrt_wl(100e-9, 12.0)
     assert found["design"] == pytest.approx(reference["design"])
     assert found["design"] == max(found["combined"], found["ngspice"])
 
@@ -69,12 +72,12 @@ def test_worst_corner_is_taken_in_both_orders():
     table = copy.deepcopy(sky130a.table())
     corners = table[NMOS]["sigma_id_sqrt_wl_corners"]
     first, second = sorted(corners)
-    base = Device(table, NMOS).sigma_sqrt_wl("100e-9", 12.0)["ngspice"]
+    base = Device(table, NMOS).sigma_sqrt_wl(100e-9, 12.0)["ngspice"]
     corners[first]["100e-9"][12.0]["ngspice"] = base * 1.5
-    assert Device(table, NMOS).sigma_sqrt_wl("100e-9", 12.0)["ngspice"] == pytest.approx(base * 1.5)
+    assert Device(table, NMOS).sigma_sqrt_wl(100e-9, 12.0)["ngspice"] == pytest.approx(base * 1.5)
     corners[first]["100e-9"][12.0]["ngspice"] = base * 0.5
     corners[second]["100e-9"][12.0]["ngspice"] = base * 1.5
-    assert Device(table, NMOS).sigma_sqrt_wl("100e-9", 12.0)["ngspice"] == pytest.approx(base * 1.5)
+    assert Device(table, NMOS).sigma_sqrt_wl(100e-9, 12.0)["ngspice"] == pytest.approx(base * 1.5)
 
 
 def test_switch_length_follows_the_leakage_at_the_supply_skew(proof, result):
@@ -167,9 +170,9 @@ def test_missing_table_section_fails():
         Device(table, PMOS).off_lengths()
 
 
-def test_missing_bias_point_fails(proof):
-    with pytest.raises(ValueError, match="no mismatch point at 5e-08 A"):
-        sizing.size(changed(proof, i_lsb=50e-9), echo=lambda line: None)
+def test_current_outside_the_table_is_refused_by_its_step(proof):
+    with pytest.raises(SizingError, match=r"3.1.2: .*mismatch tabulated from 1e-09 to 1e-05 A, not at 5e-10 A"):
+        sizing.size(changed(proof, i_lsb=0.5e-9), echo=lambda line: None)
 
 
 def test_written_sizes_are_what_the_steps_chose(result):
@@ -189,3 +192,48 @@ def test_reported_settling_against_the_output_pole(result):
     # P2 and P3 sit well above the output pole, so the model settles in about RL CL ln(510) = 62 ns
     assert result["model"]["settling_s"] == pytest.approx(10e-9 * math.log(510), rel=0.1)
     assert result["model"]["p2"] > 5 * result["model"]["p_out"]
+
+
+def test_output_resistance_against_hand_calculation(result):
+    # (3.4) at share s: G RL M / (1 + G RL M) = 2 s / M, so R_LSB = (M - 2 s) RL M / (2 s) = 254 x 10 kOhm x 255
+    assert result["steps"][4]["values"]["r_lsb_min"] == pytest.approx(254 * 10e3 * 255, rel=1e-6)
+    assert result["steps"][4]["values"]["inl_end_point"] < 0.01
+
+
+@pytest.mark.parametrize("tolerance, refused", [(0.1, False), (0.1 + 1e-4, True)])
+def test_supply_just_past_the_kit_rating(proof, tolerance, refused):
+    spec = changed(proof, supply_tolerance=tolerance)
+    if refused:
+        with pytest.raises(SizingError, match=r"^kit: VDD \(1 \+ tolerance\) <= 1.98 V"):
+            sizing.size(spec, echo=lambda line: None)
+    else:
+        sizing.size(spec, echo=lambda line: None)
+
+
+def test_lower_guard_holds_the_cascode_threshold_term(result):
+    cascode = result["steps"][-1]["values"]
+    guard = result["steps"][1]["values"]["guard"]
+    assert cascode["d_lower"] >= guard * cascode["d_lower_terms"]["dVt_CAS"]
+    assert cascode["d_lower"] >= cascode["d_lower_signed"]
+    assert cascode["d_upper"] >= guard * cascode["d_upper_terms"]["dVt_CAS"]
+
+
+def test_closed_window_at_1v2_names_both_edges(proof):
+    with pytest.raises(SizingError) as refusal:
+        sizing.size(changed(proof, supply=1.2, supply_skew=0.12), echo=lambda line: None)
+    assert refusal.value.step == "3.1.7"
+    assert re.search(r"lower edge .* = 0\.\d+ V lies above the upper edge -?\d\.\d+ V", str(refusal.value))
+    assert "MSW does not conduct" in str(refusal.value)
+
+
+def test_count_of_every_sample_needs_a_yield_below_the_target():
+    needed = sizing.count_yield(40, 0.99999)
+    assert needed < 0.99999
+    assert stats.binom.sf(39, 40, needed) == pytest.approx(sizing.COUNT_CONFIDENCE, abs=1e-9)
+
+
+@pytest.mark.parametrize("unary_bits", [0, 8])
+def test_behavioural_yield_of_unsegmented_arrays(proof, unary_bits):
+    spec = changed(proof, unary_bits=unary_bits)
+    assert sizing.behavioural_yield(spec, 0.0) == 1.0
+    assert 0.0 <= sizing.behavioural_yield(spec, 0.03, samples=200) <= 1.0

@@ -1,9 +1,9 @@
 """Characterise a kit's transistors with ngspice and write the device table that the sizing reads.
 
-We write one ngspice deck a folder under build/kit-table/<kit>/ and run the decks in batch, at most three at a
-time. The nominal sweeps run first, because the mismatch and output-conductance decks bias their devices at the
-gate voltages found there. The raw files are read strictly, the EKV, Early and Pelgrom figures are fitted, and
-the table is written whole as a Python module beside this one.
+We write one ngspice deck a folder under build/kit-table/<kit>/ and run the decks in batch, as many at a time as
+the cores and a memory budget allow. The nominal sweeps run first, because the mismatch and output-conductance
+decks bias their devices at the gate voltages found there. The raw files are read strictly, the EKV, Early and
+Pelgrom figures are fitted, and the table is written whole as a Python module beside this one.
 """
 
 import argparse
@@ -14,6 +14,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -30,8 +31,12 @@ BUILD = ROOT / "build" / "kit-table" / "sky130A"
 BOLTZMANN_OVER_Q = 8.617333262e-5
 EPSILON_0 = 8.8541878128e-12
 
-PARALLEL_RUNS = 3
+PARALLEL_RUNS = 8
 RUN_MINUTES = 30
+# A deck starts only while the estimates of those running leave room for its own. The estimate is a base and a
+# share of each transistor instance, MB, as measured on the mismatch decks.
+MEMORY_MB = {"combined": (50.0, 0.8), "ngspice": (150.0, 0.03)}
+MEMORY_BUDGET_MB = 14000.0
 
 # devices and sizes, um
 NMOS = sky130a.NMOS
@@ -42,6 +47,17 @@ SHORT_W = 1.0
 SHORT_LENGTHS = (0.35, 0.5, 1.0, 2.0)
 REFERENCE = (1.1, 8.8)
 PMOS_MISMATCH_L = 0.5
+# Unit lengths beyond the first six run in decks and seeds of their own, so that the first six keep their draws.
+# The table's other sections already hold the short W 1.0 device under the 2 um key, so 2 um at W 1.5 is
+# tabulated for mismatch only. The combined library bins the nfet no longer than 20.2 um, so 20 um is the
+# longest unit that both libraries model.
+OUTER_LENGTHS = (2.0, 20.0)
+
+# devices at their own size for the guard terms of the VB2 window, (W, L)
+SIZES = {
+    NMOS: ((0.5, 0.5), (0.5, 1.0), (0.5, 2.0), (1.0, 1.0), (1.0, 4.0), (1.5, 10.0)),
+    PMOS: ((0.42, 0.5), (0.84, 0.5), (1.0, 1.0), (1.0, 4.0), (2.0, 4.0)),
+}
 
 # libraries and corners
 LIBRARIES = {
@@ -64,9 +80,15 @@ EARLY_SWEEP = (0.15, 1.05, 0.01)
 EARLY_POINTS = tuple(round(0.2 + 0.1 * step, 1) for step in range(9))
 
 # currents, named as the table's keys
-UNIT_CURRENTS = {"100e-9": 100e-9, "20e-9": 20e-9}
-CASCODE_CURRENT = ("1.6e-6", 1.6e-6)
-PMOS_CURRENTS = {"100e-9": 100e-9, "1.6e-6": 1.6e-6}
+# Every deck runs the groups in this order, each after those before it, so that a group added at the end can't
+# move the figures of the others. The size decks sweep the gate once for each group.
+CURRENT_GROUPS = (
+    ("10e-9", "20e-9", "50e-9", "100e-9", "200e-9", "500e-9", "1e-6", "2e-6", "5e-6", "10e-6"),
+    ("1e-9", "2e-9", "5e-9"),
+)
+CURRENTS = {key: float(key) for key in sorted((key for group in CURRENT_GROUPS for key in group), key=float)}
+PELGROM_CURRENTS = {NMOS: ("100e-9", "20e-9"), PMOS: ("100e-9", "1.6e-6")}
+PMOS_POINT_CURRENTS = {**CURRENTS, "1.6e-6": 1.6e-6}
 
 # mismatch sampling
 # The combined library copies every bin into each instance, some 0.8 MB apiece, so its typical deck takes 3 GB.
@@ -75,15 +97,39 @@ SEEDS = {
     ("combined", "tt"): 1301, ("combined", "ss"): 1302, ("combined", "ff"): 1303,
     ("ngspice", "tt"): 2301, ("ngspice", "ss"): 2302, ("ngspice", "ff"): 2303,
 }
-# nfet and pfet figures at each operating point of the mismatch decks
-OPERATING_POINTS = (("100e-9", "100e-9"), ("20e-9", "1.6e-6"), ("strong", "strong"))
+OUTER_SEEDS = {
+    ("combined", "tt"): 1311, ("combined", "ss"): 1312, ("combined", "ff"): 1313,
+    ("ngspice", "tt"): 2311, ("ngspice", "ss"): 2312, ("ngspice", "ff"): 2313,
+}
+SIZE_SEEDS = {
+    ("combined", "tt", NMOS): 1401, ("combined", "ss", NMOS): 1402, ("combined", "ff", NMOS): 1403,
+    ("ngspice", "tt", NMOS): 2401, ("ngspice", "ss", NMOS): 2402, ("ngspice", "ff", NMOS): 2403,
+    ("combined", "tt", PMOS): 1411, ("combined", "ss", PMOS): 1412, ("combined", "ff", PMOS): 1413,
+    ("ngspice", "tt", PMOS): 2411, ("ngspice", "ss", PMOS): 2412, ("ngspice", "ff", PMOS): 2413,
+}
+# nfet and pfet figures at each operating point of the unit mismatch decks, None where that polarity rests
+# The points run in this order, each reached by alter from the one before, so new points go at the end where
+# they can't change the figures of those before them.
+OPERATING_POINTS = (
+    ("100e-9", "100e-9"), ("20e-9", "1.6e-6"), ("strong", "strong"),
+    ("10e-9", "10e-9"), (None, "20e-9"), ("50e-9", "50e-9"), ("200e-9", "200e-9"), ("500e-9", "500e-9"),
+    ("1e-6", "1e-6"), ("2e-6", "2e-6"), ("5e-6", "5e-6"), ("10e-6", "10e-6"),
+    ("1e-9", "1e-9"), ("2e-9", "2e-9"), ("5e-9", "5e-9"),
+)
+# gate sweep of the devices at their own size, V
+# A point is tabulated only where its nominal gate lies the margin inside the sweep, so that every instance
+# crosses the current within it.
+SIZE_SWEEP_STEP = 0.002
+SIZE_SWEEP_MARGIN = 0.15
 
 # off current of the pfet switch
 OFF_CORNER = "ff"
 OFF_SUPPLY = 1.98
 OFF_DROP = 0.255
 OFF_WIDTHS = (0.42, 0.84)
-OFF_LENGTHS = (0.15, 0.35, 0.5, 0.75, 1.0)
+# The lengths from 1.5 um run in a deck of their own, so that the first deck's solution can't move with them.
+OFF_DECKS = {"off_current": (0.15, 0.35, 0.5, 0.75, 1.0), "off_current_long": (1.5, 2.0)}
+OFF_LENGTHS = tuple(l for lengths in OFF_DECKS.values() for l in lengths)
 OFF_GATES = (1.98, 1.62)
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -315,6 +361,46 @@ def relative_sigma(currents, what):
     return sigma
 
 
+def gates_for_currents(vgs, currents, target, what):
+    """The gate voltage at which each instance's swept current reaches target, interpolating log current.
+
+    currents holds one row of the sweep for each instance. Every row must rise throughout and cross target.
+    """
+    vgs, currents = np.asarray(vgs, float), np.asarray(currents, float)
+    if vgs.ndim != 1 or vgs.size < 2 or currents.ndim != 2 or currents.shape[1] != vgs.size:
+        raise CharacteriseError(f"{what}: {currents.shape} currents for a sweep of {vgs.size} points")
+    if np.any(np.diff(vgs) <= 0):
+        raise CharacteriseError(f"{what}: the gate sweep does not rise")
+    if not np.all(np.isfinite(currents)) or np.any(currents <= 0):
+        raise CharacteriseError(f"{what}: the swept currents are not all positive")
+    log_current = np.log(currents)
+    if np.any(np.diff(log_current, axis=1) <= 0):
+        raise CharacteriseError(f"{what}: a current does not rise with the gate voltage")
+
+    level = math.log(target)
+    missed = int(np.count_nonzero((log_current[:, 0] >= level) | (log_current[:, -1] < level)))
+    if missed:
+        raise CharacteriseError(f"{what}: {missed} of {len(currents)} instances do not cross {target:g} A "
+                                f"between {vgs[0]:g} V and {vgs[-1]:g} V")
+    above = np.argmax(log_current >= level, axis=1)
+    rows = np.arange(len(currents))
+    low, high = log_current[rows, above - 1], log_current[rows, above]
+    return vgs[above - 1] + (level - low) / (high - low) * (vgs[above] - vgs[above - 1])
+
+
+def gate_sigma(gates, what):
+    """Sample standard deviation of the instances' gate voltages, V."""
+    gates = np.asarray(gates, float)
+    if gates.size < 2 or not np.all(np.isfinite(gates)):
+        raise CharacteriseError(f"{what}: {gates.size} gate voltages, not all finite")
+    distinct = np.unique(gates).size
+    sigma = float(np.std(gates, ddof=1))
+    if distinct < gates.size or sigma < 1e-6:
+        raise CharacteriseError(f"{what}: {distinct} distinct gate voltages of {gates.size}, sigma {sigma:.2g} V; "
+                                "mismatch is off or the instances share a draw")
+    return sigma
+
+
 def fit_pelgrom(points):
     """A_VT (V um), A_K (um) and the rms relative error of sigma(ID)/ID = sqrt(A_K^2 + (gm/ID A_VT)^2) / sqrt(WL).
 
@@ -377,6 +463,14 @@ class Deck:
     name: str
     text: str
     outputs: tuple
+    megabytes: float = 0.0
+
+
+def _deck(name, lines, outputs, library):
+    """A deck with the memory estimate of its library and its count of transistor instances."""
+    base, share = MEMORY_MB[library]
+    instances = sum(1 for line in lines if line.startswith("X"))
+    return Deck(name, "\n".join(lines), tuple(outputs), base + share * instances)
 
 
 def _header(title, library, section, celsius, seed=None):
@@ -397,13 +491,16 @@ UNIT_DEVICES = tuple(Device(NMOS, UNIT_W, l) for l in UNIT_LENGTHS)
 CASCODE_DEVICES = tuple(Device(NMOS, SHORT_W, l) for l in SHORT_LENGTHS)
 REFERENCE_DEVICE = Device(NMOS, *REFERENCE)
 PMOS_MISMATCH_DEVICE = Device(PMOS, SHORT_W, PMOS_MISMATCH_L)
+OUTER_DEVICES = tuple(Device(NMOS, UNIT_W, l) for l in OUTER_LENGTHS)
+OUTER_FITTED = tuple(device for device in OUTER_DEVICES if device.l not in SHORT_LENGTHS)
+EARLY_DEVICES = (*UNIT_DEVICES, *CASCODE_DEVICES, *OUTER_FITTED)
+SIZE_DEVICES = {model: tuple(Device(model, w, l) for w, l in sizes) for model, sizes in SIZES.items()}
 
 
-def nominal_deck(library, corner):
-    """Gate sweeps without mismatch: saturated for EKV, with source-body bias, and at the mismatch drain voltages."""
+def _nominal_sources(library, corner, title):
     section, celsius = CORNERS[corner]
-    lines = _header(f"nominal gate sweeps, {library} library, {section} at {celsius:g} C", library, section, celsius)
-    lines += [
+    lines = _header(f"{title}, {library} library, {section} at {celsius:g} C", library, section, celsius)
+    return lines + [
         f"Vdd vdd 0 {SUPPLY}",
         "Vsweep sweep 0 0",
         # the pfet gate sits the swept voltage below the supply, so one sweep serves both polarities
@@ -415,7 +512,11 @@ def nominal_deck(library, corner):
         f"Vstrong_n strong_n 0 {STRONG_V}",
         f"Vstrong_p strong_p 0 {_number(SUPPLY - STRONG_V)}",
     ]
-    for device in EKV_DEVICES:
+
+
+def _ekv_instances(devices):
+    lines = []
+    for device in devices:
         if device.letter == "n":
             lines += _instance(f"ekv_{device.name}", device, "ekv_n", "sweep", "0", "0")
         else:
@@ -426,36 +527,84 @@ def nominal_deck(library, corner):
         level = _name(vsb)
         lines += [f"Vsource_{level} source_{level} 0 {vsb}", f"Vgate_{level} gate_{level} sweep {vsb}",
                   f"Vdrain_{level} drain_{level} 0 {_number(vsb + EKV_VDS)}"]
-        for device in EKV_DEVICES:
+        for device in devices:
             if device.letter == "n":
                 lines += _instance(f"body{level}_{device.name}", device, f"drain_{level}", f"gate_{level}", f"source_{level}", "0")
+    return lines
 
-    for device in (*UNIT_DEVICES, *CASCODE_DEVICES, REFERENCE_DEVICE):
-        lines += _instance(f"bias_{device.name}", device, "bias_n", "sweep", "0", "0")
-    lines += _instance(f"bias_{PMOS_MISMATCH_DEVICE.name}", PMOS_MISMATCH_DEVICE, "bias_p", "pgate", "vdd", "vdd")
+
+def _bias_instances(devices):
+    lines = []
+    for device in devices:
+        if device.letter == "n":
+            lines += _instance(f"bias_{device.name}", device, "bias_n", "sweep", "0", "0")
+        else:
+            lines += _instance(f"bias_{device.name}", device, "bias_p", "pgate", "vdd", "vdd")
+    return lines
+
+
+def _sweep_control(output):
+    start, stop, step = SWEEP
+    return _control([f"dc vsweep {start} {stop} {step}", f"write {output}"])
+
+
+def nominal_deck(library, corner):
+    """Gate sweeps without mismatch: saturated for EKV, with source-body bias, and at the mismatch drain voltages."""
+    lines = _nominal_sources(library, corner, "nominal gate sweeps")
+    lines += _ekv_instances(EKV_DEVICES)
+    lines += _bias_instances((*UNIT_DEVICES, *CASCODE_DEVICES, REFERENCE_DEVICE, PMOS_MISMATCH_DEVICE))
     for device in UNIT_DEVICES:
         lines += _instance(f"strong_{device.name}", device, "strong_n", "sweep", "0", "0")
     lines += _instance(f"strong_{PMOS_MISMATCH_DEVICE.name}", PMOS_MISMATCH_DEVICE, "strong_p", "pgate", "vdd", "vdd")
-    start, stop, step = SWEEP
-    lines += _control([f"dc vsweep {start} {stop} {step}", "write sweep.raw"])
-    return Deck(f"nominal_{library}_{corner}", "\n".join(lines), ("sweep.raw",))
+    lines += _sweep_control("sweep.raw")
+    return _deck(f"nominal_{library}_{corner}", lines, ("sweep.raw",), library)
 
 
-def mismatch_deck(library, corner, bias):
-    """SAMPLES instances of each device, each drawing its own mismatch, at every operating point in turn.
+def sizes_nominal_deck(library, corner):
+    """Nominal gate sweeps of the outer unit lengths and of the devices at their own size, in a deck apart from
+    the first so that the figures of that deck's devices don't move with these."""
+    lines = _nominal_sources(library, corner, "nominal gate sweeps of the outer lengths and the sizes")
+    lines += _ekv_instances(OUTER_FITTED)
+    lines += _bias_instances((*OUTER_DEVICES, *SIZE_DEVICES[NMOS], *SIZE_DEVICES[PMOS]))
+    lines += _sweep_control("sweep.raw")
+    return _deck(f"nominal_sizes_{library}_{corner}", lines, ("sweep.raw",), library)
 
-    bias maps (device, current key) to the nominal gate-source voltage of that library and corner.
+
+def _plan(nfets, pfets, points, bias):
+    """The drain voltage and the (device, current key) pairs biased at each operating point that biases any.
+
+    The reference device holds its 100e-9 gate throughout, and a pair without a nominal gate is left at rest.
     """
-    section, celsius = CORNERS[corner]
-    seed = SEEDS[library, corner]
-    lines = _header(f"mismatch, {library} library, {section}_mm at {celsius:g} C, seed {seed}", library,
-                    f"{section}_mm", celsius, seed)
-    lines += [f"Vdd vdd 0 {SUPPLY}", f"Vdrain_n drain_n 0 {BIAS_VDS}", f"Vdrain_p drain_p 0 {_number(SUPPLY - BIAS_VDS)}"]
+    plan = []
+    for nfet_point, pfet_point in points:
+        held = []
+        for devices, point in ((nfets, nfet_point), (pfets, pfet_point)):
+            if point is None:
+                continue
+            for device in devices:
+                key = "100e-9" if device == REFERENCE_DEVICE else point
+                if (device, key) in bias:
+                    held.append((device, key))
+        if held:
+            plan.append((STRONG_V if nfet_point == "strong" else BIAS_VDS, held))
+    return plan
+
+
+def _mismatch_devices(corner):
     nfets = list(UNIT_DEVICES)
     pfets = []
     if corner == TYPICAL:
         nfets.append(REFERENCE_DEVICE)
         pfets.append(PMOS_MISMATCH_DEVICE)
+    return nfets, pfets
+
+
+def _point_deck(name, title, library, corner, seed, nfets, pfets, plan, bias):
+    """SAMPLES instances of each device, each drawing its own mismatch, at every operating point of plan in turn."""
+    section, celsius = CORNERS[corner]
+    lines = _header(f"{title}, {library} library, {section}_mm at {celsius:g} C, seed {seed}", library,
+                    f"{section}_mm", celsius, seed)
+    lines += [f"Vdd vdd 0 {SUPPLY}", f"Vdrain_n drain_n 0 {BIAS_VDS}", f"Vdrain_p drain_p 0 {_number(SUPPLY - BIAS_VDS)}"]
     for device in nfets:
         lines.append(f"Vgate_{device.name} gate_{device.name} 0 0")
         for sample in range(SAMPLES):
@@ -467,40 +616,139 @@ def mismatch_deck(library, corner, bias):
 
     # Each point is reached by alter, which keeps every instance's draw; a reset would draw again.
     steps = []
-    for number, (nfet_point, pfet_point) in enumerate(OPERATING_POINTS):
-        drain = STRONG_V if nfet_point == "strong" else BIAS_VDS
+    for number, (drain, held) in enumerate(plan):
         steps += [f"alter vdrain_n dc = {_number(drain)}", f"alter vdrain_p dc = {_number(SUPPLY - drain)}"]
-        for device in nfets:
-            point = "100e-9" if device == REFERENCE_DEVICE else nfet_point
-            steps.append(f"alter vgate_{device.name} dc = {_number(bias[device, point])}")
-        for device in pfets:
-            steps.append(f"alter vgate_{device.name} dc = {_number(SUPPLY - bias[device, pfet_point])}")
+        for device, key in held:
+            gate = bias[device, key] if device.letter == "n" else SUPPLY - bias[device, key]
+            steps.append(f"alter vgate_{device.name} dc = {_number(gate)}")
         steps += ["op", f"write point{number}.raw"]
     lines += _control(steps)
-    return Deck(f"mismatch_{library}_{corner}", "\n".join(lines), tuple(f"point{number}.raw" for number in range(len(OPERATING_POINTS))))
+    return _deck(name, lines, [f"point{number}.raw" for number in range(len(plan))], library)
 
 
-def early_deck(bias):
-    """Drain sweeps of the unit and cascode lengths, each gate held where the nominal current flows at BIAS_VDS."""
+def mismatch_deck(library, corner, bias):
+    """The unit lengths, the reference and, at the typical corner, the pfet at every operating point.
+
+    bias maps (device, current key) to the nominal gate-source voltage of that library and corner.
+    """
+    nfets, pfets = _mismatch_devices(corner)
+    plan = _plan(nfets, pfets, OPERATING_POINTS, bias)
+    return _point_deck(f"mismatch_{library}_{corner}", "mismatch", library, corner, SEEDS[library, corner],
+                       nfets, pfets, plan, bias)
+
+
+def _outer_points():
+    return tuple((key, None) for group in CURRENT_GROUPS for key in group)
+
+
+def outer_mismatch_deck(library, corner, bias):
+    """The outer unit lengths at every current of the grid, with seeds of their own."""
+    plan = _plan(OUTER_DEVICES, (), _outer_points(), bias)
+    return _point_deck(f"mismatch_outer_{library}_{corner}", "mismatch of the outer unit lengths", library, corner,
+                       OUTER_SEEDS[library, corner], OUTER_DEVICES, (), plan, bias)
+
+
+def _size_points(model, bias):
+    """The current keys of the grid at which each size of model is biased, as (number, group, key, devices)."""
+    points = []
+    for group, keys in enumerate(CURRENT_GROUPS):
+        for key in keys:
+            devices = [device for device in SIZE_DEVICES[model] if (device, key) in bias]
+            if devices:
+                points.append((len(points), group, key, devices))
+    return points
+
+
+def _sweep_output(group):
+    return "sweep.raw" if group == 0 else f"sweep{group}.raw"
+
+
+def size_sweep(bias, model):
+    """Start, stop and step of the gate sweep that brackets every nominal gate of model by SIZE_SWEEP_MARGIN."""
+    gates = [gate for (device, _), gate in bias.items() if device.model == model]
+    if not gates:
+        raise CharacteriseError(f"no size of {model} can be biased on the grid")
+    start = max(0.0, math.floor((min(gates) - SIZE_SWEEP_MARGIN) * 100) / 100)
+    stop = min(SUPPLY, math.ceil((max(gates) + SIZE_SWEEP_MARGIN) * 100) / 100)
+    return start, stop, SIZE_SWEEP_STEP
+
+
+def size_deck(library, corner, model, bias):
+    """SAMPLES instances of each size of one model. Each group of currents has a gate sweep for sigma(VGS), then
+    the nominal gate of each of its currents in turn for sigma(ID).
+
+    bias maps (device, current key) to the nominal gate-source voltage, for the points to be tabulated only.
+    """
+    section, celsius = CORNERS[corner]
+    seed = SIZE_SEEDS[library, corner, model]
+    letter = SIZE_DEVICES[model][0].letter
+    lines = _header(f"mismatch of the {letter}fet sizes, {library} library, {section}_mm at {celsius:g} C, seed {seed}",
+                    library, f"{section}_mm", celsius, seed)
+    lines += [f"Vdd vdd 0 {SUPPLY}", "Vsweep sweep 0 0"]
+    if letter == "n":
+        lines.append(f"Vdrain drain 0 {BIAS_VDS}")
+    else:
+        lines.append(f"Vdrain drain 0 {_number(SUPPLY - BIAS_VDS)}")
+    for device in SIZE_DEVICES[model]:
+        # each size's gate is the sweep plus an offset of its own, zero while sweeping
+        if letter == "n":
+            lines.append(f"Vgate_{device.name} gate_{device.name} sweep 0")
+            source, body = "0", "0"
+        else:
+            lines += [f"Vgate_{device.name} vsg_{device.name} sweep 0", f"Egate_{device.name} vdd gate_{device.name} vsg_{device.name} 0 1"]
+            source, body = "vdd", "vdd"
+        for sample in range(SAMPLES):
+            lines += _instance(f"mm{sample}_{device.name}", device, "drain", f"gate_{device.name}", source, body)
+
+    # alter keeps each instance's draw from the sweeps through every operating point
+    steps, outputs = [], []
+    points = _size_points(model, bias)
+    for group, keys in enumerate(CURRENT_GROUPS):
+        chosen = [point for point in points if point[1] == group]
+        if not chosen:
+            continue
+        if outputs:
+            steps += [f"alter vgate_{device.name} dc = 0" for device in SIZE_DEVICES[model]]
+        start, stop, step = size_sweep({point: gate for point, gate in bias.items() if point[1] in keys}, model)
+        steps += [f"dc vsweep {_number(start)} {_number(stop)} {_number(step)}", f"write {_sweep_output(group)}",
+                  "alter vsweep dc = 0"]
+        outputs.append(_sweep_output(group))
+        for number, _, key, devices in chosen:
+            steps += [f"alter vgate_{device.name} dc = {_number(bias[device, key])}" for device in devices]
+            steps += ["op", f"write point{number}.raw"]
+            outputs.append(f"point{number}.raw")
+    lines += _control(steps)
+    return _deck(f"sizes_{library}_{corner}_{letter}fet", lines, outputs, library)
+
+
+def early_deck(bias, key):
+    """Drain sweeps at one current of the grid, each gate held where the nominal current flows at BIAS_VDS."""
     section, celsius = CORNERS[TYPICAL]
-    lines = _header(f"drain sweeps, {NOMINAL_LIBRARY} library, {section} at {celsius:g} C", NOMINAL_LIBRARY, section, celsius)
+    lines = _header(f"drain sweeps at {key} A, {NOMINAL_LIBRARY} library, {section} at {celsius:g} C", NOMINAL_LIBRARY,
+                    section, celsius)
     lines.append(f"Vsweep drain 0 {BIAS_VDS}")
-    for device, point in [(device, "100e-9") for device in UNIT_DEVICES] + [(device, CASCODE_CURRENT[0]) for device in CASCODE_DEVICES]:
-        lines.append(f"Vgate_{device.name} gate_{device.name} 0 {_number(bias[device, point])}")
+    for device in EARLY_DEVICES:
+        if (device, key) not in bias:
+            continue
+        lines.append(f"Vgate_{device.name} gate_{device.name} 0 {_number(bias[device, key])}")
         lines += _instance(f"early_{device.name}", device, "drain", f"gate_{device.name}", "0", "0")
     start, stop, step = EARLY_SWEEP
     lines += _control([f"dc vsweep {start} {stop} {step}", "write drain.raw"])
-    return Deck("early", "\n".join(lines), ("drain.raw",))
+    return _deck(f"early_{key}", lines, ("drain.raw",), NOMINAL_LIBRARY)
 
 
 def _off_tag(gate, drop, device):
     return f"off_{_name(gate)}_{_name(drop)}_{device.name}"
 
 
-def off_deck():
-    """Off pfet switches at every gate level, source level, width and length, body at the supply."""
+def off_deck(name):
+    """Off pfet switches at every gate level, source level and width, at the lengths of one deck of OFF_DECKS,
+    body at the supply."""
     section, celsius = CORNERS[OFF_CORNER]
-    lines = _header(f"switch off current, {NOMINAL_LIBRARY} library, {section} at {celsius:g} C", NOMINAL_LIBRARY, section, celsius)
+    title = "switch off current"
+    if name != "off_current":
+        title += f" at L = {', '.join(f'{l:g}' for l in OFF_DECKS[name])} um"
+    lines = _header(f"{title}, {NOMINAL_LIBRARY} library, {section} at {celsius:g} C", NOMINAL_LIBRARY, section, celsius)
     lines.append(f"Vbody body 0 {OFF_SUPPLY}")
     for drop in (0.0, OFF_DROP):
         lines += [f"Vsource_{_name(drop)} source_{_name(drop)} 0 {_number(OFF_SUPPLY - drop)}",
@@ -509,12 +757,12 @@ def off_deck():
         lines.append(f"Vgate_{_name(gate)} gate_{_name(gate)} 0 {_number(gate)}")
         for drop in (0.0, OFF_DROP):
             for w in OFF_WIDTHS:
-                for l in OFF_LENGTHS:
+                for l in OFF_DECKS[name]:
                     device = Device(PMOS, w, l)
                     lines += _instance(_off_tag(gate, drop, device), device, f"drain_{_name(drop)}", f"gate_{_name(gate)}",
                                        f"source_{_name(drop)}", "body")
     lines += _control(["op", "write off.raw"])
-    return Deck("off_current", "\n".join(lines), ("off.raw",))
+    return _deck(name, lines, ("off.raw",), NOMINAL_LIBRARY)
 
 
 # showmod cuts model names short, so a bin is known by its size limits
@@ -536,7 +784,7 @@ def cards_deck(library):
             lines += _instance(tag, device, "0", "gate", "vdd", "vdd")
         steps += [f"echo card {tag}", f"showmod m.x{tag}.m{device.model} : {' '.join(CARD_PARAMETERS)}"]
     lines += _control(steps)
-    return Deck(f"cards_{library}", "\n".join(lines), ())
+    return _deck(f"cards_{library}", lines, (), library)
 
 
 # runs
@@ -578,15 +826,59 @@ def run_deck(deck, folder):
     return Run(done.stdout, outputs, seconds)
 
 
+class _Memory:
+    """The estimated megabytes of the decks running, held within a budget."""
+
+    def __init__(self, budget):
+        self.free = budget
+        self.stopped = False
+        self.condition = threading.Condition()
+
+    def take(self, deck):
+        with self.condition:
+            self.condition.wait_for(lambda: self.stopped or self.free >= deck.megabytes)
+            if self.stopped:
+                raise CharacteriseError(f"{deck.name}: not started, since another deck failed")
+            self.free -= deck.megabytes
+
+    def give(self, deck):
+        with self.condition:
+            self.free += deck.megabytes
+            self.condition.notify_all()
+
+    def stop(self):
+        with self.condition:
+            self.stopped = True
+            self.condition.notify_all()
+
+
 def run_decks(decks, folder):
-    """Run decks at most PARALLEL_RUNS at a time; the first failure cancels those not yet started."""
+    """Run decks at most PARALLEL_RUNS at a time within MEMORY_BUDGET_MB; the first failure cancels those not yet started.
+
+    The largest decks are queued first, so that the small ones fill the room they leave.
+    """
+    for deck in decks:
+        if deck.megabytes > MEMORY_BUDGET_MB:
+            raise CharacteriseError(f"{deck.name}: an estimated {deck.megabytes:.0f} MB exceeds the budget of "
+                                    f"{MEMORY_BUDGET_MB:.0f} MB; split the deck")
+    memory = _Memory(MEMORY_BUDGET_MB)
+
+    def run(deck):
+        memory.take(deck)
+        try:
+            return run_deck(deck, folder / deck.name)
+        finally:
+            memory.give(deck)
+
     results = {}
     with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-        futures = {pool.submit(run_deck, deck, folder / deck.name): deck.name for deck in decks}
+        queued = sorted(decks, key=lambda deck: -deck.megabytes)
+        futures = {pool.submit(run, deck): deck.name for deck in queued}
         try:
             for future in concurrent.futures.as_completed(futures):
                 results[futures[future]] = future.result()
         except BaseException:
+            memory.stop()
             pool.shutdown(wait=True, cancel_futures=True)
             raise
     return results
@@ -726,39 +1018,91 @@ def _stage(name, decks, folder, times):
     return runs
 
 
-def _nominal_biases(raw, corner):
-    """Nominal gate-source voltage and gm/ID of every biased device and current."""
+def _grid_biases(raw, devices, below, currents=CURRENTS, required=()):
+    """Nominal gate-source voltage and gm/ID of each device at each current its sweep crosses.
+
+    A current that the sweep does not reach is left out, and so is one that it carries already at its start, which
+    is added to the set below. A required current is always sought, and one that the sweep misses raises.
+    """
     sweep = raw["v(v-sweep)"]
     bias = {}
+    for device in devices:
+        current = _current(raw, f"bias_{device.name}")
+        for key, target in currents.items():
+            if key not in required and current[0] >= target:
+                below.add((device, key))
+            elif key in required or np.any(current >= target):
+                bias[device, key] = gate_for_current(sweep, current, target)
+    return bias
+
+
+def _nominal_biases(raw, corner, below):
+    """Nominal gate-source voltage and gm/ID of every device of the unit mismatch and drain decks."""
+    sweep = raw["v(v-sweep)"]
+    bias = _grid_biases(raw, UNIT_DEVICES, below, required=PELGROM_CURRENTS[NMOS])
     for device in UNIT_DEVICES:
-        for key, current in UNIT_CURRENTS.items():
-            bias[device, key] = gate_for_current(sweep, _current(raw, f"bias_{device.name}"), current)
         bias[device, "strong"] = (STRONG_V, gm_over_id(sweep, _current(raw, f"strong_{device.name}"), STRONG_V))
-    for device in CASCODE_DEVICES:
-        bias[device, CASCODE_CURRENT[0]] = gate_for_current(sweep, _current(raw, f"bias_{device.name}"), CASCODE_CURRENT[1])
+    bias.update(_grid_biases(raw, CASCODE_DEVICES, below))
     if corner == TYPICAL:
-        bias[REFERENCE_DEVICE, "100e-9"] = gate_for_current(sweep, _current(raw, f"bias_{REFERENCE_DEVICE.name}"), 100e-9)
-        for key, current in PMOS_CURRENTS.items():
-            bias[PMOS_MISMATCH_DEVICE, key] = gate_for_current(sweep, _current(raw, f"bias_{PMOS_MISMATCH_DEVICE.name}"), current)
+        bias.update(_grid_biases(raw, (REFERENCE_DEVICE,), below, {"100e-9": 100e-9}, required=("100e-9",)))
+        bias.update(_grid_biases(raw, (PMOS_MISMATCH_DEVICE,), below, PMOS_POINT_CURRENTS, required=PELGROM_CURRENTS[PMOS]))
         bias[PMOS_MISMATCH_DEVICE, "strong"] = (
             STRONG_V, gm_over_id(sweep, _current(raw, f"strong_{PMOS_MISMATCH_DEVICE.name}"), STRONG_V))
     return bias
 
 
-def _sigmas(runs, library, corner):
-    """sigma(ID)/ID of every device and operating point of one mismatch deck."""
-    run = runs[f"mismatch_{library}_{corner}"]
+def _inside_sweep(gate):
+    return gate - SIZE_SWEEP_MARGIN >= 0.0 and gate + SIZE_SWEEP_MARGIN <= SUPPLY
+
+
+def _within_sweep(sizes):
+    """The gates of the sizes at the points that both libraries bias SIZE_SWEEP_MARGIN or more inside 0 V and the
+    supply."""
+    usable = {}
+    for case, bias in sizes.items():
+        corner = case[1]
+        usable[case] = {point: gate for point, (gate, _) in bias.items()
+                        if all(point in sizes[library, corner] and _inside_sweep(sizes[library, corner][point][0])
+                               for library in LIBRARIES)}
+    return usable
+
+
+def _point_sigmas(run, plan, what):
+    """sigma(ID)/ID of each (device, current key) of plan, read at the first point that biases it."""
     found = {}
-    for number, (nfet_point, pfet_point) in enumerate(OPERATING_POINTS):
+    for number, (_, held) in enumerate(plan):
         raw = run.outputs[f"point{number}.raw"]
-        devices = [(device, nfet_point) for device in UNIT_DEVICES]
-        if corner == TYPICAL:
-            devices.append((PMOS_MISMATCH_DEVICE, pfet_point))
-            if number == 0:
-                devices.append((REFERENCE_DEVICE, "100e-9"))
-        for device, point in devices:
+        for device, key in held:
+            if (device, key) in found:
+                continue
             currents = [float(_current(raw, f"mm{sample}_{device.name}")[0]) for sample in range(SAMPLES)]
-            found[device, point] = relative_sigma(currents, f"{library} {corner} W={device.w} L={device.l} at {point}")
+            found[device, key] = relative_sigma(currents, f"{what} W={device.w} L={device.l} at {key}")
+    return found
+
+
+def _sigmas(runs, library, corner, bias):
+    """sigma(ID)/ID of every device and operating point of the unit and outer mismatch decks."""
+    nfets, pfets = _mismatch_devices(corner)
+    what = f"{library} {corner}"
+    found = _point_sigmas(runs[f"mismatch_{library}_{corner}"], _plan(nfets, pfets, OPERATING_POINTS, bias), what)
+    found.update(_point_sigmas(runs[f"mismatch_outer_{library}_{corner}"],
+                               _plan(OUTER_DEVICES, (), _outer_points(), bias), what))
+    return found
+
+
+def _size_sigmas(run, model, bias, what):
+    """sigma(ID)/ID at the nominal gate and sigma(VGS) at the current, V, of each size and point of one size deck."""
+    found = {}
+    for number, group, key, devices in _size_points(model, bias):
+        sweep = run.outputs[_sweep_output(group)]
+        gate = sweep["v(v-sweep)"]
+        raw = run.outputs[f"point{number}.raw"]
+        for device in devices:
+            label = f"{what} W={device.w} L={device.l} at {key}"
+            currents = [float(_current(raw, f"mm{sample}_{device.name}")[0]) for sample in range(SAMPLES)]
+            swept = np.array([_current(sweep, f"mm{sample}_{device.name}") for sample in range(SAMPLES)])
+            gates = gates_for_currents(gate, swept, CURRENTS[key], label)
+            found[device, key] = (relative_sigma(currents, label), gate_sigma(gates, label))
     return found
 
 
@@ -783,22 +1127,39 @@ def characterise():
     times = []
 
     # nominal sweeps, off current and model cards
-    first = [nominal_deck(library, corner) for corner in CORNERS for library in LIBRARIES]
-    first += [off_deck(), *(cards_deck(library) for library in LIBRARIES)]
+    cases = [(library, corner) for corner in CORNERS for library in LIBRARIES]
+    first = [nominal_deck(library, corner) for library, corner in cases]
+    first += [sizes_nominal_deck(library, corner) for library, corner in cases]
+    first += [*(off_deck(name) for name in OFF_DECKS), *(cards_deck(library) for library in LIBRARIES)]
     runs = _stage("nominal sweeps, off current and model cards", first, BUILD, times)
     start = time.monotonic()
-    biases = {(library, corner): _nominal_biases(runs[f"nominal_{library}_{corner}"].outputs["sweep.raw"], corner)
-              for library in LIBRARIES for corner in CORNERS}
+    biases, outer, sizes, below = {}, {}, {}, {}
+    for library, corner in cases:
+        below[library, corner] = set()
+        biases[library, corner] = _nominal_biases(runs[f"nominal_{library}_{corner}"].outputs["sweep.raw"], corner,
+                                                  below[library, corner])
+        raw = runs[f"nominal_sizes_{library}_{corner}"].outputs["sweep.raw"]
+        outer[library, corner] = _grid_biases(raw, OUTER_DEVICES, below[library, corner])
+        sizes[library, corner] = _grid_biases(raw, (*SIZE_DEVICES[NMOS], *SIZE_DEVICES[PMOS]), below[library, corner])
+    usable = _within_sweep(sizes)
     fit_seconds = time.monotonic() - start
 
     # mismatch and drain sweeps
     gates = {case: {key: value[0] for key, value in bias.items()} for case, bias in biases.items()}
-    second = [mismatch_deck(library, corner, gates[library, corner]) for corner in CORNERS for library in LIBRARIES]
-    second.append(early_deck(gates[NOMINAL_LIBRARY, TYPICAL]))
+    outer_gates = {case: {key: value[0] for key, value in bias.items()} for case, bias in outer.items()}
+    second = []
+    for library, corner in cases:
+        second += [mismatch_deck(library, corner, gates[library, corner]),
+                   outer_mismatch_deck(library, corner, outer_gates[library, corner])]
+        for model in SIZES:
+            chosen = {point: gate for point, gate in usable[library, corner].items() if point[0].model == model}
+            second.append(size_deck(library, corner, model, chosen))
+    early = {**gates[NOMINAL_LIBRARY, TYPICAL], **outer_gates[NOMINAL_LIBRARY, TYPICAL]}
+    second += [early_deck(early, key) for key in CURRENTS]
     runs.update(_stage("mismatch and drain sweeps", second, BUILD, times))
 
     start = time.monotonic()
-    table = build_table(runs, biases, root, version[0])
+    table = build_table(runs, biases, outer, sizes, below, root, version[0])
     write_table(table, TABLE_FILE)
     fit_seconds += time.monotonic() - start
     times.append(("fits and table", fit_seconds, {}))
@@ -811,29 +1172,78 @@ def characterise():
     print(f"kit-table: wrote {TABLE_FILE.relative_to(ROOT)}")
 
 
-def build_table(runs, biases, root, version):
-    nominal = runs[f"nominal_{NOMINAL_LIBRARY}_{TYPICAL}"].outputs["sweep.raw"]
-    sweep = nominal["v(v-sweep)"]
+def _left_out(section, device, corner, key, reason):
+    return {"section": section, "model": device.model, "w": device.w, "l": device.l, "corner": corner, "current": key,
+            "reason": reason}
+
+
+def _unreached(library):
+    return f"the {library} library's nominal sweep does not reach the current by {SUPPLY:g} V"
+
+
+def _below_start(library):
+    return f"the {library} library's nominal gate for the current lies below the sweep's start at {SWEEP[0]:g} V"
+
+
+def _unbiased(library, below):
+    return _below_start(library) if below else _unreached(library)
+
+
+def _why_left_out(biases, below, device, corner, key, margin=None):
+    """Why a point has no figure: a nominal sweep that does not cross its current, or a gate too near either end
+    of the size sweep's range."""
+    reasons = []
+    for library in LIBRARIES:
+        bias = biases[library, corner]
+        if (device, key) not in bias:
+            reasons.append(_unbiased(library, (device, key) in below[library, corner]))
+        elif margin is not None and bias[device, key][0] + margin > SUPPLY:
+            reasons.append(f"the {library} library's nominal gate of {bias[device, key][0]:.3f} V lies within "
+                           f"{margin:g} V of {SUPPLY:g} V")
+        elif margin is not None and bias[device, key][0] - margin < 0.0:
+            reasons.append(f"the {library} library's nominal gate of {bias[device, key][0]:.3f} V lies within "
+                           f"{margin:g} V of 0 V")
+    if not reasons:
+        raise CharacteriseError(f"W={device.w} L={device.l} at {key}, {corner}: biased in both libraries but not measured")
+    if reasons == [_unreached(library) for library in LIBRARIES]:
+        return f"neither library's nominal sweep reaches the current by {SUPPLY:g} V"
+    if reasons == [_below_start(library) for library in LIBRARIES]:
+        return f"both libraries' nominal gates for the current lie below the sweep's start at {SWEEP[0]:g} V"
+    return ", and ".join(reasons)
+
+
+def build_table(runs, biases, outer, sizes, below, root, version):
+    """The table from the runs, with biases, outer and sizes the nominal (gate, gm/ID) of each library and corner
+    for the devices of the unit decks, the outer lengths and the devices at their own size, and below the points
+    of each whose gate lies below the nominal sweep's start."""
     nfet, pfet = {}, {}
+    usable = _within_sweep(sizes)
+    left_out = []
+
+    def nominal(device, corner):
+        deck = "nominal_sizes" if device in OUTER_FITTED else "nominal"
+        return runs[f"{deck}_{NOMINAL_LIBRARY}_{corner}"].outputs["sweep.raw"]
 
     # EKV at the typical corner and threshold at the others
-    for device in EKV_DEVICES:
+    for device in (*EKV_DEVICES, *OUTER_FITTED):
         target = nfet if device.letter == "n" else pfet
-        fit = fit_ekv(sweep, _current(nominal, f"ekv_{device.name}"), device.w, device.l, CORNERS[TYPICAL][1])
+        raw = nominal(device, TYPICAL)
+        fit = fit_ekv(raw["v(v-sweep)"], _current(raw, f"ekv_{device.name}"), device.w, device.l, CORNERS[TYPICAL][1])
         target.setdefault("ekv", {})[device.l] = {"w": device.w, **{key: _significant(value, 5 if key != "fit_error" else 2)
                                                                for key, value in fit.items()}}
         for corner in CORNERS:
             if corner == TYPICAL:
                 continue
-            raw = runs[f"nominal_{NOMINAL_LIBRARY}_{corner}"].outputs["sweep.raw"]
+            raw = nominal(device, corner)
             vt = fit_ekv(raw["v(v-sweep)"], _current(raw, f"ekv_{device.name}"), device.w, device.l, CORNERS[corner][1])["vt"]
             target.setdefault("vt_corners", {}).setdefault(device.l, {})[corner] = _significant(vt)
 
     # body effect of the nfet
-    for device in EKV_DEVICES:
+    for device in (*EKV_DEVICES, *OUTER_FITTED):
         if device.letter != "n":
             continue
-        thresholds = [fit_ekv(sweep, _current(nominal, f"body{_name(vsb)}_{device.name}"), device.w, device.l,
+        raw = nominal(device, TYPICAL)
+        thresholds = [fit_ekv(raw["v(v-sweep)"], _current(raw, f"body{_name(vsb)}_{device.name}"), device.w, device.l,
                               CORNERS[TYPICAL][1])["vt"] for vsb in BODY_VSB]
         slope = np.polyfit(BODY_VSB, thresholds, 1)[0]
         if slope <= 0:
@@ -841,10 +1251,14 @@ def build_table(runs, biases, root, version):
         nfet.setdefault("body_effect", {})[device.l] = _significant(slope, 4)
 
     # Early voltage
-    drain = runs["early"].outputs["drain.raw"]
-    typical_bias = biases[NOMINAL_LIBRARY, TYPICAL]
-    for devices, key in ((UNIT_DEVICES, "100e-9"), (CASCODE_DEVICES, CASCODE_CURRENT[0])):
-        for device in devices:
+    typical_bias = {**biases[NOMINAL_LIBRARY, TYPICAL], **outer[NOMINAL_LIBRARY, TYPICAL]}
+    for key in CURRENTS:
+        drain = runs[f"early_{key}"].outputs["drain.raw"]
+        for device in EARLY_DEVICES:
+            if (device, key) not in typical_bias:
+                reason = _unbiased(NOMINAL_LIBRARY, (device, key) in below[NOMINAL_LIBRARY, TYPICAL])
+                left_out.append(_left_out("early_voltage", device, TYPICAL, key, reason))
+                continue
             voltages = early_voltages(drain["v(v-sweep)"], _current(drain, f"early_{device.name}"), EARLY_POINTS)
             nfet.setdefault("early_voltage", {}).setdefault(key, {})[device.l] = {
                 "w": device.w, "vgs": _significant(typical_bias[device, key][0]),
@@ -864,36 +1278,38 @@ def build_table(runs, biases, root, version):
             target[key] = _significant(values[0], 4)
 
     # off current of the switch
-    off = runs["off_current"].outputs["off.raw"]
+    off = {l: runs[name].outputs["off.raw"] for name, lengths in OFF_DECKS.items() for l in lengths}
     for gate in OFF_GATES:
         for w in OFF_WIDTHS:
             for l in OFF_LENGTHS:
                 device = Device(PMOS, w, l)
-                worst = max(abs(float(_current(off, _off_tag(gate, drop, device))[0])) for drop in (0.0, OFF_DROP))
+                worst = max(abs(float(_current(off[l], _off_tag(gate, drop, device))[0])) for drop in (0.0, OFF_DROP))
                 pfet.setdefault("off_current", {}).setdefault(gate, {}).setdefault(w, {})[l] = _significant(worst, 4)
 
-    # mismatch
-    sigmas = {(library, corner): _sigmas(runs, library, corner) for library in LIBRARIES for corner in CORNERS}
+    # mismatch of the units
+    gates = {case: {point: gate for point, (gate, _) in {**biases[case], **outer[case]}.items()} for case in biases}
+    sigmas = {(library, corner): _sigmas(runs, library, corner, gates[library, corner])
+              for library in LIBRARIES for corner in CORNERS}
     for corner in CORNERS:
-        key = "sigma_id_sqrt_wl" if corner == TYPICAL else "sigma_id_sqrt_wl_corners"
-        for device in UNIT_DEVICES:
-            for point in UNIT_CURRENTS:
-                entry = {library: _significant(sigmas[library, corner][device, point] * math.sqrt(device.w * device.l), 4)
-                         for library in LIBRARIES}
-                entry["design"] = max(entry.values())
-                place = nfet.setdefault(key, {})
-                if corner != TYPICAL:
-                    place = place.setdefault(corner, {})
-                place.setdefault(point, {})[device.l] = entry
-    device = PMOS_MISMATCH_DEVICE
-    for point in PMOS_CURRENTS:
-        entry = {library: _significant(sigmas[library, TYPICAL][device, point] * math.sqrt(device.w * device.l), 4)
-                 for library in LIBRARIES}
-        entry["design"] = max(entry.values())
-        pfet.setdefault("sigma_id_sqrt_wl", {}).setdefault(point, {})[device.l] = entry
+        section = "sigma_id_sqrt_wl" if corner == TYPICAL else "sigma_id_sqrt_wl_corners"
+        place = nfet.setdefault(section, {})
+        if corner != TYPICAL:
+            place = place.setdefault(corner, {})
+        cases = [(device, key) for key in CURRENTS for device in (*UNIT_DEVICES, *OUTER_DEVICES)]
+        if corner == TYPICAL:
+            cases += [(PMOS_MISMATCH_DEVICE, key) for key in CURRENTS]
+        for device, key in cases:
+            if any((device, key) not in sigmas[library, corner] for library in LIBRARIES):
+                left_out.append(_left_out(section, device, corner, key, _why_left_out(gates, below, device, corner, key)))
+                continue
+            entry = {library: _significant(sigmas[library, corner][device, key] * math.sqrt(device.w * device.l), 4)
+                     for library in LIBRARIES}
+            entry["design"] = max(entry.values())
+            target = place if device.model == NMOS else pfet.setdefault("sigma_id_sqrt_wl", {})
+            target.setdefault(key, {})[device.l] = entry
 
-    for target, devices, points in ((nfet, UNIT_DEVICES, (*UNIT_CURRENTS, "strong")),
-                                    (pfet, (PMOS_MISMATCH_DEVICE,), (*PMOS_CURRENTS, "strong"))):
+    for target, devices in ((nfet, UNIT_DEVICES), (pfet, (PMOS_MISMATCH_DEVICE,))):
+        points = (*PELGROM_CURRENTS[devices[0].model], "strong")
         fits = {}
         for library in LIBRARIES:
             data = [(device.w * device.l, biases[library, TYPICAL][device, point][1], sigmas[library, TYPICAL][device, point])
@@ -904,6 +1320,27 @@ def build_table(runs, biases, root, version):
         target["pelgrom"] = fits
 
     reference = {library: _significant(sigmas[library, TYPICAL][REFERENCE_DEVICE, "100e-9"], 4) for library in LIBRARIES}
+
+    # mismatch of each device at its own size
+    for model, target in ((NMOS, nfet), (PMOS, pfet)):
+        letter = SIZE_DEVICES[model][0].letter
+        found = {(library, corner): _size_sigmas(runs[f"sizes_{library}_{corner}_{letter}fet"], model, usable[library, corner],
+                                                 f"{library} {corner}")
+                 for library in LIBRARIES for corner in CORNERS}
+        for device in SIZE_DEVICES[model]:
+            entry = {"w": device.w, "l": device.l, "sigma_id": {}, "sigma_vgs": {}}
+            for corner in CORNERS:
+                for key in CURRENTS:
+                    if any((device, key) not in found[library, corner] for library in LIBRARIES):
+                        reason = _why_left_out(sizes, below, device, corner, key, SIZE_SWEEP_MARGIN)
+                        left_out.append(_left_out("mismatch_at_size", device, corner, key, reason))
+                        continue
+                    for figure, index in (("sigma_id", 0), ("sigma_vgs", 1)):
+                        values = {library: _significant(found[library, corner][device, key][index], 4) for library in LIBRARIES}
+                        values["design"] = max(values.values())
+                        entry[figure].setdefault(corner, {})[key] = values
+            target.setdefault("mismatch_at_size", {})[f"{device.w:g}x{device.l:g}"] = entry
+
     bins = read_cards(runs["cards_ngspice"].log, [f"card_{device.name}" for device in CARD_DEVICES], CARD_PARAMETERS)
     by_model = {}
     for device in (*UNIT_DEVICES, *CASCODE_DEVICES, REFERENCE_DEVICE, PMOS_MISMATCH_DEVICE):
@@ -927,6 +1364,8 @@ def build_table(runs, biases, root, version):
             "cgdo": "F/um of width",
             "cf": "F/um of width",
             "sigma_id_sqrt_wl": "sigma(ID)/ID times sqrt(W L), um",
+            "sigma_id": "sigma(ID)/ID",
+            "sigma_vgs": "V, of VSG for the pfet",
             "a_vt": "V um",
             "a_k": "um",
             "off_current": "A",
@@ -934,6 +1373,7 @@ def build_table(runs, biases, root, version):
         "ekv": {"vds": EKV_VDS, "window": list(EKV_WINDOW),
                 "form": "ID = I_S * ln(1 + exp((VGS - vt) / (2 n UT)))^2 with the source at the body, fitted over I_S times window"},
         "body_effect": {"vsb": list(BODY_VSB), "vds": EKV_VDS},
+        "currents": list(CURRENTS),
         "early_voltage": {"bias": f"gate held where ID is the named current at VDS = {BIAS_VDS} V", "corner": TYPICAL},
         "capacitance": "read from the model card that ngspice resolves for each size (showmod): "
                        "cox = epsrox * eps0 / toxe, cgdo and cf as given",
@@ -951,13 +1391,42 @@ def build_table(runs, biases, root, version):
             "strong_inversion": {"vgs": STRONG_V, "vds": STRONG_V},
             "sigma": "sample standard deviation over the mean",
             "design": "the larger of the two libraries",
-            "pelgrom_points": {NMOS: [*UNIT_CURRENTS, "strong"], PMOS: [*PMOS_CURRENTS, "strong"]},
+            "pelgrom_points": {model: [*points, "strong"] for model, points in PELGROM_CURRENTS.items()},
+            "grid": "the currents of the grid beyond the Pelgrom points are further operating points of the same decks, "
+                    "reached by alter after them, so that each instance keeps its draw from one current to the next. "
+                    "The groups of currents run in the order listed, each after the one before",
+            "groups": [list(group) for group in CURRENT_GROUPS],
+            "outer_lengths": {
+                "w": UNIT_W, "l": list(OUTER_LENGTHS),
+                "seeds": {library: {corner: OUTER_SEEDS[library, corner] for corner in CORNERS} for library in LIBRARIES},
+                "note": "run in decks of their own. 2 um at W 1.5 is tabulated in sigma_id_sqrt_wl only, since ekv, vt_corners, "
+                        "body_effect and early_voltage hold the short W 1.0 device under the 2 um key. The combined "
+                        "library's nfet bins end at L = 20.2 um, so no unit is tabulated longer than 20 um",
+            },
             "reference": {"w": REFERENCE[0], "l": REFERENCE[1], "current": "100e-9", "corner": TYPICAL,
                           "sigma_id": reference},
             "draws": "each instance draws its own AGAUSS(0, 1, 1) for each varied parameter when MC_MM_SWITCH is 1, "
                      "scaled by the constant over sqrt(l w mult) with l and w in um; the toxe constant is a fraction of toxe",
             "models": {"combined": combined_mismatch(root), "ngspice": ngspice_mismatch(root, by_model)},
         },
+        "mismatch_at_size": {
+            "sizes": {model: [f"{w:g}x{l:g}" for w, l in sizes] for model, sizes in SIZES.items()},
+            "samples": SAMPLES,
+            "seeds": {model: {library: {corner: SIZE_SEEDS[library, corner, model] for corner in CORNERS} for library in LIBRARIES}
+                      for model in SIZES},
+            "bias": {NMOS: f"VDS {BIAS_VDS} V, source and body at 0", PMOS: f"VSD {BIAS_VDS} V, source and body at {SUPPLY:g} V"},
+            "sigma_id": "sample standard deviation over the mean of ID at an operating point with the gate where the nominal "
+                        "run of the same library and corner gives the current",
+            "sigma_vgs": f"sample standard deviation of the gate voltage at which each instance carries the current. A dc "
+                         f"sweep of the common gate in {SIZE_SWEEP_STEP * 1000:g} mV steps for each group of currents gives "
+                         "each instance's ID(VGS), and log ID is interpolated linearly between the two points that straddle "
+                         "the current",
+            "sweep": f"from {SIZE_SWEEP_MARGIN:g} V below the group's lowest nominal gate to {SIZE_SWEEP_MARGIN:g} V above its "
+                     f"highest, within 0 to {SUPPLY:g} V. A point is tabulated only where the nominal gates of both libraries "
+                     f"lie {SIZE_SWEEP_MARGIN:g} V or more inside 0 to {SUPPLY:g} V",
+            "design": "the larger of the two libraries",
+        },
+        "left_out": left_out,
     }
     return {"meta": meta, NMOS: nfet, PMOS: pfet}
 

@@ -12,12 +12,18 @@ MIN_W = 0.42
 MIN_L = 0.15
 GRID = 0.005
 
+# highest supply of the 1.8 V core devices, the ff corner's
+SUPPLY_MAX = 1.98
+
 # sizing choices: the unit's width sets the array's column pitch
 UNIT_WIDTH = 1.5
-UNIT_LENGTHS = (4.0, 16.0)
+UNIT_LENGTHS = (4.0, 20.0)
 UNIT_LENGTH_STEP = 0.5
+UNIT_WIDTH_STEP = 0.5
+UNIT_MAX_WIDTH = 12.0
 CASCODE_LENGTHS = (0.5, 1.0, 2.0)
 CASCODE_START_W = 0.5
+CASCODE_MAX_W = 16.0
 # VB2 can rise no closer to VDDA than the PMOS mirror that feeds its diode allows
 BIAS_HEADROOM = 0.2
 # switches and dummies no shorter than this, against off leakage at the hot corner
