@@ -12,7 +12,8 @@ Sizing
 ------
 
 ``beacon-weights size specs/dac8_sky130.py`` runs the steps of the thesis's design strategy (Section 3.1)
-in its order. The figures below are from that command at commit 61fce97, with the committed kit table.
+in its order, one function a step. The figures below are from that command at commit 635e16a, with the
+committed kit table. The sizing itself takes 0.1 s after 1.7 s of start-up.
 
 .. list-table::
    :header-rows: 1
@@ -38,23 +39,100 @@ in its order. The figures below are from that command at commit 61fce97, with th
      - I_LSB is fixed. Quantisation noise is 712 times the thermal noise at 125 C, against the 10 of (3.2).
    * - 3.1.5
      - output resistance
-     - R_LSB of at least 4.40 GOhm holds (3.4) to 0.5 LSB at 1.98 V.
+     - R_LSB of at least 0.65 GOhm holds (3.4) to 0.5 LSB. At that resistance the end-point INL of OUTN - OUTP
+       over all codes is 1.9e-4 LSB, and (2.18) gives an SFDR of 120.2 dB.
    * - 3.1.6
      - current source
      - VB1 = 0.596 V at tt, inversion coefficient 0.83.
    * - 3.1.7
-     - cascode, switch, VB2
-     - Cascode 0.5/0.5 um, switches 0.84/0.5 um, dummies 0.42/0.5 um. VB2 = 1.165 V, in the window of
-       0.910 to 1.420 V at 1.62 V with mismatch at the guard S. The upper edge is the highest VB2 that the
-       bias generator can make.
+     - switch
+     - Switches 0.84/0.5 um and dummies 0.42/0.5 um, the shortest length whose off leakage at 125 C, with VDDD
+       0.36 V below VDDA, costs no more than 0.25 LSB for 19 slices (0.146 LSB).
+   * - 3.1.7
+     - cascode and VB2
+     - Cascode 0.5/0.5 um. VB2 = 1.170 V, in the window of 0.919 to 1.420 V at 1.62 V with mismatch at the
+       guard S. The upper edge is the highest VB2 that the bias generator can make.
 
-The sizing then asserts its invariants. With VDDA - VDDD at 0.36 V, the off leakage of 19 slices costs
-0.15 LSB, and with the output resistance the total is 0.29 LSB of the 0.5 LSB share. The three-pole
-settling model gives 62.6 ns, and the feedthrough estimate is 0.10 mV through the overlap and 0.52 mV
-from the channel for one switch.
+The sizing then asserts its invariants. The output resistance and the off leakage together cost 0.165 LSB of
+the 0.5 LSB share. The three-pole settling model gives 62.9 ns, and the feedthrough estimate is 0.10 mV
+through the overlap and 0.52 mV from the channel for one switch.
 
-The square-law form of (3.1) asks 158 um2 for the same unit, because the unit sits in moderate inversion,
-where 2/(VGS - Vt) overstates gm/ID. The sizing uses the kit table's measured sigma(ID)/ID x sqrt(WL) instead.
+The first reading of (2.17) kept a V_DD G_LSB X current, which is a gain error, and asked 4.40 GOhm of the
+LSB source. The segment_rout row keeps the 275 MOhm that came from that reading. The square-law form of
+(3.1) asks 158 um2 for the unit, because the unit sits in moderate inversion, where 2/(VGS - Vt) overstates
+gm/ID. The sizing uses the kit table's measured sigma(ID)/ID x sqrt(WL) instead.
+
+The guards on the VB2 window combine the terms of (2.28) and (2.33) as a root-sum-square of their one-sigma
+magnitudes, times S. The cascode's own threshold term, 13.2 mV at its own size and current in the kit table,
+dominates both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Guard
+     - Value
+   * - lower, every term at +S sigma with its sign, as first read
+     - 19.0 mV at commit bcd1d2c, from the Pelgrom constant, and 26.5 mV with the kit table's sigma at the cascode's size
+   * - lower, root-sum-square
+     - 28.0 mV
+   * - upper, root-sum-square
+     - 32.2 mV
+
+Kit table
+---------
+
+``make kit-table KIT=sky130A`` characterises the kit's transistors in ngspice with both model libraries and
+writes ``beacon_weights/kits/sky130a_table.py``. It tabulates the Early voltage at every length and the unit
+mismatch at unit lengths from 2 to 20 um, on a grid of currents from 1 nA to 10 uA at 1, 2 and 5 a decade,
+and the sizing interpolates in log current. A device of another width is read at the tabulated width's current
+of the same density. The mismatch of the cascode, switch and bias sizes at their own bias is tabulated as the
+spread of VGS at a fixed current and of ID at a fixed gate, at all three corners. The off current of the
+switch covers lengths from 0.15 to 2 um. Points that a device can't be biased at are listed in the table's
+meta and left out. The last run took 8.5 minutes, with 12.4 GB at the peak over all ngspice processes, and
+two runs wrote the same table byte for byte.
+
+Other specs
+-----------
+
+``make sweep`` sizes the 36 specs of ``tests/cases/spec_sweep.py`` in 3.1 s. They cover 6 to 10 bits with
+unary bits from none to all, I_LSB from 5 nA to 1 uA, both supply limits, update rates from 100 kS/s to
+20 MS/s, yield targets up to 0.99999, and the 6-bit trim design. Each spec is sized with its invariants
+asserted, or refused by the step and the inequality that fails, with the figure. ``tests/test_sweep.py`` holds
+every case to its expected outcome. At commit 635e16a, 28 are sized and 8 are refused.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 10 65
+
+   * - Case
+     - Step
+     - Reason
+   * - 1.2 V supply
+     - 3.1.7
+     - The window is closed. The switch does not conduct at the lowest output (VSG 0.83 V against |Vt| 1.04 V
+       at ss), so the upper edge falls far below the lower edge of 0.919 V.
+   * - 10 bits at 100 nA and 10 kOhm
+     - 3.1.7
+     - The same, with a full-scale drop of 1.02 V.
+   * - 10 bits at 20 and 50 nA
+     - 3.1.7
+     - The cascode of a 32 or 64 unit segment can't reach the g'm that keeps the node-2 pole five times above
+       the output pole (15.1 against 25.2 uS, and 18.6 against 21.7 uS).
+   * - 5 nA with 200 kOhm at 1 MS/s
+     - 3.1.3
+     - The output pole needs 1,247 ns to settle against the 1,000 ns period.
+   * - 20 MS/s
+     - 3.1.3
+     - 62 ns against 50 ns.
+   * - supply tolerance of 15%
+     - kit
+     - 2.07 V exceeds the 1.98 V of the 1.8 V core devices.
+   * - 0.5 nA
+     - 3.1.2
+     - Below the kit table's 1 nA.
+
+The trim design (3 + 3 bits, 20 nA, 50 kOhm loads, 100 kS/s) sizes to a unit of 1.5/16 um, a cascode of
+0.5/0.5 um and switches of 0.84/1 um, where the leakage at the supply skew sets the length.
 
 Cells
 -----
@@ -113,8 +191,8 @@ skew, and the segment bench drives the off gate from the lowest VDDD.
 Sign-off
 --------
 
-``signoff run signoff/dac8_sky130.toml`` on a clean clone of commit 61fce97 ended in SIGNOFF OPEN, with drc,
-lvs, pex, lock and faults passing. The figures below are from that run.
+``signoff run signoff/dac8_sky130.toml``, run by ``.ci/run`` on a clean clone of commit 635e16a, ended in
+SIGNOFF OPEN, with drc, lvs, pex, lock and faults passing. The figures below are from that run.
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +212,8 @@ lvs, pex, lock and faults passing. The figures below are from that run.
 
 The segment bench holds 16 units and one slice on their extracted netlists, with VB1 from one more unit wired
 as a diode and fed with 100 nA, VB2 from the sizing, and OUTP pulled to its full-scale level by a stand-in
-current of 239 x I_LSB. Its rows are the project's own and hold at tt, ss_cold and ff_hot.
+current of 239 x I_LSB. Its rows are the project's own and hold at tt, ss_cold and ff_hot. VB2 moved from
+1.165 to 1.170 V at that commit, with the new guards.
 
 .. list-table::
    :header-rows: 1
@@ -151,9 +230,9 @@ current of 239 x I_LSB. Its rows are the project's own and hold at tt, ss_cold a
      - 1.565 to 1.594 uA
    * - segment_rout
      - at least 275 MOhm
-     - 956 MOhm
+     - 962 MOhm
      - ss_cold
-     - 956 to 1,594 MOhm
+     - 962 to 1,601 MOhm
    * - off_switch_leakage
      - at most 1.3 nA
      - 0.774 nA
@@ -162,8 +241,8 @@ current of 239 x I_LSB. Its rows are the project's own and hold at tt, ss_cold a
 
 Two of these figures were also computed another way. The kit table gives 0.771 nA for the same off switch,
 from a separate ngspice run on a lone device, against 0.774 nA on the extracted slice. The sizing's model of
-the segment's output resistance gives 0.96 GOhm from the tt figures of the kit table, and the bench measured
-0.96 GOhm at ss_cold and 1.59 GOhm at tt.
+the segment's output resistance gives 1.10 GOhm from the tt figures of the kit table, with the cascode read at
+its own current density, and the bench measured 0.96 GOhm at ss_cold and 1.60 GOhm at tt.
 
 The planted fault ``cascode_short_l`` draws the cascode 0.1 um shorter in the layout only, and LVS refuses it
 ("XMcas is nfet_01v8 W=0.5 L=0.5 in the schematic and W=0.5 L=0.4 in the layout").
