@@ -6,7 +6,7 @@ PYTHON ?= build/venv/bin/python
 VENV_STAMP = build/venv/.installed
 SIGNOFF ?= signoff
 
-.PHONY: all build size netlist layout benches sweep test pytest signoff kit-table clean
+.PHONY: all build size netlist layout benches sweep test pytest signoff check-models kit-table clean
 
 all: build
 
@@ -30,11 +30,15 @@ pytest: $(VENV_STAMP)
 signoff: build
 	$(SIGNOFF) run signoff/$(DESIGN).toml
 
+check-models: build
+	$(PYTHON) -m beacon_weights.checks.models specs/$(DESIGN).py
+
 # each stage prints its own time for CI's record
 test:
 	@t=$$(date +%s); $(MAKE) --no-print-directory $(VENV_STAMP) && echo "stage python environment: $$(( $$(date +%s) - t )) s"
 	@t=$$(date +%s); $(MAKE) --no-print-directory build && echo "stage build: $$(( $$(date +%s) - t )) s"
 	@t=$$(date +%s); $(MAKE) --no-print-directory pytest && echo "stage pytest: $$(( $$(date +%s) - t )) s"
+	@t=$$(date +%s); $(PYTHON) -m beacon_weights.checks.models specs/$(DESIGN).py && echo "stage check-models: $$(( $$(date +%s) - t )) s"
 	@t=$$(date +%s); $(SIGNOFF) run signoff/$(DESIGN).toml && echo "stage signoff: $$(( $$(date +%s) - t )) s"
 
 kit-table: $(VENV_STAMP)

@@ -30,18 +30,20 @@ def size(args):
 
 
 def netlist(args):
-    from beacon_weights.netlist import cells
+    from beacon_weights import netlist as netlister
+    from beacon_weights.cells import CELLS
     spec = specs.load(args.spec)
     sizes = _sizing(spec, args.build)["devices"]
-    for path in cells.write(kits.load(spec.kit), sizes, spec.name, _build_folder(spec, args.build) / "spice"):
+    for path in netlister.write(kits.load(spec.kit), sizes, spec.name, _build_folder(spec, args.build) / "spice", CELLS):
         print(f"wrote {path}")
 
 
 def layout(args):
     from beacon_weights import layout as tiler
+    from beacon_weights.cells import CELLS
     spec = specs.load(args.spec)
     sizes = _sizing(spec, args.build)["devices"]
-    for path in tiler.write(kits.load(spec.kit), sizes, spec.name, _build_folder(spec, args.build) / "gds"):
+    for path in tiler.write(kits.load(spec.kit), sizes, spec.name, _build_folder(spec, args.build) / "gds", CELLS):
         print(f"wrote {path}")
 
 

@@ -68,6 +68,30 @@ settling_transform = Pout * P3 * P2 / ((s + Pout) * (s + P3) * (s + P2)) * (1 / 
 settling_response = sp.Add(*(sp.inverse_laplace_transform(term, s, t)
                              for term in sp.Add.make_args(sp.apart(settling_transform, s))))  # (2.37)
 
+# 2.8.3 the output that loses a steered current has no inner node, so it follows its own pole alone
+Poff = sp.Symbol("P_off", positive=True)
+settling_off = 1 - sp.exp(-Poff * t)
+
+# 2.8.3 poles of (2.37). P_out and P_3 are the roots of the output and node 3 together, with the outputs' own
+# capacitance C_out beside CL. The text's 1/(RL CL) and 1/((RL + r_sw) C3) take each node alone, which leaves
+# the capacitance that follows the output through the on switch out of the output pole.
+Cout, C3, C2, Rsw, gm_cas = sp.symbols("C_out C_3 C_2 r_sw g_m_cas", positive=True)
+_linear = RL * (CL + Cout + C3) + Rsw * C3
+_square = RL * (CL + Cout) * Rsw * C3
+_root = sp.sqrt(_linear**2 - 4 * _square)
+output_pole = 2 / (_linear + _root)
+node3_pole = (_linear + _root) / (2 * _square)
+node2_pole = gm_cas / C2
+off_pole = 1 / (RL * (CL + Cout))
+
+# 2.8.3 r_DS^SW of a switch in triode from the EKV fit, with voltages taken from the body: the slope of
+# I_S (F(x_s) - F(x_d)) at V_DS = 0, where F(x) = ln(1 + e^x)^2 and x_s is the pinch-off less the source
+Vgb, Vsb, Vt_sw, n_sw, UT, Ispec = sp.symbols("V_GB V_SB Vt_SW n_SW U_T I_S", positive=True)
+_source = ((Vgb - Vt_sw) / n_sw - Vsb) / (2 * UT)
+switch_conductance = Ispec / UT * sp.log(1 + sp.exp(_source)) / (1 + sp.exp(-_source))
+# 2.8.4 the overdrive of (2.39) as the EKV inversion charge over Cox, n (V_P - V_S)
+channel_overdrive = Vgb - Vt_sw - n_sw * Vsb
+
 # 3.1.2 smallest unit area for a unit sigma at guard S
 area_square_law = (S / sigma * (AK + 2 * AVT / Vov))**2  # (3.1)
 area_from_table = (S * sp.Symbol("sigma_sqrt_wl", positive=True) / sigma)**2  # (3.1) with the kit table's sigma x sqrt(WL)
@@ -90,7 +114,9 @@ SECTIONS = {
     "feedthrough_overlap": "2.8.4 (2.38)", "feedthrough_channel": "2.8.4 (2.39)",
     "area_square_law": "3.1.2 (3.1)", "area_from_table": "3.1.2 (3.1)", "noise_condition": "3.1.4 (3.2)",
     "vb2_max_design": "3.1.7 (3.5)", "Cgd_cs": "3.1.4 (3.3)", "settling_response": "2.8.3 (2.37)",
-    "sfdr_rout": "2.8.0.1 (2.18)",
+    "sfdr_rout": "2.8.0.1 (2.18)", "settling_off": "2.8.3 (2.37)", "output_pole": "2.8.3 (2.37)",
+    "node3_pole": "2.8.3 (2.37)", "node2_pole": "2.8.3 (2.37)", "off_pole": "2.8.3 (2.37)", "switch_conductance": "2.8.3 (2.37)",
+    "channel_overdrive": "2.8.4 (2.39)",
 }
 
 
@@ -185,32 +211,72 @@ def rout_linearity(G_LSB, I_LSB, R_L, N):
 
 # 2.8.3 (2.37) on a time grid
 _settling_response = sp.lambdify((t, Pout, P3, P2, gamma2), settling_response, "numpy")
+_settling_off = sp.lambdify((t, Poff), settling_off, "numpy")
 
 
-def settling_time(P_out, P_3, P_2, gamma_2, tolerance):
-    """Last time, in seconds, at which (2.37) lies more than tolerance from its final value of 1."""
-    poles = [_number(name, value) for name, value in (("P_out", P_out), ("P_3", P_3), ("P_2", P_2))]
-    charge = _number("gamma_2", gamma_2, least=-math.inf)
-    limit = _number("tolerance", tolerance)
-    if limit >= 1:
-        raise ValueError(f"tolerance must be below the final value of 1, not {tolerance!r}")
-
+def _distinct(poles):
     # The residue form loses digits as two poles meet, so we refuse poles closer than one part per million.
     for index, pole in enumerate(poles):
         for other in poles[index + 1:]:
             if abs(pole - other) <= 1e-6 * max(pole, other):
                 raise ValueError(f"(2.37) needs distinct poles, not {pole:g} and {other:g}")
 
+
+def _tolerance(tolerance):
+    limit = _number("tolerance", tolerance)
+    if limit >= 1:
+        raise ValueError(f"tolerance must be below the final value of 1, not {tolerance!r}")
+    return limit
+
+
+def _last_outside(response, slowest, limit):
+    """Last time at which response lies more than limit from 1, searched over 20 time constants of the slowest pole."""
     def error(time):
-        return abs(_settling_response(time, *poles, charge) - 1) - limit
+        return np.abs(response(time) - 1) - limit
 
     # last grid point outside, then the crossing after it
-    grid = np.linspace(0.0, 20 / poles[0], 4001)
+    grid = np.linspace(0.0, 20 / slowest, 4001)
     outside = np.flatnonzero(error(grid) > 0)
     last = outside[-1]
     if last == grid.size - 1:
         raise ValueError(f"(2.37) has not settled to {limit:g} within 20 / P_out = {grid[-1]:.3g} s")
     return optimize.brentq(error, grid[last], grid[last + 1], xtol=1e-6 * grid[1])
+
+
+def settling_time(P_out, P_3, P_2, gamma_2, tolerance):
+    """Last time, in seconds, at which (2.37) lies more than tolerance from its final value of 1."""
+    poles = [_number(name, value) for name, value in (("P_out", P_out), ("P_3", P_3), ("P_2", P_2))]
+    charge = _number("gamma_2", gamma_2, least=-math.inf)
+    limit = _tolerance(tolerance)
+    _distinct(poles)
+    return _last_outside(lambda time: _settling_response(time, *poles, charge), poles[0], limit)
+
+
+def differential_settling_time(P_on, P_off, slices, tolerance):
+    """Last time at which OUTN - OUTP lies more than tolerance from its final value, both outputs' steps taken as 1.
+
+    The output that gains the current follows (2.37) with each slice's P_3, P_2 and gamma_2, weighted by the
+    slice's share of the step; the output that loses it follows its own pole. slices holds (share, P_3, P_2,
+    gamma_2), and the shares add up to 1.
+    """
+    gaining, losing = _number("P_on", P_on), _number("P_off", P_off)
+    limit = _tolerance(tolerance)
+    if not slices:
+        raise ValueError("a step needs at least one slice")
+    terms = []
+    for share, p3, p2, charge in slices:
+        poles = [gaining, _number("P_3", p3), _number("P_2", p2)]
+        _distinct(poles)
+        terms.append((_number("share", share), poles, _number("gamma_2", charge, least=-math.inf)))
+    total = sum(share for share, _, _ in terms)
+    if abs(total - 1) > 1e-9:
+        raise ValueError(f"the slices' shares add up to {total:.6g}, not 1")
+
+    def response(time):
+        gained = sum(share * _settling_response(time, *poles, charge) for share, poles, charge in terms)
+        return (gained + _settling_off(time, losing)) / 2
+
+    return _last_outside(response, min(gaining, losing), limit)
 
 
 # 2.8.1 VB2 window guards as a root-sum-square of the (2.28) and (2.33) terms

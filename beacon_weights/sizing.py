@@ -8,13 +8,16 @@ behaviour comes from the kit's fitted table and every expression from beacon_wei
 
 import json
 import math
+import tomllib
+from collections import Counter
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 from scipy import optimize, stats
 
 from beacon_weights import kits
-from beacon_weights.equations import FORMS, rout_linearity, settling_time, vb2_lower_guard, vb2_upper_guard
+from beacon_weights.equations import FORMS, differential_settling_time, rout_linearity, vb2_lower_guard, vb2_upper_guard
 from beacon_weights.kits.device import BOLTZMANN, KELVIN, Device, thermal_voltage
 
 # confidence that a run of the yield row's samples meets its count
@@ -26,6 +29,8 @@ MONTE_CARLO_SEED = 7
 POLE_RATIO = 5.0
 # corner temperatures, C
 HOT, COLD, TYPICAL = 125.0, -40.0, 27.0
+# the designs' locked limits, whose corners the models are evaluated at
+LIMITS = Path(__file__).resolve().parent.parent / "signoff"
 
 
 class SizingError(ValueError):
@@ -326,10 +331,12 @@ def cascode(spec, kit, earlier):
     v_out_low = low - spec.full_scale_drop
     cap = low - kit.kit.BIAS_HEADROOM
 
-    # the switch at the slow corner and the lowest output
+    # The switch at the slow corner and the lowest output, from the EKV slope at zero drain-source voltage, with
+    # its gate at VSS and its body at VDDA. The square law gave a quarter of what ngspice measures there.
     sw_fit = pmos.ekv(switch_l, "ss")
     overdrive = v_out_low - abs(sw_fit["vt"])
-    mu_cox_p = sw_fit["i_spec"] / (2 * sw_fit["n"] * thermal_voltage(COLD) ** 2)
+    on_resistance = 1 / FORMS["switch_conductance"](V_GB=low, V_SB=low - v_out_low, Vt_SW=sw_fit["vt"], n_SW=sw_fit["n"],
+                                                     U_T=thermal_voltage(COLD), I_S=sw_fit["i_spec"] * switch_w / switch_l)
 
     try:
         va_cs = nmos.early_voltage(spec.i_lsb, length, 0.3, width=width)
@@ -344,8 +351,8 @@ def cascode(spec, kit, earlier):
     while True:
         iterations += 1
         cas_w, cas_l = widths[width_index], lengths[length_index]
-        on_resistance = 1 / (mu_cox_p * switch_w / switch_l * max(overdrive, 1e-3))
-        v3 = v_out_low - segment_current * on_resistance
+        # node 3 can fall no lower than VSS, which it nears when the switch is off
+        v3 = max(v_out_low - segment_current * on_resistance, 0.0)
 
         # A cascode too narrow for the table's currents, or for the current itself, is passed over for a wider one.
         try:
@@ -439,31 +446,173 @@ def invariants(spec, kit, earlier):
     ]
 
 
-def models(spec, kit, earlier):
-    """Three-pole settling of (2.37) and the feedthrough of (2.38) and (2.39), for the benches to compare."""
-    nmos, pmos = kit.nmos, kit.pmos
-    cas, sw = earlier["cascode"].values, earlier["switch"].values
-    c_ox = pmos.cox()
-    p_out = 1 / (spec.r_load * spec.c_load)
-    c3 = sw["w"] * sw["l"] * c_ox + 2 * pmos.overlap() * sw["w"]
-    p3 = 1 / ((spec.r_load + cas["switch_on_resistance"]) * c3)
-    c2 = earlier["current_source"].values["c2_overlap"] + 2 / 3 * cas["w"] * cas["l"] * nmos.cox()
-    p2 = cas["gm_cas"] / c2
-    gamma2 = (cas["vb2"] - cas["vgs"]) * c2 / (spec.full_scale_drop * spec.c_load)
+# corners
+
+def read_corners(path):
+    """The [[corner]] entries of a limits file as dicts of name, process, vdd, temp, res and cap."""
     try:
-        settle = settling_time(p_out, p3, p2, gamma2, 0.5 / spec.units)
-    except ValueError as error:
-        raise SizingError("model", "(2.37) settles to 0.5 LSB within 20 output time constants", str(error)) from None
-    sw_vt = pmos.ekv(sw["l"], "ss")["vt"]
-    feed_overlap = FORMS["feedthrough_overlap"](C_ov=pmos.overlap(), W=sw["w"], V_DD=spec.supply, C_L=spec.c_load)
-    feed_channel = FORMS["feedthrough_channel"](W=sw["w"], L=sw["l"], C_ox=c_ox, V_eff=max(cas["v_out_low"] - abs(sw_vt), 0),
-                                                C_L=spec.c_load)
-    return {"settling_s": settle, "p_out": p_out, "p3": p3, "p2": p2, "gamma2": gamma2,
-            "feedthrough_overlap_v": feed_overlap, "feedthrough_channel_v": feed_channel}
+        entries = tomllib.loads(Path(path).read_text()).get("corner")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"{path} can't be read: {error}") from None
+    if not entries:
+        raise ValueError(f"{path} holds no [[corner]]")
+    corners = []
+    for index, entry in enumerate(entries, start=1):
+        name, process, vdd, temp = (entry.get(key) for key in ("name", "process", "vdd", "temp"))
+        numbers = all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in (vdd, temp))
+        if not isinstance(name, str) or not isinstance(process, str) or not numbers or vdd <= 0:
+            raise ValueError(f"{path}: corner {index} needs a name, a process, vdd in volts and temp in C, not {entry}")
+        corners.append({"name": name, "process": process, "vdd": float(vdd), "temp": float(temp),
+                        "res": entry.get("res", "typ"), "cap": entry.get("cap", "typ")})
+    return corners
 
 
-def size(spec, echo=print, table=None):
-    """Run the strategy and return the result as a plain dict (sizing.json)."""
+def design_corners(spec, kit):
+    """The corners of the design's limits file, or for a spec without one its supply band at the kit table's corners."""
+    path = LIMITS / f"{spec.name}.limits.toml"
+    if path.is_file():
+        try:
+            return read_corners(path), str(path.relative_to(LIMITS.parent))
+        except ValueError as error:
+            raise SizingError("model", "the limits file's corners", str(error)) from None
+    fitted = _fitted_corners(kit)
+    supplies = {"tt": spec.supply, "ss": spec.supply_low, "ff": spec.supply_high}
+    return [{"name": process, "process": process, "vdd": supplies[process], "temp": float(fitted[process]["temp"]),
+             "res": "typ", "cap": "typ"} for process in ("tt", "ss", "ff")], "the spec's supply band"
+
+
+def _fitted_corners(kit):
+    """The kit table's corners, each with the temperature that its thresholds were fitted at."""
+    fitted = kit.table.get("meta", {}).get("corners")
+    if not fitted:
+        raise SizingError("model", "the kit table names the temperature of each corner's fit", "0 corners in its meta")
+    return fitted
+
+
+# models
+
+def _slice_units(spec):
+    """Units of every slice, binary first, as {units: slices}."""
+    units = Counter(2 ** bit for bit in range(spec.binary_bits))
+    if spec.unary_segments:
+        units[spec.segment_units] += spec.unary_segments
+    return units
+
+
+def corner_models(spec, kit, earlier, corner):
+    """Settling of a full-scale step and of the largest slice alone, and one slice's feedthrough, at one corner.
+
+    The switch is read through the EKV fit at the corner's threshold and temperature, with its gate at VSS and
+    its body at VDDA, and every voltage is taken from the body.
+    """
+    nmos, pmos = kit.nmos, kit.pmos
+    unit, cas, sw = earlier["unit_area"].values, earlier["cascode"].values, earlier["switch"].values
+    name, process, vdd, celsius = corner["name"], corner["process"], corner["vdd"], corner["temp"]
+    fitted = _fitted_corners(kit).get(process)
+    if fitted is None or not math.isclose(float(fitted["temp"]), celsius):
+        held = "no fit" if fitted is None else f"a fit at {float(fitted['temp']):g} C"
+        raise SizingError("model", "the kit table's thresholds at each corner's own temperature",
+                          f"corner {name} is {process} at {celsius:g} C, and the table holds {held} for {process}")
+    ut = thermal_voltage(celsius)
+    fit = pmos.ekv(sw["l"], process)
+    c_ov, channel = pmos.overlap(), sw["w"] * sw["l"] * pmos.cox()
+
+    def on_resistance(v_out):
+        # The on switch's source is its output, VDDA - v_out below the body. (2.37) wants the conductance at
+        # V_DS = 0, so the small drop to node 3 is left out.
+        conductance = FORMS["switch_conductance"](V_GB=vdd, V_SB=max(vdd - v_out, 0.0), Vt_SW=fit["vt"], n_SW=fit["n"], U_T=ut,
+                                                  I_S=fit["i_spec"] * sw["w"] / sw["l"])
+        return 1 / conductance
+
+    # One slice's capacitance on node 3, which holds the on switch's channel, and on the output that gains or
+    # loses its current. The dummy beside the on switch is off, and the dummy beside the off switch is on.
+    c3 = channel + 2 * c_ov * sw["w"]
+    gaining = c_ov * (sw["w"] + 2 * sw["dummy_w"])
+    losing = c_ov * sw["w"] + sw["dummy_w"] * sw["l"] * pmos.cox() + 2 * c_ov * sw["dummy_w"]
+
+    # node 2 of a slice of so many units
+    def node2(units):
+        current = units * spec.i_lsb
+        c2 = FORMS["Cgd_cs"](C_overlap=nmos.overlap(), W_CS=unit["w"] * units) + 2 / 3 * cas["w"] * cas["l"] * nmos.cox()
+        gm = current * nmos.gm_over_id(current, cas["w"], cas["l"], celsius, process)
+        vdsat = nmos.vdsat(current, unit["w"] * units, unit["l"], celsius, process)
+        vgs = nmos.vgs_for(current, cas["w"], cas["l"], celsius, vsb=vdsat, corner=process)
+        # gamma2 against the full-scale drop, as the cascode step has it. It stays small, since a steered slice
+        # keeps node 2 charged while its current moves between the outputs.
+        gamma2 = (cas["vb2"] - vgs) * c2 / (spec.full_scale_drop * spec.c_load)
+        return FORMS["node2_pole"](g_m_cas=gm, C_2=c2), gamma2
+
+    def poles(output, node3, resistance):
+        values = dict(R_L=spec.r_load, C_L=spec.c_load, C_out=output, C_3=node3, r_sw=resistance)
+        return FORMS["output_pole"](**values), FORMS["node3_pole"](**values)
+
+    def lone_pole(output):
+        return FORMS["off_pole"](R_L=spec.r_load, C_L=spec.c_load, C_out=output)
+
+    tolerance = 0.5 / spec.units
+
+    # largest slice alone
+    msb = largest_source_units(spec)
+    r_slice = on_resistance(vdd - msb * spec.i_lsb * spec.r_load)
+    p_out_slice, p3_slice = poles(gaining, c3, r_slice)
+    p2_slice, gamma2_slice = node2(msb)
+    settle_slice = differential_settling_time(p_out_slice, lone_pole(losing), [(1.0, p3_slice, p2_slice, gamma2_slice)], tolerance)
+
+    # Full scale: the slices' nodes 3 move together, so they act as one node with all their capacitance behind
+    # all the switches in parallel, while each slice keeps its own node 2.
+    counts = _slice_units(spec)
+    slices = sum(counts.values())
+    r_full = on_resistance(vdd - spec.full_scale_drop)
+    p_out_full, p3_full = poles(slices * gaining, slices * c3, r_full / slices)
+    steps = [(units * count / spec.units, p3_full, *node2(units)) for units, count in sorted(counts.items())]
+    settle_full = differential_settling_time(p_out_full, lone_pole(slices * losing), steps, tolerance)
+
+    # Feedthrough of the largest slice toggled alone. Each output takes the drain-side overlap charge of its
+    # switch over the whole gate swing, VDDD at the corner's supply, and half of that switch's channel charge.
+    # The other half meets node 3, where the charge that the switch turning on draws and the charge that the
+    # switch turning off leaves cancel, as do the two source-side overlaps, whose gates swing the opposite ways.
+    # The switch turning on still has its output at VDDA, since the edge is fast against RL CL.
+    overlap = FORMS["feedthrough_overlap"](C_ov=c_ov, W=sw["w"], V_DD=vdd, C_L=spec.c_load)
+    v_eff_on = FORMS["channel_overdrive"](V_GB=vdd, V_SB=0.0, Vt_SW=fit["vt"], n_SW=fit["n"])
+    v_eff_off = FORMS["channel_overdrive"](V_GB=vdd, V_SB=msb * spec.i_lsb * spec.r_load, Vt_SW=fit["vt"], n_SW=fit["n"])
+    channel_on, channel_off = (FORMS["feedthrough_channel"](W=sw["w"], L=sw["l"], C_ox=pmos.cox(), V_eff=max(v_eff, 0.0),
+                                                            C_L=spec.c_load) for v_eff in (v_eff_on, v_eff_off))
+    return {"process": process, "vdd": vdd, "temp": celsius,
+            "settling_full_s": settle_full, "settling_slice_s": settle_slice,
+            "feedthrough_v": 2 * overlap + channel_on + channel_off, "feedthrough_overlap_v": overlap,
+            "feedthrough_channel_v": channel_on, "feedthrough_channel_off_v": channel_off, "channel_overdrive": v_eff_on,
+            "switch_on_resistance": r_full, "switch_on_resistance_slice": r_slice,
+            "output_capacitance": {"gaining": slices * (gaining + c3), "losing": slices * losing},
+            "node3_capacitance": c3, "p_out": p_out_slice, "p3": p3_slice, "p2": p2_slice, "gamma2": gamma2_slice}
+
+
+def models(spec, kit, earlier, corners):
+    """Three-pole settling of (2.37) and the feedthrough of (2.38) and (2.39) at every corner, for the benches to compare.
+
+    The keys outside "corners" hold the typical corner's figures: the full-scale settling, and the largest slice's
+    poles and feedthrough per switch."""
+    if not corners:
+        raise SizingError("model", "the models evaluate at one corner or more", "0 corners given")
+    block = {}
+    for corner in corners:
+        try:
+            block[corner["name"]] = corner_models(spec, kit, earlier, corner)
+        except SizingError:
+            raise
+        except (ValueError, ArithmeticError) as error:
+            raise SizingError("model", "(2.37) settles and (2.38) and (2.39) evaluate at every corner",
+                              f"corner {corner['name']} at {corner['vdd']:g} V, {corner['temp']:g} C: {error}") from None
+    typical = next((corner for corner in corners if corner["process"] == "tt"), corners[0])
+    figures = block[typical["name"]]
+    return {"settling_s": figures["settling_full_s"], "p_out": figures["p_out"], "p3": figures["p3"], "p2": figures["p2"],
+            "gamma2": figures["gamma2"], "feedthrough_overlap_v": figures["feedthrough_overlap_v"],
+            "feedthrough_channel_v": figures["feedthrough_channel_v"], "typical_corner": typical["name"], "corners": block}
+
+
+def size(spec, echo=print, table=None, corners=None):
+    """Run the strategy and return the result as a plain dict (sizing.json).
+
+    The models are evaluated at corners, or where it is None at the design's own corners (design_corners)."""
     kit = kit_devices(spec, table)
     kit_range(spec, kit)
     earlier = {}
@@ -477,9 +626,15 @@ def size(spec, echo=print, table=None):
         if not holds:
             raise SizingError("invariant", name, detail)
         echo(f"check  {name}: {detail}")
-    model = models(spec, kit, earlier)
-    echo(f"model  three-pole settling {model['settling_s'] * 1e9:.1f} ns to 0.5 LSB; feedthrough {model['feedthrough_overlap_v'] * 1e3:.3f} mV "
-         f"overlap, {model['feedthrough_channel_v'] * 1e3:.3f} mV channel per switch")
+    source = "given"
+    if corners is None:
+        corners, source = design_corners(spec, kit)
+    model = models(spec, kit, earlier, corners)
+    model["corner_source"] = source
+    for name, figures in model["corners"].items():
+        echo(f"model  {name}: three-pole settling to 0.5 LSB {figures['settling_full_s'] * 1e9:.1f} ns full scale, "
+             f"{figures['settling_slice_s'] * 1e9:.1f} ns largest slice; feedthrough {figures['feedthrough_v'] * 1e3:.2f} mV "
+             f"on OUTN - OUTP; switch {figures['switch_on_resistance'] / 1e3:.1f} kOhm at the full-scale output")
     model["inl_rout_leakage"] = inl_total
 
     unit, cas, sw = earlier["unit_area"].values, earlier["cascode"].values, earlier["switch"].values

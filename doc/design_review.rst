@@ -64,7 +64,9 @@ or the row of ``signoff/pending`` that it waits on while its part is not built.
      - low
      - With the half-area dummies the residue is 0.38 to 0.82 of the estimate.
      - The model check runs one slice toggled with no segment current and its dummy gates held still.
-     - ``unbuilt/check/models``. The sizing prints the estimate.
+     - ``make check-models``, which toggles one slice with its segment current flowing (see E7) and its dummy
+       gates held still, beside a reference that steers the same current through ideal bench switches. The glitch
+       bench, which prints the residue without a ratio, waits on ``unbuilt/bench/glitch``.
    * - R9 the PMOS switch drive gave the opposite output sense
      - low
      - With Msw_p driven by Q, OUTN - OUTP falls with the code.
@@ -132,7 +134,7 @@ P5. This table gives each finding with what covers it now, or the row of ``signo
      - The response derived in sympy from the three-pole circuit by an inverse Laplace transform.
      - ``tests/test_equations.py``: a larger gamma2 gives a lower response at every time and a longer settling,
        and distant P3 and P2 give the single pole. The peak of 1.3 to 1.4 LSB in Figure 2.14 is not reproduced
-       for either sign of the charge. The comparison with ngspice waits on ``unbuilt/check/models``.
+       for either sign of the charge. ``make check-models`` compares the settling with ngspice at every corner.
    * - E4 (2.18) was left out
      - low
      - None.
@@ -155,17 +157,21 @@ P5. This table gives each finding with what covers it now, or the row of ``signo
      - medium
      - One slice with its dummy gates held still, against 0.62 mV.
      - A case with the segment current flowing, and overlap and channel charge at each corner.
-     - ``unbuilt/check/models``.
+     - ``make check-models``. The estimate takes each switch's drain-side overlap over the whole gate swing and
+       half its channel charge at the corner's overdrive, and lies within 0.5 to 2 of ngspice at every corner.
    * - E8 the switch's on-resistance is 4.6 times the model's
      - low
      - 34.4 kOhm against 7.53 kOhm at ss_cold.
      - On-resistance from the EKV current at the corner.
-     - ``unbuilt/check/models``.
+     - The sizing's cascode step and its models read the switch through the EKV slope at zero drain-source
+       voltage. At the full-scale output this gives 34.2 kOhm at ss_cold against ngspice's 34.4 kOhm, but 10.6
+       and 9.0 kOhm at tt and ff_hot against 17.1 and 12.7 kOhm, so the upper edge still waits on
+       ``unbuilt/check/window``.
    * - E9 settling of all 19 slices is 6 to 9% slower than the model
      - low
      - 66.4 to 68.0 ns against 62.6 ns.
      - The outputs' own capacitance in the model.
-     - ``unbuilt/check/models``.
+     - ``make check-models``, on the full-scale step of all 19 slices and on the lone MSB slice.
    * - P1 an absolute-current window edge flags clean samples
      - high
      - 7 of 40 clean samples flagged at ss_cold.

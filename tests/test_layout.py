@@ -1,16 +1,24 @@
 import copy
+import io
 import json
+import re
+import tokenize
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from beacon_weights import layout
+import beacon_weights.cells as table
+from beacon_weights import cli, layout
+from beacon_weights.cells import CELLS, Cell
 from beacon_weights.kits import sky130a
 from beacon_weights.layout import cells
-from beacon_weights.netlist import cells as netlists
+from beacon_weights.layout.canvas import Canvas
+from beacon_weights.layout.geometry import Rect
+from beacon_weights.spec import cell_name
 
 SIZES = json.loads(Path("tests/cases/cell_sizes.json").read_text())
+LAYERS = sky130a.draw.LAYERS
 
 
 def read(path):
@@ -20,7 +28,7 @@ def read(path):
 
 
 def region(drawn, cell, layer):
-    return db.Region(cell.begin_shapes_rec(drawn.layer(*sky130a.LAYERS[layer])))
+    return db.Region(cell.begin_shapes_rec(drawn.layer(*LAYERS[layer])))
 
 
 def channels(drawn, cell, implant):
@@ -30,7 +38,7 @@ def channels(drawn, cell, implant):
 
 
 def test_both_cells_are_written(tmp_path):
-    paths = layout.write(sky130a, SIZES, "dac8_sky130", tmp_path)
+    paths = layout.write(sky130a, SIZES, "dac8_sky130", tmp_path, CELLS)
     assert [path.name for path in paths] == ["dac8_unit.gds", "dac8_switch.gds"]
     for path in paths:
         drawn, cell = read(path)
@@ -38,15 +46,16 @@ def test_both_cells_are_written(tmp_path):
         assert not cell.bbox().empty()
 
 
-@pytest.mark.parametrize("name, netlister", [("dac8_unit", netlists.unit), ("dac8_switch", netlists.switch)])
-def test_every_port_is_labelled_on_metal_inside_the_cell(tmp_path, name, netlister):
-    layout.write(sky130a, SIZES, "dac8_sky130", tmp_path)
+@pytest.mark.parametrize("row", CELLS, ids=[row.part for row in CELLS])
+def test_every_port_is_labelled_on_metal_inside_the_cell(tmp_path, row):
+    name = cell_name("dac8_sky130", row.part)
+    layout.write(sky130a, SIZES, "dac8_sky130", tmp_path, CELLS)
     drawn, cell = read(tmp_path / f"{name}.gds")
-    ports = netlister(sky130a, SIZES, name).splitlines()[0].split()[2:]
+    ports = row.netlist(sky130a, SIZES, name).splitlines()[0].split()[2:]
     labelled = {}
     for metal in ("met1", "met2"):
         shapes = region(drawn, cell, metal)
-        for text in cell.shapes(drawn.layer(*sky130a.LAYERS[f"{metal}.label"])).each(db.Shapes.STexts):
+        for text in cell.shapes(drawn.layer(*LAYERS[f"{metal}.label"])).each(db.Shapes.STexts):
             point = text.text.trans.disp.to_p()
             assert cell.bbox().contains(point), f"{text.text.string} lies outside {name}"
             assert shapes.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count(), f"{text.text.string} is on no {metal}"
@@ -78,4 +87,55 @@ def test_missing_size_fails_clearly(tmp_path, role, key):
     else:
         del sizes[role]
     with pytest.raises(ValueError, match=role):
-        layout.write(sky130a, sizes, "dac8_sky130", tmp_path)
+        layout.write(sky130a, sizes, "dac8_sky130", tmp_path, CELLS)
+
+
+def _probe_netlist(kit, sizes, name):
+    return f".subckt {name} A VSS\n.ends"
+
+
+def _probe_layout(kit, sizes, name):
+    canvas = Canvas(kit, name)
+    rail = kit.draw.rail(canvas, 0, 2, 1)
+    kit.draw.pin(canvas, 1, "A", 1, rail.cy)
+    return canvas
+
+
+def test_one_new_row_gives_one_netlist_and_one_layout(tmp_path, monkeypatch):
+    build = tmp_path / "build"
+    (build / "sky130").mkdir(parents=True)
+    (build / "sky130" / "sizing.json").write_text(json.dumps({"devices": SIZES}))
+    monkeypatch.setattr(table, "CELLS", CELLS + (Cell("probe", _probe_netlist, _probe_layout),))
+    for command in ("netlist", "layout"):
+        assert cli.main([command, "specs/dac8_sky130.py", "--build", str(build)]) == 0
+
+    names = [cell_name("dac8_sky130", row.part) for row in CELLS] + ["dac8_probe"]
+    assert sorted(path.stem for path in (build / "sky130" / "spice").iterdir()) == sorted(names)
+    assert sorted(path.stem for path in (build / "sky130" / "gds").iterdir()) == sorted(names)
+    assert ".subckt dac8_probe A VSS" in (build / "sky130" / "spice" / "dac8_probe.spice").read_text()
+    drawn, cell = read(build / "sky130" / "gds" / "dac8_probe.gds")
+    assert cell.name == "dac8_probe"
+    assert not region(drawn, cell, "met1").is_empty()
+
+
+def test_cells_name_no_layer_or_rule_of_the_kit():
+    source = Path(cells.__file__).read_text()
+    strings = {token.string.strip("\"'") for token in tokenize.generate_tokens(io.StringIO(source).readline)
+               if token.type == tokenize.STRING}
+    assert not strings & set(LAYERS)
+    for word in ("li", "licon", "mcon", "met1", "met2", "npc", "nsdm", "psdm", "nwell", "difftap", "RULES", "LAYERS"):
+        assert not re.search(rf"\b{word}\b", source), word
+    for prefix in {key.split(".")[0] for key in sky130a.draw.RULES}:
+        assert not re.search(rf"\b{re.escape(prefix)}\.\d", source), prefix
+
+
+def test_stack_on_one_contact_lands_its_via_long_in_x(tmp_path):
+    # A contact whose sides differ by rounding must still count as square.
+    canvas = Canvas(sky130a, "probe")
+    contact = Rect(0.0, 0.105, 0.17, 0.275)
+    assert contact.width < contact.height
+    landing = sky130a.draw.stack(canvas, contact, 2)
+    drawn, cell = read(canvas.write(tmp_path / "probe.gds"))
+    metal = region(drawn, cell, "met1").bbox()
+    assert metal.width() > metal.height()
+    assert landing.height > landing.width

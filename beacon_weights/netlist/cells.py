@@ -1,7 +1,5 @@
 """SPICE subcircuits of the unit current source and the analog switch slice."""
 
-from beacon_weights.spec import cell_name
-
 
 def _um(value):
     return f"{value:.3f}".rstrip("0").rstrip(".")
@@ -33,15 +31,3 @@ def switch(kit, sizes, name):
         device("Mdummy_n", "OUTN", "QN", "OUTN", "VDDA", kit.PMOS, dummy["w"], dummy["l"]),
         ".ends",
     ])
-
-
-def write(kit, sizes, design, folder):
-    """Write one file a cell, named as the cell, and return the paths."""
-    folder.mkdir(parents=True, exist_ok=True)
-    written = []
-    for suffix, builder in (("unit", unit), ("switch", switch)):
-        name = cell_name(design, suffix)
-        path = folder / f"{name}.spice"
-        path.write_text(f"* {name}, written by beacon_weights.netlist\n{builder(kit, sizes, name)}\n")
-        written.append(path)
-    return written

@@ -1,0 +1,194 @@
+"""Decks of the model check: full-scale and lone-slice steps, and one slice's feedthrough against ideal steering.
+
+Each deck is complete for a direct ngspice run: it loads the corner's section of the kit's combined library
+itself and includes the schematic netlists, because the check runs without signoff. Sources, loads and the
+ideal steering of the reference are elements of the deck, never of the cells.
+"""
+
+import re
+from pathlib import Path
+
+from beacon_weights.spec import cell_name
+
+LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+# the gate edge, as a share of RL CL
+EDGE_SHARE = 1 / 500
+# the gate edge starts this many edges after the operating point
+EDGE_DELAY = 50
+# length of a step run in RL CL, so that the end value is the final one to far below 0.5 LSB
+STEP_LENGTH = 25
+# time steps per RL CL at most
+STEPS_PER_POLE = 500
+# length of a feedthrough run in RL CL, and its time steps per RL CL, finer since its bump peaks within a few edges
+FEEDTHROUGH_LENGTH = 3
+FEEDTHROUGH_STEPS_PER_POLE = 5000
+
+# bench nets of the switch cell's ports
+PORT_NETS = {"VB2": "vb2", "Q": "q", "QN": "qn", "OUTP": "outp", "OUTN": "outn", "VDDA": "vdda", "VSS": "0"}
+HELD = "_held"
+
+
+def library(corner, pdk_root):
+    """The cards of the corner's section of the combined library, with the passive corner swapped in.
+
+    The kit pairs its res and cap corners with typical transistors only, so they replace the nominal files
+    of the process's own section, as signoff does."""
+    path = Path(pdk_root) / LIBRARY
+    text = "\n".join(_section(path, corner["process"]))
+    if corner["res"] != "typ" or corner["cap"] != "typ":
+        if "res_nom" not in text or "cap_nom" not in text:
+            raise ValueError(f"section {corner['process']} of {path} names no passive corner to replace")
+        text = text.replace("res_nom", f"res_{corner['res']}").replace("cap_nom", f"cap_{corner['cap']}")
+        text = text.replace("res_typical__cap_typical", f"res_{corner['res']}__cap_{corner['cap']}")
+    return text
+
+
+def _section(path, name):
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    found = re.search(rf"^\.lib {re.escape(name)}[ \t]*$(.*?)^\.endl", path.read_text(), re.S | re.M)
+    if found is None:
+        raise ValueError(f"{path} has no section {name}")
+    for line in found[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from _section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+def subcircuit(text, name):
+    """(ports, device lines) of the subcircuit name in a netlist's text."""
+    found = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)\n(.*?)^\.ends", text, re.S | re.M | re.I)
+    if found is None:
+        raise ValueError(f"the netlist holds no subcircuit {name}")
+    body = [line for line in found[2].split("\n") if line.strip() and not line.startswith("*")]
+    return found[1].split(), body
+
+
+def held_dummies(text, name):
+    """A copy of the switch cell name whose dummies take their gates from added ports, named after the gates
+    with _held, so that a bench can hold them still while it toggles the switches.
+
+    The dummies are the devices whose drain and source are one net."""
+    ports, body = subcircuit(text, name)
+    lines, held = [], []
+    for line in body:
+        words = line.split()
+        if words[0][0].upper() == "X" and len(words) > 5 and words[1] == words[3]:
+            held.append(words[2])
+            words[2] += HELD
+            line = " ".join(words)
+        lines.append(line)
+    if sorted(held) != ["Q", "QN"]:
+        raise ValueError(f"{name}: expected one dummy on Q and one on QN, found dummies on {held or 'no gate'}")
+    added = [gate + HELD for gate in ("Q", "QN")]
+    return f".subckt {name}{HELD} {' '.join(ports + added)}\n" + "\n".join(lines) + "\n.ends\n", ports + added
+
+
+def _instance(label, cell, ports, nets):
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise ValueError(f"{cell}: no bench net for the port{'s' * (len(missing) > 1)} {', '.join(missing)}")
+    return f"X{label} {' '.join(nets[port] for port in ports)} {cell}"
+
+
+def timing(spec):
+    """(edge start, edge length, longest time step) in seconds."""
+    pole = spec.r_load * spec.c_load
+    edge = pole * EDGE_SHARE
+    return EDGE_DELAY * edge, edge, pole / STEPS_PER_POLE
+
+
+def _head(title, spec, result, corner, models, options, includes):
+    return [
+        title,
+        models,
+        f".option {options}",
+        f".temp {corner['temp']:g}",
+        f".param vdd={corner['vdd']:g} ilsb={spec.i_lsb:g} rload={spec.r_load:g} cload={spec.c_load:g} vb2={result['bias']['vb2']:g}",
+        *[f'.include "{path}"' for path in includes],
+        "",
+        "* supplies and bias",
+        "Vvdda vdda 0 {vdd}",
+        "Iref vdda vb1 {ilsb}",
+        f"Xdiode vb1 vb1 0 {cell_name(spec.name, 'unit')}",
+        "Vvb2 vb2 0 {vb2}",
+    ]
+
+
+def _gates(start, edge):
+    # before the edge Q is low and the current flows into OUTN; after it QN is low and it flows into OUTP
+    return [
+        "",
+        "* switch gates: Q rises from VSS to VDDD and QN falls in one edge",
+        f"Vq q 0 pwl(0 0 {start:g} 0 {start + edge:g} {{vdd}})",
+        f"Vqn qn 0 pwl(0 {{vdd}} {start:g} {{vdd}} {start + edge:g} 0)",
+    ]
+
+
+def _loads(outputs):
+    lines = ["", "* loads"]
+    for net in outputs:
+        lines += [f"Rload_{net} vdda {net} {{rload}}", f"Cload_{net} {net} vdda {{cload}}"]
+    return lines
+
+
+def _control(stop, step, raw, vectors):
+    return [
+        "",
+        ".control",
+        "set filetype=ascii",
+        f"tran {step:g} {stop:g} 0 {step:g}",
+        f"write {raw} {' '.join(vectors)}",
+        ".endc",
+        ".end",
+    ]
+
+
+def step_deck(spec, result, corner, models, options, cells, slices, raw):
+    """Every slice of slices (their units) steered from OUTN to OUTP at one gate edge, all gates on one pair of sources."""
+    unit, switch = cell_name(spec.name, "unit"), cell_name(spec.name, "switch")
+    ports, _ = subcircuit(Path(cells[switch]).read_text(), switch)
+    start, edge, step = timing(spec)
+    lines = _head(f"{spec.name} model check: {sum(slices)} units in {len(slices)} slices steered from OUTN to OUTP", spec, result,
+                  corner, models, options, [cells[unit], cells[switch]])
+    lines += ["", "* slices"]
+    for index, units in enumerate(slices, start=1):
+        lines += [f"Xunit{index}_{each} n2_{index} vb1 0 {unit}" for each in range(1, units + 1)]
+        lines.append(_instance(f"slice{index}", switch, ports, dict(PORT_NETS, N2=f"n2_{index}")))
+    lines += _gates(start, edge)
+    lines += _loads(("outp", "outn"))
+    lines += _control(start + STEP_LENGTH * spec.r_load * spec.c_load, step, raw, ["v(outp)", "v(outn)", "v(q)", "v(qn)"])
+    return "\n".join(lines) + "\n"
+
+
+def feedthrough_deck(spec, result, corner, models, options, cells, units, raw):
+    """One slice of units toggled with its dummies held still, beside the same current steered ideally.
+
+    The reference copies the slice's source current through a sense source and steers it between its own loads
+    over the gate edge, so the two differ by the switches' coupling from their gates. Each dummy's gate stays
+    at the level that its gate net has before the edge."""
+    unit, switch = cell_name(spec.name, "unit"), cell_name(spec.name, "switch")
+    held_text, ports = held_dummies(Path(cells[switch]).read_text(), switch)
+    start, edge, _ = timing(spec)
+    step = spec.r_load * spec.c_load / FEEDTHROUGH_STEPS_PER_POLE
+    lines = _head(f"{spec.name} model check: feedthrough of one slice of {units} units, dummies held, against ideal steering",
+                  spec, result, corner, models, options, [cells[unit]])
+    lines += ["", "* the switch cell with its dummies' gates brought out", held_text.rstrip()]
+    lines += ["", "* slice"]
+    lines += [f"Xunit{each} source vb1 0 {unit}" for each in range(1, units + 1)]
+    lines.append("Vsense n2 source 0")
+    lines.append(_instance("slice", switch + HELD, ports, dict(PORT_NETS, N2="n2", Q_held="q_held", QN_held="qn_held")))
+    lines += _gates(start, edge)
+    lines += ["Vq_held q_held 0 0", "Vqn_held qn_held 0 {vdd}"]
+    lines += ["", "* reference: the same current steered ideally over the same edge",
+              f"Vsteer steer 0 pwl(0 0 {start:g} 0 {start + edge:g} 1)",
+              "Bsteer_p refp 0 i = i(Vsense) * v(steer)",
+              "Bsteer_n refn 0 i = i(Vsense) * (1 - v(steer))"]
+    lines += _loads(("outp", "outn", "refp", "refn"))
+    lines += _control(start + FEEDTHROUGH_LENGTH * spec.r_load * spec.c_load, step, raw,
+                      ["v(outp)", "v(outn)", "v(refp)", "v(refn)", "v(q)", "v(qn)"])
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,361 @@
+"""The sizing's settling and feedthrough models against ngspice, at every corner of the design's limits file.
+
+For each corner the check writes three decks on the schematic netlists under build/check-models: a full-scale
+step of every slice, a step of the largest slice alone, and that slice's feedthrough beside ideal steering.
+It runs them in ngspice a few at a time, reads the waveforms, and compares each figure with the model that
+sizing.json holds. It exits 0 only when every ratio of ngspice over the model lies within its limits.
+"""
+
+import argparse
+import concurrent.futures
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from beacon_weights import kits, spec as specs
+from beacon_weights.benches import models as decks
+from beacon_weights.sizing import LIMITS, largest_source_units, read_corners
+from beacon_weights.spec import cell_name
+
+RATIO_LIMITS = (0.5, 2.0)
+# ngspice runs at once, one thread each
+PARALLEL = 3
+# a run that takes longer has hung, and fails the check
+RUN_LIMIT = 1200
+# a step must come within this share of its nominal size, or the switches did not steer
+STEP_MARGIN = 0.25
+# the end of a step run must hold still to this share of the settling band
+END_STILLNESS = 0.1
+# the last share of a step run that must hold still
+END_SHARE = 0.2
+# log lines that mean ngspice did not finish its run
+FAILED_RUN = re.compile(r"\berror\b|\babort|timestep too small|singular matrix|no such vector|can't find", re.I)
+
+RAW = "out.raw"
+
+
+class Figure(NamedTuple):
+    label: str
+    model: str
+    scale: float
+    unit: str
+
+
+# the figures by run, in the order they run, the longest first
+FIGURES = {
+    "settling_full": Figure("settling, full scale", "settling_full_s", 1e9, "ns"),
+    "settling_slice": Figure("settling, largest slice", "settling_slice_s", 1e9, "ns"),
+    "feedthrough": Figure("feedthrough, one slice", "feedthrough_v", 1e3, "mV"),
+}
+UNITS = {figure.label: figure for figure in FIGURES.values()}
+
+
+class CheckError(Exception):
+    """An input or run that the check can't use, which fails it."""
+
+
+# raw files
+
+def read_raw(path, vectors):
+    """The time and the named vectors of an ngspice ASCII raw file with one real plot."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path} is missing")
+    text = path.read_text(errors="replace")
+    head, values = text.split("Values:", 1) if "Values:" in text else (text, None)
+    fields = dict(re.findall(r"^(Flags|No\. Variables|No\. Points):\s*(\S+)", head, re.M))
+    if values is None or "Variables:" not in head or len(fields) < 3:
+        raise CheckError(f"{path} is not an ASCII raw file with a header and values")
+    if fields["Flags"] != "real":
+        raise CheckError(f"{path} holds {fields['Flags']} values, not real ones")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except ValueError:
+        raise CheckError(f"{path}: garbled variable or point count") from None
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", head.split("Variables:", 1)[1], re.M)
+    if len(names) != count:
+        raise CheckError(f"{path} lists {len(names)} variables against its count of {count}")
+    words = values.split()
+    if len(words) != points * (count + 1):
+        raise CheckError(f"{path} holds {len(words)} values, not {points} points of {count} variables")
+    try:
+        table = np.array(words, dtype=float).reshape(points, count + 1)[:, 1:]
+    except ValueError:
+        raise CheckError(f"{path} holds a value that is not a number") from None
+    if not np.all(np.isfinite(table)):
+        raise CheckError(f"{path} holds a value that is not finite")
+    columns = {name.lower(): table[:, index] for index, name in enumerate(names)}
+    wanted = ["time", *(vector.lower() for vector in vectors)]
+    missing = [vector for vector in wanted if vector not in columns]
+    if missing:
+        raise CheckError(f"{path} has no vector {', '.join(missing)}")
+    if points < 2 or np.any(np.diff(columns["time"]) <= 0):
+        raise CheckError(f"{path}: time does not rise over {points} points")
+    return {vector: columns[vector] for vector in wanted}
+
+
+def finished(folder, returncode):
+    """Fails unless ngspice ended cleanly, with no error in its log, and wrote its raw file."""
+    log = folder / "ngspice.log"
+    if not log.is_file():
+        raise CheckError(f"{log} is missing")
+    text = log.read_text(errors="replace")
+    failed = next((line.strip() for line in text.splitlines() if FAILED_RUN.search(line)), None)
+    if returncode != 0 or failed:
+        raise CheckError(f"ngspice did not finish in {folder}: {failed or f'exit status {returncode}'}")
+    if not (folder / RAW).is_file():
+        raise CheckError(f"ngspice wrote no raw file in {folder}")
+
+
+# measurements
+
+def settling(times, signal, edge, nominal, tolerance):
+    """Time from edge to the last moment at which signal lies farther than tolerance times its step from its final
+    value, the end of the record. nominal is the step expected, and the step found must lie within STEP_MARGIN of it."""
+    after = times >= edge
+    if after.sum() < 2:
+        raise CheckError(f"the record ends at {times[-1]:.4g} s, before the edge at {edge:.4g} s")
+    final = signal[-1]
+    step = final - np.interp(edge, times, signal)
+    if not abs(step - nominal) <= STEP_MARGIN * abs(nominal):
+        raise CheckError(f"the step is {step * 1e3:.3f} mV, not within {STEP_MARGIN:.0%} of {nominal * 1e3:.3f} mV")
+    band = tolerance * abs(step)
+    end = times >= times[-1] - END_SHARE * (times[-1] - times[0])
+    if np.ptp(signal[end]) > END_STILLNESS * band:
+        raise CheckError(f"the record still moves by {np.ptp(signal[end]) * 1e3:.4f} mV over its last {END_SHARE:.0%}, "
+                         f"against a band of {band * 1e3:.4f} mV")
+    error = np.abs(signal - final) - band
+    outside = np.flatnonzero(after & (error > 0))
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    # the crossing into the band, between the last sample outside and the next
+    share = error[last] / (error[last] - error[last + 1])
+    return float(times[last] + share * (times[last + 1] - times[last]) - edge)
+
+
+def residue(times, signal, reference, edge):
+    """The largest difference of signal from reference after edge, less their difference at the last sample before it."""
+    if not times[0] < edge < times[-1]:
+        raise CheckError(f"the edge at {edge:.4g} s lies outside the record from {times[0]:.4g} to {times[-1]:.4g} s")
+    difference = signal - reference
+    difference = difference - difference[times < edge][-1]
+    after = difference[times >= edge]
+    return float(after[np.argmax(np.abs(after))])
+
+
+def ratio_holds(ratio, limits=RATIO_LIMITS):
+    return math.isfinite(ratio) and limits[0] <= ratio <= limits[1]
+
+
+def worst(rows):
+    """The row whose ratio lies farthest from 1, on a log scale, so that 0.5 and 2 weigh the same."""
+    if not rows:
+        raise CheckError("no figures to compare")
+    return max(rows, key=lambda row: abs(math.log(row["ratio"])) if row["ratio"] > 0 and math.isfinite(row["ratio"]) else math.inf)
+
+
+def compare(measured, modelled):
+    """Rows of figure, corner, ngspice, model, ratio and holds, from {(figure, corner): value} on both sides."""
+    rows = []
+    for key, simulated in measured.items():
+        if key not in modelled:
+            raise CheckError(f"sizing.json holds no model for {key[0]} at {key[1]}")
+        model = modelled[key]
+        if not (math.isfinite(model) and model > 0):
+            raise CheckError(f"the model of {key[0]} at {key[1]} is {model!r}")
+        # signed, since a residue against the step's direction is not the feedthrough that the model describes
+        ratio = simulated / model
+        rows.append({"figure": key[0], "corner": key[1], "ngspice": simulated, "model": model, "ratio": ratio,
+                     "holds": ratio_holds(ratio)})
+    return rows
+
+
+# inputs
+
+def load_sizing(path, corners):
+    """sizing.json, which must hold a model for every corner of the limits file, at the same process, supply and temperature."""
+    if not path.is_file():
+        raise CheckError(f"{path} is missing; run make build")
+    try:
+        result = json.loads(path.read_text())
+        block = result["model"]["corners"]
+        result["bias"]["vb2"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise CheckError(f"{path} holds no model corners and bias ({type(error).__name__}: {error}); run make build") from None
+    for corner in corners:
+        figures = block.get(corner["name"])
+        if figures is None:
+            raise CheckError(f"{path} has no model at the corner {corner['name']}; run make build")
+        for key in ("process", "vdd", "temp"):
+            if figures.get(key) != corner[key]:
+                raise CheckError(f"{path} models {corner['name']} with {key} {figures.get(key)!r}, and the limits file says "
+                                 f"{corner[key]!r}; run make build")
+        for figure in FIGURES.values():
+            if not isinstance(figures.get(figure.model), (int, float)):
+                raise CheckError(f"{path} has no {figure.model} at {corner['name']}")
+    return result
+
+
+def spice_options(path):
+    try:
+        options = tomllib.loads(Path(path).read_text())["spice"]["options"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise CheckError(f"{path} gives no [spice] options ({type(error).__name__}: {error})") from None
+    return options
+
+
+# runs
+
+def prepare(folder, deck):
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    # One thread a run, so that the runs of the corners share the cores. The kit's own start-up file takes
+    # 12.5 s to load, so we give ngspice the two settings of it that the models need.
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
+    (folder / "deck.sp").write_text(deck)
+
+
+def run(folder, ngspice):
+    with open(folder / "ngspice.log", "w") as log:
+        try:
+            done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, timeout=RUN_LIMIT)
+        except subprocess.TimeoutExpired:
+            raise CheckError(f"ngspice in {folder} ran past {RUN_LIMIT} s") from None
+    finished(folder, done.returncode)
+
+
+def slices_of(spec):
+    return [2 ** bit for bit in range(spec.binary_bits)] + [spec.segment_units] * spec.unary_segments
+
+
+def measure(spec, kind, folder):
+    start, edge, _ = decks.timing(spec)
+    middle = start + edge / 2
+    drop = spec.i_lsb * spec.r_load
+    if kind == "feedthrough":
+        # the slice's OUTN - OUTP less that of the ideal steering of its own current over the same edge
+        wave = read_raw(folder / RAW, ["v(outp)", "v(outn)", "v(refp)", "v(refn)"])
+        return residue(wave["time"], wave["v(outn)"] - wave["v(outp)"], wave["v(refn)"] - wave["v(refp)"], start)
+    wave = read_raw(folder / RAW, ["v(outp)", "v(outn)"])
+    units = spec.units if kind == "settling_full" else largest_source_units(spec)
+    return settling(wave["time"], wave["v(outn)"] - wave["v(outp)"], middle, 2 * units * drop, 0.5 / spec.units)
+
+
+def check(spec_path, build="build", limits=None, settings=None, work=None):
+    """Run the check and return (rows, seconds); a CheckError stops it."""
+    began = time.monotonic()
+    spec = specs.load(spec_path)
+    kit = kits.load(spec.kit)
+    limits = Path(limits or LIMITS / f"{spec.name}.limits.toml")
+    settings = Path(settings or LIMITS / f"{spec.name}.toml")
+    work = Path(work or Path(build) / "check-models")
+    try:
+        corners = read_corners(limits)
+    except ValueError as error:
+        raise CheckError(str(error)) from None
+    result = load_sizing(Path(build) / kit.BUILD / "sizing.json", corners)
+    options = spice_options(settings)
+    cells = {}
+    for part in ("unit", "switch"):
+        name = cell_name(spec.name, part)
+        path = (Path(build) / kit.BUILD / "spice" / f"{name}.spice").resolve()
+        if not path.is_file():
+            raise CheckError(f"{path} is missing; run make build")
+        cells[name] = path
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise CheckError("ngspice is not on PATH")
+    if "PDK_ROOT" not in os.environ:
+        raise CheckError("PDK_ROOT is not set")
+
+    # decks
+    msb = largest_source_units(spec)
+    jobs = []
+    for corner in corners:
+        try:
+            common = (spec, result, corner, decks.library(corner, os.environ["PDK_ROOT"]), options, cells)
+            written = {"settling_full": decks.step_deck(*common, slices_of(spec), RAW),
+                       "settling_slice": decks.step_deck(*common, [msb], RAW),
+                       "feedthrough": decks.feedthrough_deck(*common, msb, RAW)}
+        except ValueError as error:
+            raise CheckError(f"decks at {corner['name']}: {error}") from None
+        for kind, deck in written.items():
+            prepare(work / corner["name"] / kind, deck)
+            jobs.append((kind, corner["name"], work / corner["name"] / kind))
+
+    # runs
+    jobs.sort(key=lambda job: list(FIGURES).index(job[0]))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        futures = [pool.submit(run, folder, ngspice) for _, _, folder in jobs]
+        failures = []
+        for future in concurrent.futures.as_completed(futures):
+            try:
+                future.result()
+            except CheckError as error:
+                failures.append(str(error))
+    if failures:
+        raise CheckError("; ".join(sorted(failures)))
+
+    measured, modelled = {}, {}
+    for kind, name, folder in jobs:
+        figure = FIGURES[kind]
+        try:
+            measured[(figure.label, name)] = measure(spec, kind, folder)
+        except CheckError as error:
+            raise CheckError(f"{figure.label} at {name}: {error}") from None
+        modelled[(figure.label, name)] = float(result["model"]["corners"][name][figure.model])
+    return compare(measured, modelled), time.monotonic() - began
+
+
+def _value(row, side):
+    figure = UNITS[row["figure"]]
+    return f"{row[side] * figure.scale:.3f} {figure.unit}"
+
+
+def table(rows):
+    low, high = RATIO_LIMITS
+    lines = [f"| Figure | Corner | ngspice | Model | Ratio | Within {low:g} to {high:g} |", "|---|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row['figure']} | {row['corner']} | {_value(row, 'ngspice')} | {_value(row, 'model')} | {row['ratio']:.3f} | "
+                     f"{'yes' if row['holds'] else 'no'} |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="check-models", description=__doc__.split("\n")[0])
+    parser.add_argument("spec", help="a spec file, such as specs/dac8_sky130.py")
+    parser.add_argument("--build", default="build", help="the build folder (default build)")
+    parser.add_argument("--limits", help="the limits file whose corners are checked (default signoff/DESIGN.limits.toml)")
+    parser.add_argument("--settings", help="the signoff file whose [spice] options the decks take (default signoff/DESIGN.toml)")
+    args = parser.parse_args(argv)
+    try:
+        rows, seconds = check(args.spec, args.build, args.limits, args.settings)
+    except (CheckError, specs.SpecError) as error:
+        print(f"check-models: {error}", file=sys.stderr)
+        return 1
+    print(table(rows))
+    for label in dict.fromkeys(row["figure"] for row in rows):
+        farthest = worst([row for row in rows if row["figure"] == label])
+        print(f"{label}: farthest from the model at {farthest['corner']}, ratio {farthest['ratio']:.3f}")
+    print(f"{len(rows)} figures in {seconds:.0f} s")
+    failed = [row for row in rows if not row["holds"]]
+    for row in failed:
+        print(f"check-models: {row['figure']} at {row['corner']}: ngspice {_value(row, 'ngspice')} against the model's "
+              f"{_value(row, 'model')}, ratio {row['ratio']:.3f} outside {RATIO_LIMITS[0]:g} to {RATIO_LIMITS[1]:g}", file=sys.stderr)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
