@@ -54,8 +54,8 @@ committed kit table. The sizing itself takes 0.1 s after 1.7 s of start-up.
        guard S. The upper edge is the highest VB2 that the bias generator can make.
 
 The sizing then asserts its invariants. The output resistance and the off leakage together cost 0.165 LSB of
-the 0.5 LSB share. The three-pole settling model gives 62.9 ns, and the feedthrough estimate is 0.10 mV
-through the overlap and 0.52 mV from the channel for one switch.
+the 0.5 LSB share. It also evaluates the settling and feedthrough models at each corner of the locked limits
+file, for ``make check-models`` to compare with ngspice.
 
 The first reading of (2.17) kept a V_DD G_LSB X current, which is a gain error, and asked 4.40 GOhm of the
 LSB source. The segment_rout row keeps the 275 MOhm that came from that reading. The square-law form of
@@ -77,6 +77,80 @@ dominates both.
      - 28.0 mV
    * - upper, root-sum-square
      - 32.2 mV
+
+Model check
+-----------
+
+``make check-models`` runs the schematic netlists in ngspice at every corner and compares three figures with
+the sizing's models. The full-scale step switches all 19 slices, and the lone MSB slice switches 16 units,
+each timed from the gate edge to within 0.5 LSB of the final value of OUTN - OUTP. The feedthrough case
+toggles the MSB slice with its current flowing and its dummy gates held still, beside a reference that steers
+the same current through ideal bench switches, and takes the largest difference of OUTN - OUTP after the edge.
+Each ratio must lie within 0.5 to 2.
+
+The settling model takes the switch's on-resistance from the EKV fit at each corner and puts every slice's
+switch and dummy capacitance on the outputs. The feedthrough model gives each output its switch's drain-side
+overlap charge over the whole gate swing and half of that switch's channel charge at the corner's overdrive.
+The figures below are from ``make check-models`` at commit d200ceb, which took 25 s for its nine runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - ngspice
+     - Model
+     - Ratio
+   * - settling, full scale
+     - tt
+     - 66.60 ns
+     - 65.90 ns
+     - 1.011
+   * - settling, full scale
+     - ss_cold
+     - 66.68 ns
+     - 65.91 ns
+     - 1.012
+   * - settling, full scale
+     - ff_hot
+     - 66.72 ns
+     - 65.96 ns
+     - 1.011
+   * - settling, MSB slice
+     - tt
+     - 62.55 ns
+     - 62.75 ns
+     - 0.997
+   * - settling, MSB slice
+     - ss_cold
+     - 62.55 ns
+     - 62.71 ns
+     - 0.997
+   * - settling, MSB slice
+     - ff_hot
+     - 62.55 ns
+     - 62.82 ns
+     - 0.996
+   * - feedthrough, one slice
+     - tt
+     - 3.48 mV
+     - 3.09 mV
+     - 1.127
+   * - feedthrough, one slice
+     - ss_cold
+     - 2.38 mV
+     - 2.05 mV
+     - 1.164
+   * - feedthrough, one slice
+     - ff_hot
+     - 4.66 mV
+     - 4.42 mV
+     - 1.054
+
+The first feedthrough estimate, 0.10 mV of overlap at the nominal supply and 0.52 mV of channel charge at the
+cold corner's overdrive for one switch, was about 2.8 times below ngspice even counted on both outputs. The
+full-scale model runs about 1% fast because it leaves out the channel's depletion capacitance to the nwell,
+which the kit table does not carry.
 
 Kit table
 ---------
@@ -178,7 +252,8 @@ Cells
      - supply
      - body of the cascode
 
-The unit's channel runs along y, with a floating dummy poly line beyond each end and a p-tap column along its
+Both cells are drawn on the primitives of the kit module (``beacon_weights/kits/sky130a_draw.py``), a device
+strip, a contact stack, a tap, a rail and a via, so the cell code names no layer or rule of the kit. The unit's channel runs along y, with a floating dummy poly line beyond each end and a p-tap column along its
 left side. Every unit carries its own tap, so no n-diffusion of the array will be more than a few um from a
 tap, and every unit sees the same surroundings. VSS and VB1 are met1 rails from edge to edge, for abutment in
 rows of 32, and D rises to a met2 stub. The slice is a mirror image about its centre line except for one met2
