@@ -6,7 +6,7 @@ PYTHON ?= build/venv/bin/python
 VENV_STAMP = build/venv/.installed
 SIGNOFF ?= signoff
 
-.PHONY: all build size netlist layout benches sweep test pytest signoff check-models kit-table clean
+.PHONY: all build size netlist layout benches sweep test pytest signoff check-models check-window kit-table clean
 
 all: build
 
@@ -32,6 +32,9 @@ signoff: build
 
 check-models: build
 	$(PYTHON) -m beacon_weights.checks.models specs/$(DESIGN).py
+
+check-window: build
+	$(PYTHON) -m beacon_weights.checks.window specs/$(DESIGN).py
 
 # each stage prints its own time for CI's record
 test:

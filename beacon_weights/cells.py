@@ -21,4 +21,5 @@ class Cell:
 CELLS = (
     Cell("unit", netlists.unit, drawings.unit),
     Cell("switch", netlists.switch, drawings.switch),
+    Cell("bias", netlists.bias, drawings.bias),
 )

@@ -75,7 +75,7 @@ def sweep(args):
         try:
             result = sizing.size(spec, echo=lambda line: None)
         except sizing.SizingError as error:
-            outcome = f"refused by {error}"
+            outcome = f"refused by {error}".replace("|", "\\|")
         else:
             devices = result["devices"]
             outcome = (f"unit {devices['unit']['w']:g}/{devices['unit']['l']:g}, cascode {devices['cascode']['w']:g}/"

@@ -31,6 +31,11 @@ POLE_RATIO = 5.0
 HOT, COLD, TYPICAL = 125.0, -40.0, 27.0
 # the designs' locked limits, whose corners the models are evaluated at
 LIMITS = Path(__file__).resolve().parent.parent / "signoff"
+# IREF feeds this many diode-connected units, and the VB2 branch may draw as much again from VDDA
+REFERENCE_UNITS = 4
+BIAS_BRANCH_LSBS = 4
+# the range of IREF that the bias is proved over, as shares of its nominal value
+IREF_TOLERANCE = (0.9, 1.1)
 
 
 class SizingError(ValueError):
@@ -422,7 +427,210 @@ def cascode(spec, kit, earlier):
                  "r_segment": r_segment, "switch_on_resistance": on_resistance, "v3_low": v3, "v_out_low": v_out_low})
 
 
-STEPS = (segmentation, unit_area, load_resistance, lsb_current, output_resistance, current_source, switch, cascode)
+# bias
+
+def cascode_window(spec, kit, earlier, corner):
+    """The largest source's VB2 window at one corner, with each edge's guard, as cascode() has it at the low supply.
+
+    Every device is read at the corner's threshold and temperature, and the switch at the corner's supply."""
+    nmos, pmos = kit.nmos, kit.pmos
+    unit, cas, sw = earlier["unit_area"].values, earlier["cascode"].values, earlier["switch"].values
+    process, vdd, celsius = corner["process"], corner["vdd"], corner["temp"]
+    ut = thermal_voltage(celsius)
+    units = largest_source_units(spec)
+    segment_current = units * spec.i_lsb
+    guard, sigma_unit = unit["guard"], unit["sigma_unit"]
+
+    vdsat_cs = nmos.vdsat(segment_current, unit["w"] * units, unit["l"], celsius, process)
+    vgs_cas = nmos.vgs_for(segment_current, cas["w"], cas["l"], celsius, vsb=vdsat_cs, corner=process)
+    lower = FORMS["vb2_min"](V_GS_CAS=vgs_cas, V_DSAT_CS=vdsat_cs)
+
+    # upper edge: node 3 below the lowest output by the on switch's drop
+    v_out_low = vdd - spec.full_scale_drop
+    sw_fit = pmos.ekv(sw["l"], process)
+    on_resistance = 1 / FORMS["switch_conductance"](V_GB=vdd, V_SB=vdd - v_out_low, Vt_SW=sw_fit["vt"], n_SW=sw_fit["n"], U_T=ut,
+                                                     I_S=sw_fit["i_spec"] * sw["w"] / sw["l"])
+    v3 = max(v_out_low - segment_current * on_resistance, 0.0)
+    cas_fit = nmos.ekv(cas["l"], process)
+    body = nmos.body_factor(cas["l"])
+    vt_upper = cas_fit["vt"] + body * (v3 - nmos.vdsat(segment_current, cas["w"], cas["l"], celsius, process))
+    upper = FORMS["vb2_max"](V_DD=v3 + spec.full_scale_drop, I_LSB=spec.i_lsb, N=spec.resolution, R_L=spec.r_load, Vt_CAS=vt_upper)
+
+    # guards from the one-sigma terms at the corner's overdrive and gm/ID
+    sigma_vt_cas = nmos.mismatch_at_size(cas["w"], cas["l"], segment_current)["design"]
+    gm_id_unit = nmos.gm_over_id(spec.i_lsb, unit["w"], unit["l"], celsius, process)
+    overdrive = max(vgs_cas - cas_fit["vt"] - body * vdsat_cs, 1e-3)
+    d_lower = vb2_lower_guard(S=guard, I_seg=segment_current, beta=2 * segment_current / overdrive ** 2,
+                              sigma_I=sigma_unit / math.sqrt(units), sigma_beta=0.0, sigma_Vt_CAS=sigma_vt_cas,
+                              sigma_Vt_CS=sigma_unit / gm_id_unit / math.sqrt(units)).total
+    d_upper = vb2_upper_guard(S=guard, I_LSB=spec.i_lsb, N=spec.resolution, R_L=spec.r_load, sigma_I=sigma_unit, sigma_RL=0.0,
+                              sigma_Vt_CAS=sigma_vt_cas).total
+    return {"lower": lower, "upper": upper, "d_lower": d_lower, "d_upper": d_upper, "vdsat_cs": vdsat_cs, "vgs_cas": vgs_cas}
+
+
+def _device_key(width, length):
+    return round(width, 6), round(length, 6)
+
+
+def generator_point(spec, kit, earlier, corner, copies, mirror, top, bottom, cache=None):
+    """VB1, the generator's VB2 and its sigma, the cap and its sigma, and the copy's headroom, at one corner.
+
+    The copies mirror the reference units' current into the PMOS diode, and the PMOS output feeds the generator's
+    two diodes: the bottom one sets the node between them, and the top one, whose source sits on that node,
+    stands for the cascode. mirror, top and bottom are (w, l)."""
+    nmos, pmos = kit.nmos, kit.pmos
+    unit = earlier["unit_area"].values
+    process, vdd, celsius = corner["process"], corner["vdd"], corner["temp"]
+    cache = {} if cache is None else cache
+    current = copies * spec.i_lsb
+
+    def once(key, compute):
+        if key not in cache:
+            cache[key] = compute()
+        return cache[key]
+
+    vb1 = once(("vb1", process, celsius), lambda: nmos.vgs_for(spec.i_lsb, unit["w"], unit["l"], celsius, corner=process))
+    middle = once(("bottom", copies, *_device_key(*bottom), process, celsius),
+                  lambda: nmos.vgs_for(current, *bottom, celsius, corner=process))
+    vb2 = once(("vb2", copies, *_device_key(*top), *_device_key(*bottom), process, celsius),
+               lambda: middle + nmos.vgs_for(current, *top, celsius, vsb=middle, corner=process))
+
+    # the mirror's diode and output
+    vsg = once(("vsg", copies, *_device_key(*mirror), process, celsius), lambda: pmos.vgs_for(current, *mirror, celsius, corner=process))
+    vsdsat = once(("vsdsat", copies, *_device_key(*mirror), process, celsius),
+                  lambda: pmos.vdsat(current, *mirror, celsius, process))
+    headroom = vdd - vsg - once(("vdsat", process, celsius), lambda: nmos.vdsat(spec.i_lsb, unit["w"], unit["l"], celsius, process))
+
+    # mismatch: the copies against the reference units, the mirror pair, and each generator device at its own size
+    sigma_copy = unit["sigma_unit"] * math.sqrt(1 / copies + 1 / REFERENCE_UNITS)
+    sigma_pair = math.sqrt(2) * once(("mirror_id", copies, *_device_key(*mirror)),
+                                     lambda: pmos.mismatch_at_size(*mirror, current, kind="sigma_id")["design"])
+    sigma_current = math.hypot(sigma_copy, sigma_pair)
+    sigma_top = once(("vgs", copies, *_device_key(*top)), lambda: nmos.mismatch_at_size(*top, current)["design"])
+    sigma_bottom = once(("vgs", copies, *_device_key(*bottom)), lambda: nmos.mismatch_at_size(*bottom, current)["design"])
+    lift = 1 + once(("body", top[1]), lambda: nmos.body_factor(top[1]))
+    per_log_current = (lift / once(("gm_id", copies, *_device_key(*bottom), process, celsius),
+                                   lambda: nmos.gm_over_id(current, *bottom, celsius, process))
+                       + 1 / once(("gm_id", copies, *_device_key(*top), process, celsius),
+                                  lambda: nmos.gm_over_id(current, *top, celsius, process)))
+    sigma_vb2 = math.sqrt(sigma_top ** 2 + (lift * sigma_bottom) ** 2 + (per_log_current * sigma_current) ** 2)
+
+    # The cap moves with the output's inversion level, so only its current's spread moves it.
+    inversion = once(("inversion", copies, *_device_key(*mirror), process), lambda: pmos.inversion(current, *mirror, process))
+    sigma_cap = thermal_voltage(celsius) * inversion / math.sqrt(inversion + 0.25) * sigma_current
+    return {"vb1": vb1, "vb2": vb2, "middle": middle, "cap": vdd - vsdsat, "sigma_vb2": sigma_vb2, "sigma_cap": sigma_cap,
+            "headroom": headroom, "sigma_current": sigma_current,
+            "sigma_terms": {"top": sigma_top, "bottom": lift * sigma_bottom, "current": per_log_current * sigma_current}}
+
+
+def _bias_corner(window, point, guard):
+    """The guarded window with the cap, and the generator's clearance of either edge less its own guard."""
+    lower = window["lower"] + window["d_lower"]
+    upper = min(window["upper"] - window["d_upper"], point["cap"] - guard * point["sigma_cap"])
+    own = guard * point["sigma_vb2"]
+    return {"window": (lower, upper), "window_nominal": (window["lower"], min(window["upper"], point["cap"])),
+            "clear_lower": point["vb2"] - lower - own, "clear_upper": upper - point["vb2"] - own}
+
+
+def bias_candidates(kit):
+    """Every (copies, mirror, top, bottom) of the kit's bias grids whose VB2 branch draws no more than BIAS_BRANCH_LSBS."""
+    mirrors = [(w, l) for l in kit.kit.BIAS_MIRROR_LENGTHS for w in kit.kit.BIAS_MIRROR_WIDTHS]
+    generators = [(w, l) for l in kit.kit.BIAS_GENERATOR_LENGTHS for w in kit.kit.BIAS_GENERATOR_WIDTHS]
+    for copies in range(1, BIAS_BRANCH_LSBS // 2 + 1):
+        for mirror in mirrors:
+            for top in generators:
+                for bottom in generators:
+                    yield copies, mirror, top, bottom
+
+
+def least_clearance(judged):
+    """(corner, clearance) of the corner at which the generator's VB2 clears its window least."""
+    return min(((name, min(figures["clear_lower"], figures["clear_upper"])) for name, figures in judged.items()),
+               key=lambda item: item[1])
+
+
+def bias(spec, kit, earlier):
+    """The VB1 copy, the PMOS mirror and the VB2 generator, searched on small grids at every corner of the design.
+
+    The generator's VB2 must clear each edge of that corner's guarded window by the guard times its own sigma,
+    the copy must stay saturated under the mirror's diode, and the VB2 branch draws no more than IREF from VDDA.
+    Of the candidates that hold, the one with the largest clearance at its worst corner is taken."""
+    guard = earlier["unit_area"].values["guard"]
+    corners, _ = design_corners(spec, kit)
+    windows = {}
+    for corner in corners:
+        _corner_fit(kit, corner, "bias")
+        try:
+            windows[corner["name"]] = cascode_window(spec, kit, earlier, corner)
+        except ValueError as error:
+            raise SizingError("bias", "the cascode's window inside the kit table at every corner",
+                              f"corner {corner['name']}: {error}") from None
+
+    cache, best, starved, tried, problems = {}, None, None, 0, Counter()
+    for copies, mirror, top, bottom in bias_candidates(kit):
+        tried += 1
+        try:
+            points = {corner["name"]: generator_point(spec, kit, earlier, corner, copies, mirror, top, bottom, cache)
+                      for corner in corners}
+        except ValueError as error:
+            problems[str(error)] += 1
+            continue
+        low_headroom = min(points.items(), key=lambda item: item[1]["headroom"])
+        if low_headroom[1]["headroom"] <= 0:
+            if starved is None or low_headroom[1]["headroom"] > starved[1]:
+                starved = (low_headroom[0], low_headroom[1]["headroom"], copies, mirror)
+            continue
+        judged = {name: _bias_corner(windows[name], point, guard) for name, point in points.items()}
+        _, worst = least_clearance(judged)
+        if best is None or worst > best[0]:
+            best = (worst, copies, mirror, top, bottom, points, judged)
+    if best is None:
+        if starved is not None:
+            name, headroom, copies, mirror = starved
+            raise SizingError("bias", "VDDA - VSG(mirror) >= VDSAT(copy)",
+                              f"{headroom * 1e3:.0f} mV at corner {name} with {copies} copies and a mirror of "
+                              f"{mirror[0]:g}/{mirror[1]:g}, the best of {tried} candidates")
+        reason = problems.most_common(1)[0][0] if problems else "no candidate"
+        raise SizingError("bias", "the bias devices inside the kit table", f"{reason}, in all {tried} candidates")
+
+    worst, copies, mirror, top, bottom, points, judged = best
+    if worst <= 0:
+        name, _ = least_clearance(judged)
+        figures, point = judged[name], points[name]
+        if figures["clear_lower"] <= figures["clear_upper"]:
+            inequality = "VB2min + |dVB2min| + S sigma(VB2) < VB2 of the generator"
+        else:
+            inequality = "VB2 of the generator + S sigma(VB2) < min(VB2max - |dVB2max|, cap - S sigma(cap))"
+        raise SizingError("bias", inequality,
+                          f"{-worst * 1e3:.1f} mV short at corner {name}: VB2 {point['vb2']:.3f} V in "
+                          f"[{figures['window'][0]:.3f}, {figures['window'][1]:.3f}] V with S sigma {guard * point['sigma_vb2'] * 1e3:.1f} mV, "
+                          f"the best of {tried} candidates")
+
+    report = {}
+    for corner in corners:
+        name = corner["name"]
+        point, figures, window = points[name], judged[name], windows[name]
+        report[name] = {"vb1": point["vb1"], "vb2": point["vb2"], "window": list(figures["window"]),
+                        "window_nominal": list(figures["window_nominal"]), "cap": point["cap"],
+                        "sigma_lower": window["d_lower"] / guard, "sigma_upper": window["d_upper"] / guard,
+                        "sigma_cap": point["sigma_cap"], "sigma_vb2": point["sigma_vb2"]}
+    spread = ", ".join(f"{name} {figures['vb2']:.3f} in [{figures['window'][0]:.3f}, {figures['window'][1]:.3f}]"
+                       for name, figures in report.items())
+    branch = 2 * copies * spec.i_lsb
+    return Step("bias", "bias VB1 copy, mirror and VB2", f"{copies} VB1 cop{'y' if copies == 1 else 'ies'}, mirror {mirror[0]:g}/{mirror[1]:g}, generator "
+                f"{top[0]:g}/{top[1]:g} over {bottom[0]:g}/{bottom[1]:g}; VB2 {spread} V; clearance {worst * 1e3:.0f} mV; "
+                f"{branch * 1e9:.0f} nA from VDDA", tried,
+                {"copies": copies, "mirror": {"w": mirror[0], "l": mirror[1]}, "top": {"w": top[0], "l": top[1]},
+                 "bottom": {"w": bottom[0], "l": bottom[1]}, "clearance": worst, "branch_current": branch,
+                 "corners": report,
+                 "detail": {name: {"middle": points[name]["middle"], "headroom": points[name]["headroom"],
+                                   "sigma_current": points[name]["sigma_current"], "sigma_terms": points[name]["sigma_terms"],
+                                   "clear_lower": judged[name]["clear_lower"], "clear_upper": judged[name]["clear_upper"],
+                                   "vgs_cas": windows[name]["vgs_cas"], "vdsat_cs": windows[name]["vdsat_cs"]}
+                            for name in report}})
+
+
+STEPS = (segmentation, unit_area, load_resistance, lsb_current, output_resistance, current_source, switch, cascode, bias)
 
 
 # invariants and models
@@ -432,6 +640,7 @@ def invariants(spec, kit, earlier):
     inl_share = spec.inl_limit / 2
     unit = earlier["unit_area"].values
     window, vb2 = earlier["cascode"].values["window"], earlier["cascode"].values["vb2"]
+    generated = earlier["bias"].values["corners"]
     noise_ratio = earlier["lsb_current"].values["noise_ratio"]
     r_segment = earlier["cascode"].values["r_segment"]
     sigma_target = earlier["segmentation"].values["sigma_target"]
@@ -440,7 +649,11 @@ def invariants(spec, kit, earlier):
         ("1 unit sigma meets the yield target", unit["sigma_unit"] * unit["guard"] <= sigma_target + 1e-12
          and unit["array_yield"] >= unit["sample_yield"],
          f"{unit['sigma_unit']:.2%} x {unit['guard']:.2f} against {sigma_target:.2%}, array yield {unit['array_yield']:.1%}"),
-        ("2 VB2 inside its window with mismatch", window[0] < vb2 < window[1], f"{window[0]:.3f} < {vb2:.3f} < {window[1]:.3f} V"),
+        ("2 VB2 inside its window with mismatch", window[0] < vb2 < window[1]
+         and all(figures["window"][0] < figures["vb2"] < figures["window"][1] for figures in generated.values()),
+         f"{window[0]:.3f} < {vb2:.3f} < {window[1]:.3f} V at the low supply; the generator's "
+         + ", ".join(f"{figures['window'][0]:.3f} < {figures['vb2']:.3f} < {figures['window'][1]:.3f} V at {name}"
+                     for name, figures in generated.items())),
         ("3 quantisation noise over 10 x thermal", noise_ratio > 10, f"{noise_ratio:.0f}"),
         ("4 output-resistance plus leakage INL within its share", inl_total <= inl_share, f"{inl_total:.3f} of {inl_share} LSB"),
     ]
@@ -481,6 +694,16 @@ def design_corners(spec, kit):
              "res": "typ", "cap": "typ"} for process in ("tt", "ss", "ff")], "the spec's supply band"
 
 
+def _corner_fit(kit, corner, step):
+    """The corner's process must have a threshold fit at the corner's own temperature."""
+    fitted = _fitted_corners(kit).get(corner["process"])
+    if fitted is None or not math.isclose(float(fitted["temp"]), corner["temp"]):
+        held = "no fit" if fitted is None else f"a fit at {float(fitted['temp']):g} C"
+        raise SizingError(step, "the kit table's thresholds at each corner's own temperature",
+                          f"corner {corner['name']} is {corner['process']} at {corner['temp']:g} C, and the table holds {held} "
+                          f"for {corner['process']}")
+
+
 def _fitted_corners(kit):
     """The kit table's corners, each with the temperature that its thresholds were fitted at."""
     fitted = kit.table.get("meta", {}).get("corners")
@@ -508,11 +731,7 @@ def corner_models(spec, kit, earlier, corner):
     nmos, pmos = kit.nmos, kit.pmos
     unit, cas, sw = earlier["unit_area"].values, earlier["cascode"].values, earlier["switch"].values
     name, process, vdd, celsius = corner["name"], corner["process"], corner["vdd"], corner["temp"]
-    fitted = _fitted_corners(kit).get(process)
-    if fitted is None or not math.isclose(float(fitted["temp"]), celsius):
-        held = "no fit" if fitted is None else f"a fit at {float(fitted['temp']):g} C"
-        raise SizingError("model", "the kit table's thresholds at each corner's own temperature",
-                          f"corner {name} is {process} at {celsius:g} C, and the table holds {held} for {process}")
+    _corner_fit(kit, corner, "model")
     ut = thermal_voltage(celsius)
     fit = pmos.ekv(sw["l"], process)
     c_ov, channel = pmos.overlap(), sw["w"] * sw["l"] * pmos.cox()
@@ -638,7 +857,9 @@ def size(spec, echo=print, table=None, corners=None):
     model["inl_rout_leakage"] = inl_total
 
     unit, cas, sw = earlier["unit_area"].values, earlier["cascode"].values, earlier["switch"].values
+    generator = earlier["bias"].values
     r_lsb = earlier["output_resistance"].values["r_lsb_min"]
+    iref = REFERENCE_UNITS * spec.i_lsb
     return {
         "design": spec.name, "kit": spec.kit,
         "spec": {key: getattr(spec, key) for key in spec.__dataclass_fields__},
@@ -647,8 +868,13 @@ def size(spec, echo=print, table=None, corners=None):
             "cascode": {"model": kit.kit.NMOS, "w": cas["w"], "l": cas["l"]},
             "switch": {"model": kit.kit.PMOS, "w": sw["w"], "l": sw["l"]},
             "dummy": {"model": kit.kit.PMOS, "w": sw["dummy_w"], "l": sw["l"]},
+            "bias_copy": {"model": kit.kit.NMOS, "w": unit["w"], "l": unit["l"], "count": generator["copies"]},
+            "bias_mirror": {"model": kit.kit.PMOS, **generator["mirror"]},
+            "bias_generator_top": {"model": kit.kit.NMOS, **generator["top"]},
+            "bias_generator_bottom": {"model": kit.kit.NMOS, **generator["bottom"]},
         },
-        "bias": {"vb1": earlier["current_source"].values["vb1"], "vb2": round(cas["vb2"], 3), "window": cas["window"]},
+        "bias": {"vb1": earlier["current_source"].values["vb1"], "vb2": round(cas["vb2"], 3), "window": cas["window"],
+                 "iref": iref, "iref_range": [IREF_TOLERANCE[0] * iref, IREF_TOLERANCE[1] * iref], "corners": generator["corners"]},
         "model": model,
         "segment": {"current": largest_source_units(spec) * spec.i_lsb, "r_out_min": r_lsb / largest_source_units(spec)},
         "steps": [{"section": s.section, "name": s.name, "result": s.result, "iterations": s.iterations, "values": s.values}

@@ -103,3 +103,17 @@ def test_kit_table_reads_through_the_device():
     assert device.sigma_sqrt_wl(100e-9, 10.0)["design"] == pytest.approx(
         max(table[sky130a.NMOS]["sigma_id_sqrt_wl"]["100e-9"][10.0]["design"],
             *(corner["100e-9"][10.0]["design"] for corner in table[sky130a.NMOS]["sigma_id_sqrt_wl_corners"].values())))
+
+
+@pytest.mark.parametrize("corner, celsius, vsb", [("tt", 27.0, 0.0), ("ss", -40.0, 0.3), ("ff", 125.0, 0.1)])
+def test_gate_voltage_gives_back_its_current(corner, celsius, vsb):
+    device = Device(sky130a.table(), sky130a.NMOS)
+    for current in (1e-9, 100e-9, 5e-6):
+        vgs = device.vgs_for(current, 1.0, 4.0, celsius, vsb=vsb, corner=corner)
+        assert device.current(vgs, 1.0, 4.0, celsius, vsb=vsb, corner=corner) == pytest.approx(current, rel=1e-9)
+
+
+@pytest.mark.parametrize("current", [0.0, -1e-9])
+def test_no_gate_voltage_for_a_current_of_zero_or_less(current):
+    with pytest.raises(ValueError, match="no gate voltage"):
+        Device(sky130a.table(), sky130a.NMOS).vgs_for(current, 1.0, 4.0)

@@ -37,9 +37,9 @@ def channels(drawn, cell, implant):
     return sorted((box.width() * drawn.dbu, box.height() * drawn.dbu) for box in (polygon.bbox() for polygon in found.merged().each()))
 
 
-def test_both_cells_are_written(tmp_path):
+def test_every_cell_is_written(tmp_path):
     paths = layout.write(sky130a, SIZES, "dac8_sky130", tmp_path, CELLS)
-    assert [path.name for path in paths] == ["dac8_unit.gds", "dac8_switch.gds"]
+    assert [path.name for path in paths] == ["dac8_unit.gds", "dac8_switch.gds", "dac8_bias.gds"]
     for path in paths:
         drawn, cell = read(path)
         assert [top.name for top in drawn.top_cells()] == [path.stem]
@@ -139,3 +139,22 @@ def test_stack_on_one_contact_lands_its_via_long_in_x(tmp_path):
     metal = region(drawn, cell, "met1").bbox()
     assert metal.width() > metal.height()
     assert landing.height > landing.width
+
+
+@pytest.mark.parametrize("count", [1, 2])
+def test_bias_devices_are_drawn_at_the_sizes_asked(tmp_path, count):
+    sizes = copy.deepcopy(SIZES)
+    sizes["bias_copy"]["count"] = count
+    drawn, cell = read(cells.bias(sky130a, sizes, "dac8_bias").write(tmp_path / "dac8_bias.gds"))
+    # NMOS channels run along y and the mirror's along x, so the mirror reads as (length, width)
+    expected = sorted([(1.5, 12.0)] * count + [(2.0, 4.0), (1.0, 10.0)])
+    assert channels(drawn, cell, "nsdm") == [pytest.approx(size) for size in expected]
+    assert channels(drawn, cell, "psdm") == [pytest.approx((1.0, 2.0))] * 2
+
+
+@pytest.mark.parametrize("count", [0, 1.5, None])
+def test_bias_without_a_whole_copy_count_fails(tmp_path, count):
+    sizes = copy.deepcopy(SIZES)
+    sizes["bias_copy"]["count"] = count
+    with pytest.raises(ValueError, match="whole count"):
+        cells.bias(sky130a, sizes, "dac8_bias")

@@ -38,7 +38,7 @@ def test_unit_is_one_device_at_the_size_asked():
 
 
 def test_no_multiplier_on_any_device():
-    for text in (cells.unit(sky130a, SIZES, "u"), cells.switch(sky130a, SIZES, "s")):
+    for text in (cells.unit(sky130a, SIZES, "u"), cells.switch(sky130a, SIZES, "s"), cells.bias(sky130a, SIZES, "b")):
         assert not re.search(r"\bm\s*=", text, re.I)
 
 
@@ -56,6 +56,28 @@ def test_missing_size_fails():
 def test_writer_gives_one_file_a_row_of_the_table(tmp_path):
     probe = Cell("probe", lambda kit, sizes, name: f".subckt {name} A\n.ends", None)
     paths = netlist.write(sky130a, SIZES, "dac8_sky130", tmp_path, CELLS + (probe,))
-    assert [path.name for path in paths] == ["dac8_unit.spice", "dac8_switch.spice", "dac8_probe.spice"]
+    assert [path.name for path in paths] == ["dac8_unit.spice", "dac8_switch.spice", "dac8_bias.spice", "dac8_probe.spice"]
     assert paths[0].read_text() == f"* dac8_unit, written by beacon_weights.netlist\n{cells.unit(sky130a, SIZES, 'dac8_unit')}\n"
-    assert paths[2].read_text().splitlines()[1:] == [".subckt dac8_probe A", ".ends"]
+    assert paths[-1].read_text().splitlines()[1:] == [".subckt dac8_probe A", ".ends"]
+
+
+def test_bias_ports_and_devices():
+    text = cells.bias(sky130a, SIZES, "dac8_bias")
+    assert text.splitlines()[0] == ".subckt dac8_bias VB1 VB2 VDDA VSS"
+    found = devices(text)
+    copy = [sky130a.NMOS, "W=1.5", "L=12", "nf=1"]
+    assert found == {
+        "XMcopy1": ["PG", "VB1", "VSS", "VSS", *copy],
+        "XMcopy2": ["PG", "VB1", "VSS", "VSS", *copy],
+        "XMmirror_in": ["PG", "PG", "VDDA", "VDDA", sky130a.PMOS, "W=2", "L=1", "nf=1"],
+        "XMmirror_out": ["VB2", "PG", "VDDA", "VDDA", sky130a.PMOS, "W=2", "L=1", "nf=1"],
+        "XMtop": ["VB2", "VB2", "MID", "VSS", sky130a.NMOS, "W=2", "L=4", "nf=1"],
+        "XMbottom": ["MID", "MID", "VSS", "VSS", sky130a.NMOS, "W=1", "L=10", "nf=1"],
+    }
+
+
+def test_bias_copies_are_repeated_instances():
+    for count in (1, 3):
+        sizes = dict(SIZES, bias_copy=dict(SIZES["bias_copy"], count=count))
+        found = devices(cells.bias(sky130a, sizes, "dac8_bias"))
+        assert sorted(name for name in found if name.startswith("XMcopy")) == [f"XMcopy{index}" for index in range(1, count + 1)]

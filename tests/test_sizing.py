@@ -29,8 +29,9 @@ def changed(spec, **values):
 
 
 def test_steps_run_in_the_thesis_order(result):
-    assert [step["section"] for step in result["steps"]] == ["3.1.1", "3.1.2", "3.1.3", "3.1.4", "3.1.5", "3.1.6", "3.1.7", "3.1.7"]
-    assert [step["name"] for step in result["steps"]][-2:] == ["switch MSW", "cascode MCAS and VB2"]
+    assert [step["section"] for step in result["steps"]] == ["3.1.1", "3.1.2", "3.1.3", "3.1.4", "3.1.5", "3.1.6", "3.1.7", "3.1.7",
+                                                             "bias"]
+    assert [step["name"] for step in result["steps"]][-3:] == ["switch MSW", "cascode MCAS and VB2", "bias VB1 copy, mirror and VB2"]
 
 
 def test_unit_meets_the_yield_target_with_the_larger_library(result):
@@ -211,7 +212,7 @@ def test_supply_just_past_the_kit_rating(proof, tolerance, refused):
 
 
 def test_lower_guard_holds_the_cascode_threshold_term(result):
-    cascode = result["steps"][-1]["values"]
+    cascode = next(step for step in result["steps"] if step["name"] == "cascode MCAS and VB2")["values"]
     guard = result["steps"][1]["values"]["guard"]
     assert cascode["d_lower"] >= guard * cascode["d_lower_terms"]["dVt_CAS"]
     assert cascode["d_lower"] >= cascode["d_lower_signed"]

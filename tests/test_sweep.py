@@ -10,9 +10,6 @@ _cases = importlib.util.module_from_spec(_cases_spec)
 _cases_spec.loader.exec_module(_cases)
 CASES = _cases.CASES
 
-# cases whose outcome the tool does not yet give, each with its reason; they stay in and are listed as misses
-MISSES = {}
-
 
 def test_sweep_is_large_enough():
     assert len(CASES) >= 30
@@ -21,8 +18,6 @@ def test_sweep_is_large_enough():
 
 @pytest.mark.parametrize("label, spec, expected", CASES, ids=[label for label, _, _ in CASES])
 def test_spec_is_sized_or_refused_by_its_step(label, spec, expected):
-    if label in MISSES:
-        pytest.xfail(MISSES[label])
     lines = []
     try:
         result = sizing.size(spec, echo=lines.append)

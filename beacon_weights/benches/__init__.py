@@ -1,10 +1,15 @@
 """Writers of the plain ngspice decks that signoff runs."""
 
-from beacon_weights.benches import segment
+from beacon_weights.benches import bias, segment
+
+DECKS = {"segment.sp": segment.deck, "bias.sp": bias.deck}
 
 
 def write(spec, kit, result, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "segment.sp"
-    path.write_text(segment.deck(spec, result))
-    return [path]
+    written = []
+    for name, deck in DECKS.items():
+        path = folder / name
+        path.write_text(deck(spec, result))
+        written.append(path)
+    return written

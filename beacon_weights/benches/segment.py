@@ -1,23 +1,23 @@
 """The MSB segment bench: 16 units and one switch slice, with OUTP held at its full-scale level."""
 
+from beacon_weights.benches.bias import reference
 from beacon_weights.spec import cell_name
 
 
 def deck(spec, result):
-    unit, switch = cell_name(spec.name, "unit"), cell_name(spec.name, "switch")
+    unit, switch, bias = (cell_name(spec.name, part) for part in ("unit", "switch", "bias"))
     units = spec.segment_units
     stand_in = spec.units - units
-    vb2 = result["bias"]["vb2"]
     lines = [
         f"{spec.name} MSB segment: current and output resistance at the lowest output level",
-        f".param ilsb={spec.i_lsb:g} rload={spec.r_load:g} vb2={vb2:g} vddd_low={spec.supply_low:g}",
+        f".param ilsb={spec.i_lsb:g} iref={result['bias']['iref']:g} rload={spec.r_load:g} vddd_low={spec.supply_low:g}",
         "",
-        "* supplies and bias",
+        "* supplies, and the bias as the array will have it",
         "Vvdda vdda 0 {vdd}",
         "Vvss vss 0 0",
-        "Iref vdda vb1 {ilsb}",
-        f"Xdiode vb1 vb1 vss {unit}",
-        "Vvb2 vb2 0 {vb2}",
+        "Iref vdda vb1 {iref}",
+        *reference(spec),
+        f"Xbias vb1 vb2 vdda vss {bias}",
         "",
         "* segment, switched to OUTP by rail gate levels; Q sits at the lowest VDDD, the worst case for the off switch",
         *[f"Xunit{index} n2 vb1 vss {unit}" for index in range(1, units + 1)],
@@ -38,7 +38,8 @@ def deck(spec, result):
         "let outp_v = v(outp)",
         "* magnitude, because at the cold corner the drain junctions' reverse current can outweigh the channel",
         "let off_leak_na = abs(i(vsensen)) * 1e9",
-        "print segment_ua outp_v off_leak_na",
+        "let vb2_v = v(vb2)",
+        "print segment_ua outp_v off_leak_na vb2_v",
         "ac lin 1 1 1",
         "let rout_mohm = mag(v(outp)) / mag(i(vsense)) / 1e6",
         "print rout_mohm",

@@ -8,7 +8,6 @@ import bisect
 import math
 
 import numpy as np
-from scipy import optimize
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -99,13 +98,23 @@ class Device:
         return fit["i_spec"] * width / length * math.log1p(math.exp(min(x, 700.0))) ** 2
 
     def vgs_for(self, current, width, length, celsius=27.0, vsb=0.0, corner="tt"):
-        """Gate-source voltage for the current, with the source vsb above the body."""
+        """Gate-source voltage for the current, with the source vsb above the body.
+
+        The EKV form inverts in closed form, which the bias step's grid search needs for its speed."""
         low, high = GATE_RANGE
+        if not current > 0:
+            raise ValueError(f"{self.model} W/L = {width:g}/{length:g}: no gate voltage gives a current of {current:.3g} A")
         reach = self.current(high, width, length, celsius, vsb, corner)
         if reach < current:
             raise ValueError(f"{self.model} W/L = {width:g}/{length:g} carries at most {reach:.3g} A at VGS = {high} V, "
                              f"not {current:.3g} A")
-        return optimize.brentq(lambda v: self.current(v, width, length, celsius, vsb, corner) - current, low, high, xtol=1e-9)
+        fit = self.ekv(length, corner)
+        vt = fit["vt"] + (self.body_factor(length) * vsb if vsb else 0.0)
+        x = math.log(math.expm1(math.sqrt(current / (fit["i_spec"] * width / length))))
+        vgs = vt + 2 * fit["n"] * thermal_voltage(celsius) * x
+        if vgs < low:
+            raise ValueError(f"{self.model} W/L = {width:g}/{length:g} carries {current:.3g} A only below VGS = {low} V")
+        return vgs
 
     def inversion(self, current, width, length, corner="tt"):
         return current / (self.ekv(length, corner)["i_spec"] * width / length)

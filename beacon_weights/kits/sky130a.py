@@ -29,6 +29,12 @@ CASCODE_START_W = 0.5
 CASCODE_MAX_W = 16.0
 # VB2 can rise no closer to VDDA than the PMOS mirror that feeds its diode allows
 BIAS_HEADROOM = 0.2
+# bias grids: the lengths are those at which the kit table holds mismatch and an EKV fit, and the generator
+# stays at 1 um or longer so that its gate contact clears its terminals
+BIAS_MIRROR_LENGTHS = (0.5, 1.0)
+BIAS_MIRROR_WIDTHS = (1.0, 2.0, 4.0)
+BIAS_GENERATOR_LENGTHS = (1.0, 2.0, 4.0, 10.0)
+BIAS_GENERATOR_WIDTHS = (0.5, 1.0, 2.0, 4.0, 8.0, 16.0)
 # switches and dummies no shorter than this, against off leakage at the hot corner
 SWITCH_MIN_L = 0.35
 

@@ -1,6 +1,6 @@
-"""The unit current source and the switch slice, drawn from the sizing's devices on the kit's primitives.
+"""The unit current source, the switch slice and the bias, drawn from the sizing's devices on the kit's primitives.
 
-Both cells abut in x with their rails running edge to edge. Shapes that must not join a
+The unit and the slice abut in x with their rails running edge to edge. Shapes that must not join a
 neighbour keep half their spacing from the cell's edge; implants and the switch's well
 cover the cell from edge to edge, so they merge with the neighbour's.
 """
@@ -202,4 +202,131 @@ def switch(kit, sizes, name):
                               (1, "Q", x_q_dummy, q_track.cy), (1, "QN", x_qn_dummy, qn_track.cy), (1, "VDDA", 0, vdda.cy)):
         draw.pin(canvas, metal, text, x, y)
     canvas.shift(half)
+    return canvas
+
+
+def bias(kit, sizes, name):
+    """Drawn bottom up: the p-tap, the NMOS row with every channel along y and its drains in one line, then the
+    PMOS mirror in the well under the n-tap. Left to right the row holds the VB1 copies, the generator's bottom
+    diode and its top diode; each gate is contacted to the right of its channel."""
+    copy_w, copy_l = device_size(sizes, "bias_copy")
+    copies = sizes["bias_copy"].get("count")
+    if not isinstance(copies, int) or copies < 1:
+        raise ValueError(f"layout: the 'bias_copy' device needs a whole count of 1 or more, not {copies!r}")
+    mirror_w, mirror_l = device_size(sizes, "bias_mirror")
+    top_w, top_l = device_size(sizes, "bias_generator_top")
+    bottom_w, bottom_l = device_size(sizes, "bias_generator_bottom")
+    canvas = Canvas(kit, name)
+    draw = kit.draw
+    measure = draw.measures(canvas)
+    rail_half = measure.rail_width / 2
+    track_half = measure.track_width / 2
+    edge = measure.diffusion_space / 2
+
+    # the NMOS row, aligned at the top of its diffusions
+    longest = max(copy_l, top_l, bottom_l)
+    row_y0 = edge + measure.tap_width + measure.diffusion_space
+    row_y1 = canvas.snap(row_y0 + 2 * measure.end_terminal + longest)
+    # next diffusion clear of a gate contact's pad, cut and wire, and of the metal over them
+    pitch_gap = canvas.snap_up(measure.gate_pad / 2 + measure.metal_space + measure.track_width + measure.wire_space)
+    column_x1 = edge + measure.tap_width
+    x, row = column_x1 + measure.diffusion_space, []
+    for role, width, length in [("copy", copy_w, copy_l)] * copies + [("bottom", bottom_w, bottom_l), ("top", top_w, top_l)]:
+        x0 = canvas.snap_up(x)
+        strip = draw.device(canvas, canvas.snap(row_y1 - 2 * measure.end_terminal - length), x0, width, [length], along="y")
+        gate_x = canvas.snap(strip.diffusion.x1 + measure.gate_contact_from_n)
+        row.append((role, strip, gate_x))
+        x = gate_x + pitch_gap
+    row_x1 = x - pitch_gap + measure.gate_pad / 2
+
+    # the mirror: PG drain | PG gate | VDDA | PG gate | VB2 drain, its PG drain above the last copy's drain
+    well_y0 = row_y1 + measure.well_to_n_diffusion
+    mirror_y0 = canvas.snap_up(well_y0 + measure.well_enclosure)
+    last_copy = [strip for role, strip, _ in row if role == "copy"][-1]
+    pg_x = canvas.snap(last_copy.terminals[1].cx)
+    contact_x0 = pg_x - measure.contact / 2
+    pair_x0 = canvas.snap(contact_x0 - (measure.end_terminal - measure.contact_to_gate - measure.contact))
+    pair = draw.device(canvas, pair_x0, mirror_y0, mirror_w, [mirror_l, mirror_l], along="x")
+    mirror_y1 = pair.diffusion.y1
+    pg_drain, vdda_source, vb2_drain = pair.terminals
+
+    # substrate tap and VSS rail along the bottom; the cell's width is settled by the wider of the two rows
+    cell_x1 = canvas.snap_up(max(row_x1, pair.diffusion.x1 + measure.well_enclosure) + edge)
+    ptap = canvas.rect(edge, edge, cell_x1 - edge, edge + measure.tap_width)
+    ptap_wire = draw.tap(canvas, ptap, "x")
+    vss = _tied_rail(canvas, draw, ptap_wire, 0, cell_x1)
+    # A tap column up the left side keeps the far ends of long channels within latch-up distance of a tap.
+    column = draw.tap(canvas, canvas.rect(edge, ptap.y1, column_x1, row_y1), "y")
+    draw.wire(canvas, 0, canvas.rect(column.x0, ptap_wire.y0, column.x1, column.cy))
+
+    # gates of the row: the copies' on one VB1 rail, the two diodes tied by the local wire
+    copy_gates = []
+    for role, strip, gate_x in row:
+        source, drain = strip.terminals
+        gate_y = canvas.snap(strip.channels[0].cy)
+        if role == "copy":
+            copy_gates.append(draw.gate_stack(canvas, [gate_x], gate_y)[0])
+            draw.wire(canvas, 0, canvas.rect(source.x0, ptap_wire.y0, source.x1, source.y1))
+        elif role == "bottom":
+            pad = draw.gate_stack(canvas, [gate_x], gate_y, metal=0)[0].wire
+            draw.wire(canvas, 0, canvas.rect(pad.x0, pad.y0, pad.x1, drain.y1))
+            draw.wire(canvas, 0, canvas.rect(source.x0, ptap_wire.y0, source.x1, source.y1))
+            middle_low = drain
+        else:
+            contact = draw.gate_stack(canvas, [gate_x], gate_y)[0]
+            draw.wire(canvas, 0, canvas.rect(contact.wire.x0, source.y0, contact.wire.x1, contact.wire.y1))
+            draw.wire(canvas, 0, canvas.rect(source.x1, source.y0, contact.wire.x1, source.y1))
+            vb2_via = draw.via(canvas, gate_x, gate_y, long_axis="y")
+            middle_high = drain
+    vb1 = draw.rail(canvas, 0, copy_gates[-1].landing.x1, copy_gates[-1].cut.cy)
+
+    # drains in one line: PG across the copies, MID from the bottom diode's drain to the top diode's source
+    copy_drains = [strip.terminals[1] for role, strip, _ in row if role == "copy"]
+    draw.wire(canvas, 0, canvas.rect(copy_drains[0].x0, copy_drains[0].y0, copy_drains[-1].x1, copy_drains[-1].y1))
+    draw.wire(canvas, 0, canvas.rect(middle_low.x0, middle_low.y0, middle_high.x1, middle_high.y1))
+    pg_low = draw.stack(canvas, copy_drains[-1], 2)
+
+    # mirror gates, contacted above the p-diffusion on one metal-1 line that also takes the PG drain
+    terminals_top = max(wire.y1 for wire in pair.terminals) + measure.metal_enclosure
+    gate_y = canvas.snap_up(max(mirror_y1 + measure.gate_contact_from_p, terminals_top + measure.metal_space + rail_half))
+    contacts = draw.gate_stack(canvas, [canvas.snap(channel.cx) for channel in pair.channels], gate_y)
+    for channel, contact in zip(pair.channels, contacts):
+        draw.poly(canvas, canvas.rect(channel.x0, channel.y1, channel.x1, contact.pad.y1))
+    pg_high = draw.stack(canvas, pg_drain, 2)
+    draw.wire(canvas, 1, canvas.rect(pg_high.x0 - measure.metal_enclosure, pg_drain.cy, pg_high.x1 + measure.metal_enclosure,
+                                     gate_y + rail_half))
+    draw.wire(canvas, 1, canvas.rect(pg_high.x0 - measure.metal_enclosure, gate_y - rail_half, contacts[-1].landing.x1,
+                                     gate_y + rail_half))
+    draw.wire(canvas, 2, canvas.rect(pg_low.x0, pg_low.y0, pg_low.x1, pg_high.y1))
+
+    # n-tap and VDDA rail, reached by the shared source through the gap between the gate contacts
+    ntap_y0 = canvas.snap_up(max(gate_y + rail_half + measure.metal_space,
+                                 gate_y + measure.gate_wire_half + measure.wire_space - (measure.tap_width - measure.contact) / 2))
+    ntap = canvas.rect(measure.well_tap_enclosure, ntap_y0, cell_x1 - measure.well_tap_enclosure, ntap_y0 + measure.tap_width)
+    ntap_wire = draw.tap(canvas, ntap, "x")
+    vdda = _tied_rail(canvas, draw, ntap_wire, 0, cell_x1)
+    draw.wire(canvas, 0, canvas.rect(vdda_source.x0, vdda_source.y0, vdda_source.x1, ntap_wire.y1))
+    height = canvas.snap_up(ntap.y1 + measure.well_tap_enclosure)
+    draw.well(canvas, canvas.rect(0, well_y0, cell_x1, height))
+
+    # VB2 from the top diode's gate up to the mirror's output, with one jog above the row
+    vb2_high = draw.stack(canvas, vb2_drain, 2)
+    jog_y = canvas.snap(row_y1 + (mirror_y0 - row_y1) / 2)
+    vb2_x0, vb2_x1 = vb2_high.x0, vb2_high.x1
+    via_x0, via_x1 = canvas.snap(vb2_via.cx - (vb2_x1 - vb2_x0) / 2), canvas.snap(vb2_via.cx + (vb2_x1 - vb2_x0) / 2)
+    jog = draw.wire(canvas, 2, canvas.rect(min(via_x0, vb2_x0), jog_y - track_half, max(via_x1, vb2_x1), jog_y + track_half))
+    draw.wire(canvas, 2, canvas.rect(via_x0, vb2_via.cy, via_x1, jog.y1))
+    draw.wire(canvas, 2, canvas.rect(vb2_x0, jog.y0, vb2_x1, vb2_high.y1))
+
+    # implants in bands across the cell
+    margin = measure.implant_enclosure
+    draw.implant(canvas, "p", canvas.rect(0, 0, cell_x1, ptap.y1 + margin))
+    draw.implant(canvas, "p", canvas.rect(0, ptap.y1 + margin, column_x1 + margin, mirror_y0 - margin))
+    draw.implant(canvas, "n", canvas.rect(column_x1 + margin, ptap.y1 + margin, cell_x1, mirror_y0 - margin))
+    draw.implant(canvas, "p", canvas.rect(0, mirror_y0 - margin, cell_x1, mirror_y1 + margin))
+    draw.implant(canvas, "n", canvas.rect(0, mirror_y1 + margin, cell_x1, height))
+
+    for metal, text, px, py in ((1, "VB1", vb1.cx, vb1.cy), (2, "VB2", jog.cx, jog.cy),
+                                (1, "VDDA", cell_x1 / 2, vdda.cy), (1, "VSS", cell_x1 / 2, vss.cy)):
+        draw.pin(canvas, metal, text, px, py)
     return canvas

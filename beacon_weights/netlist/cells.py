@@ -1,4 +1,4 @@
-"""SPICE subcircuits of the unit current source and the analog switch slice."""
+"""SPICE subcircuits of the unit current source, the analog switch slice and the bias."""
 
 
 def _um(value):
@@ -29,5 +29,23 @@ def switch(kit, sizes, name):
         device("Msw_n", "OUTN", "Q", "N3", "VDDA", kit.PMOS, sw["w"], sw["l"]),
         device("Mdummy_p", "OUTP", "Q", "OUTP", "VDDA", kit.PMOS, dummy["w"], dummy["l"]),
         device("Mdummy_n", "OUTN", "QN", "OUTN", "VDDA", kit.PMOS, dummy["w"], dummy["l"]),
+        ".ends",
+    ])
+
+
+def bias(kit, sizes, name):
+    """The VB1 copies sink the PMOS mirror's current, and its output feeds the VB2 generator's two diodes.
+
+    The copies are repeated instances at the unit's size. PG is the mirror's gate and MID the node between the
+    generator's diodes."""
+    copy, mirror = sizes["bias_copy"], sizes["bias_mirror"]
+    top, bottom = sizes["bias_generator_top"], sizes["bias_generator_bottom"]
+    return "\n".join([
+        f".subckt {name} VB1 VB2 VDDA VSS",
+        *[device(f"Mcopy{index}", "PG", "VB1", "VSS", "VSS", kit.NMOS, copy["w"], copy["l"]) for index in range(1, int(copy["count"]) + 1)],
+        device("Mmirror_in", "PG", "PG", "VDDA", "VDDA", kit.PMOS, mirror["w"], mirror["l"]),
+        device("Mmirror_out", "VB2", "PG", "VDDA", "VDDA", kit.PMOS, mirror["w"], mirror["l"]),
+        device("Mtop", "VB2", "VB2", "MID", "VSS", kit.NMOS, top["w"], top["l"]),
+        device("Mbottom", "MID", "MID", "VSS", "VSS", kit.NMOS, bottom["w"], bottom["l"]),
         ".ends",
     ])

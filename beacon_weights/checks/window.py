@@ -1,0 +1,625 @@
+"""The VB2 window with mismatch: each sample's own edges against the sizing's, at every corner of the limits file.
+
+At each corner we run SAMPLES copies of the MSB segment with the kit's mismatch, each with its own reference units
+and its own dac8_bias, and one copy without mismatch, with the cascode gates and the generators' VB2 ports on one
+sweep. Each copy's curves give the edges of its window, the highest VB2 that its generator can make and the VB2
+that the generator makes by itself. The check fails when too many samples have an edge that moves inward past the
+tool's sigmas or their own VB2 outside their window, when the edges spread by other than the tool's sigmas, or when
+the segment rows fail at the guarded edges without mismatch.
+"""
+
+import argparse
+import concurrent.futures
+import json
+import math
+import os
+import re
+import shutil
+import sys
+import time
+import tomllib
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from beacon_weights import kits, spec as specs
+from beacon_weights.benches import models as model_decks, window as decks
+from beacon_weights.checks import models as model_check
+from beacon_weights.checks.models import CheckError, RATIO_LIMITS, prepare, ratio_holds, spice_options
+from beacon_weights.sizing import LIMITS, read_corners
+from beacon_weights.spec import cell_name
+
+SAMPLES = 40
+# more flagged samples than this fails a corner
+FLAG_LIMIT = 2
+# an edge that moves inward by more than this many of the tool's sigmas flags its sample
+FLAG_SIGMAS = 3.0
+# A current counts as short where it falls this share of its reference below the line through its values BEND_SPAN
+# and twice BEND_SPAN further inside the window. The segment's current and the generator's output current both slope
+# through the window with their devices' output conductance, so a shortfall against a level would find the slope and
+# not the knee.
+CURRENT_SHORTFALL = 0.005
+BEND_SPAN = 0.02
+SWEEP_STEP = 0.002
+# the sweep starts this far below the lowest lower edge that the sizing gives, and ends at the corner's supply
+SWEEP_REACH = 0.2
+# The loads drop by this much in the second pass of the sweep, and the difference gives each segment's output
+# resistance. It agreed with an AC point within 0.4% at 100 to 1000 MOhm, where 10 mV read 1.6% high.
+LOAD_STEP = -0.002
+# mismatch seeds, one a corner in the order of the limits file
+SEED = 4101
+# the segment rows of the signoff file that the run without mismatch must hold at both guarded edges
+SEGMENT_ROWS = {"current": "segment_current", "rout": "segment_rout"}
+# what sizing.json must give at each corner, in volts
+CORNER_KEYS = ("vb2", "window", "window_nominal", "cap", "sigma_lower", "sigma_upper", "sigma_cap", "sigma_vb2")
+
+MISMATCH, NOMINAL = "mismatch", "nominal"
+
+
+class Curves(NamedTuple):
+    """One copy's sweep: VB2, segment current and output resistance, generator port and supply currents."""
+
+    vb2: np.ndarray
+    current: np.ndarray
+    rout: np.ndarray
+    port: np.ndarray
+    supply: np.ndarray
+
+
+class Edges(NamedTuple):
+    lower: float
+    upper: float
+    cascode: float
+    cap: float
+    own: float
+    binds: str
+
+
+# raw files
+
+def read_raw(path, vectors):
+    """The named vectors of an ngspice ASCII raw file with one real or complex plot; complex values give their magnitude."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path} is missing")
+    text = path.read_text(errors="replace")
+    head, values = text.split("Values:", 1) if "Values:" in text else (text, None)
+    fields = dict(re.findall(r"^(Flags|No\. Variables|No\. Points):\s*(\S+)", head, re.M))
+    if values is None or "\nVariables:" not in head or len(fields) < 3:
+        raise CheckError(f"{path} is not an ASCII raw file with a header and values")
+    if fields["Flags"] not in ("real", "complex"):
+        raise CheckError(f"{path} holds {fields['Flags']} values")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except ValueError:
+        raise CheckError(f"{path}: garbled variable or point count") from None
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", head.split("\nVariables:", 1)[1], re.M)
+    if len(names) != count:
+        raise CheckError(f"{path} lists {len(names)} variables against its count of {count}")
+    words = values.split()
+    if len(words) != points * (count + 1):
+        raise CheckError(f"{path} holds {len(words)} values, not {points} points of {count} variables")
+    try:
+        rows = [words[index * (count + 1) + 1:(index + 1) * (count + 1)] for index in range(points)]
+        if fields["Flags"] == "complex":
+            table = np.array([[abs(complex(*map(float, word.split(",")))) for word in row] for row in rows])
+        else:
+            table = np.array(rows, dtype=float)
+    except (ValueError, TypeError):
+        raise CheckError(f"{path} holds a value that is not a number") from None
+    table = table.reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise CheckError(f"{path} holds a value that is not finite")
+    columns = {name.lower(): table[:, index] for index, name in enumerate(names)}
+    missing = [vector for vector in vectors if vector.lower() not in columns]
+    if missing:
+        raise CheckError(f"{path} has no vector {', '.join(missing)}")
+    return {vector: columns[vector.lower()] for vector in vectors}
+
+
+def grid(sweep):
+    start, stop, step = sweep
+    return start + step * np.arange(round((stop - start) / step) + 1)
+
+
+def read_sweep(path, copies, sweep, shift):
+    """Each copy's Curves from a sweep run, which must hold both passes over the whole grid."""
+    wave = read_raw(path, decks.vectors(copies))
+    levels = grid(sweep)
+    points = levels.size
+    found = wave["v(vb2)"].size
+    if found != 2 * points:
+        raise CheckError(f"{path} holds {found} points, not the {2 * points} of two passes over {points} VB2 levels; "
+                         f"the sweep did not finish")
+    vb2 = wave["v(vb2)"]
+    if not (np.allclose(vb2[:points], levels, atol=1e-6) and np.allclose(vb2[points:], levels, atol=1e-6)):
+        raise CheckError(f"{path}: VB2 does not follow the sweep from {sweep[0]:g} to {sweep[1]:g} V in {sweep[2] * 1e3:g} mV steps")
+    loads = wave["v(loads)"]
+    if not math.isclose(np.ptp(loads[:points]) + np.ptp(loads[points:]), 0.0, abs_tol=1e-9) or \
+            not math.isclose(loads[points] - loads[0], shift, abs_tol=1e-7):
+        raise CheckError(f"{path}: the second pass does not move the loads by {shift * 1e3:g} mV")
+    curves = []
+    for copy in range(1, copies + 1):
+        current = wave[f"i(vsense_{copy})"]
+        outp = wave[f"v(outp_{copy})"]
+        step = current[points:] - current[:points]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            rout = np.where(step != 0, (outp[points:] - outp[:points]) / step, np.inf)
+        curves.append(Curves(levels, current[:points], rout, wave[f"i(vport_{copy})"][:points],
+                             wave[f"i(vsupply_{copy})"][:points]))
+    return curves
+
+
+# edges
+
+def _ordered(x, *curves):
+    order = np.argsort(x, kind="stable")
+    x = np.asarray(x, dtype=float)[order]
+    if np.any(np.diff(x) <= 0):
+        raise CheckError("the sweep repeats a VB2 level")
+    return (x, *(np.asarray(curve, dtype=float)[order] for curve in curves))
+
+
+def _crossing(x, margin, inside, direction):
+    """Where margin, non-negative at index inside, first falls below zero walking in direction, by linear
+    interpolation; None when it holds to the end of the sweep."""
+    index = inside
+    while 0 <= index + direction < x.size:
+        after = index + direction
+        if margin[after] < 0:
+            share = margin[index] / (margin[index] - margin[after])
+            return float(x[index] + share * (x[after] - x[index]))
+        index = after
+    return None
+
+
+def holding_span(x, margin, middle):
+    """(lowest, highest) x of the run of points around middle where margin >= 0, each edge interpolated and None
+    where the run reaches the end of the sweep; None when margin at middle is below zero."""
+    x, margin = _ordered(x, margin)
+    if not x[0] <= middle <= x[-1]:
+        raise CheckError(f"{middle:.3f} V lies outside the sweep from {x[0]:.3f} to {x[-1]:.3f} V")
+    inside = int(np.argmin(np.abs(x - middle)))
+    if margin[inside] < 0:
+        return None
+    return _crossing(x, margin, inside, -1), _crossing(x, margin, inside, 1)
+
+
+def own_level(x, port):
+    """The VB2 at which the generator's port takes no current, which is the VB2 that it makes by itself."""
+    x, port = _ordered(x, port)
+    changes = np.flatnonzero(np.signbit(port[:-1]) != np.signbit(port[1:]))
+    if changes.size != 1:
+        raise CheckError(f"the generator's port current changes sign {changes.size} times over the sweep, not once")
+    index = changes[0]
+    return float(x[index] - port[index] * (x[index + 1] - x[index]) / (port[index + 1] - port[index]))
+
+
+def generator_cap(x, supply, own):
+    """The highest VB2 that the generator can make: the lowest VB2 above its own at which its output current bends
+    CURRENT_SHORTFALL of its value at its own VB2 below the line through its values BEND_SPAN and twice BEND_SPAN
+    lower. None when it holds to the end of the sweep.
+
+    The sweep ends at VDDA, where the output device carries nothing, so the supply current there is the copy
+    branch's, which does not see the port, and the rest is the output current."""
+    x, supply = _ordered(x, supply)
+    output = supply - supply[-1]
+    at_own = float(np.interp(own, x, output))
+    if not at_own > 0:
+        raise CheckError(f"the generator's output carries {at_own * 1e9:.3f} nA at its own VB2 of {own:.3f} V")
+    span = int(round(BEND_SPAN / np.median(np.diff(x))))
+    if span < 1 or not np.allclose(np.diff(x), x[1] - x[0], rtol=1e-3):
+        raise CheckError(f"the sweep is not an even grid fine enough for a bend over {BEND_SPAN * 1e3:g} mV")
+    bend = 2 * output[span:-span] - output[:-2 * span] - output[2 * span:]
+    levels = x[2 * span:]
+    margin = CURRENT_SHORTFALL * at_own - bend
+    first = int(np.searchsorted(levels, own))
+    if first >= levels.size:
+        return None
+    if margin[first] < 0:
+        return float(own)
+    return _crossing(levels, margin, first, 1)
+
+
+def _bends(x, current):
+    """How far the current falls below the line through its values BEND_SPAN and twice BEND_SPAN further inside
+    the window, walking down (for the lower edge) and up (for the upper edge). A point without both neighbours on
+    its inner side gets -inf, so that it never sets the edge that its direction does not walk to."""
+    span = int(round(BEND_SPAN / np.median(np.diff(x))))
+    if span < 1 or not np.allclose(np.diff(x), x[1] - x[0], rtol=1e-3):
+        raise CheckError(f"the sweep is not an even grid fine enough for a bend over {BEND_SPAN * 1e3:g} mV")
+    down = np.full(x.size, -np.inf)
+    up = np.full(x.size, -np.inf)
+    down[:-2 * span] = 2 * current[span:-span] - current[2 * span:] - current[:-2 * span]
+    up[2 * span:] = 2 * current[span:-span] - current[:-2 * span] - current[2 * span:]
+    return down, up
+
+
+def segment_span(curves, middle, rout_min):
+    """(lower, cascode upper) of the VB2 run around middle in which the segment keeps rout_min and its current
+    within CURRENT_SHORTFALL of its own mid-window current of the line that its current follows inside the window,
+    each None where it lies beyond the sweep; None when the segment does not hold at middle.
+
+    The current rises through the whole window with the units' output conductance, about 6% a volt, so a shortfall
+    against the mid-window current itself lands wherever mid-window sits. A shortfall against the local trend
+    finds the knee instead."""
+    x, current, rout = _ordered(curves.vb2, curves.current, curves.rout)
+    reference = float(np.interp(middle, x, current))
+    if not reference > 0:
+        raise CheckError(f"the segment carries {reference * 1e6:.4f} uA at mid-window")
+    with np.errstate(divide="ignore", invalid="ignore"):
+        rout_margin = np.where(rout > 0, np.log(np.where(rout > 0, rout, 1.0) / rout_min), -np.inf)
+    down, up = _bends(x, current)
+    by_rout = holding_span(x, rout_margin, middle)
+    below = holding_span(x, CURRENT_SHORTFALL * reference - down, middle)
+    above = holding_span(x, CURRENT_SHORTFALL * reference - up, middle)
+    if None in (by_rout, below, above):
+        return None
+    # an edge that one rule leaves beyond the sweep is set by the other
+    lowers = [edge for edge in (by_rout[0], below[0]) if edge is not None]
+    uppers = [edge for edge in (by_rout[1], above[1]) if edge is not None]
+    return max(lowers, default=None), min(uppers, default=None)
+
+
+def edges(curves, middle, rout_min):
+    """The copy's Edges, or None when its segment holds no window at middle. An edge that lies beyond the sweep
+    can't be decided, and fails."""
+    x = curves.vb2
+    span = segment_span(curves, middle, rout_min)
+    own = own_level(x, curves.port)
+    cap = generator_cap(x, curves.supply, own)
+    if span is None:
+        return None
+    lower, cascode = span
+    if lower is None:
+        raise CheckError(f"the segment holds down to the start of the sweep at {min(x):.3f} V, so its lower edge lies below it")
+    if cascode is None and cap is None:
+        raise CheckError(f"the segment and its generator hold up to the end of the sweep at {max(x):.3f} V, so the upper "
+                         f"edge lies above it")
+    if cap is not None and (cascode is None or cap <= cascode):
+        return Edges(lower, cap, cascode, cap, own, "cap")
+    return Edges(lower, cascode, cascode, cap, own, "cascode")
+
+
+# judgement
+
+class Flag(NamedTuple):
+    sample: int
+    text: str
+
+
+def flags(corner, nominal, samples, sigma_lower, sigma_upper):
+    """A Flag for every sample whose edge moves inward by more than FLAG_SIGMAS of the tool's sigma, whose own VB2
+    lies outside its own window, or that holds no window. samples holds Edges or None, numbered from 1."""
+    found = []
+    for number, sample in enumerate(samples, start=1):
+        if sample is None:
+            found.append(Flag(number, f"{corner}: sample {number} flagged, its segment holds no window at mid-window"))
+            continue
+        for edge, inward, sigma in (("lower", sample.lower - nominal.lower, sigma_lower),
+                                    ("upper", nominal.upper - sample.upper, sigma_upper)):
+            if inward > FLAG_SIGMAS * sigma:
+                found.append(Flag(number, f"{corner}: sample {number} flagged, {edge} edge moved {inward * 1e3:.2f} mV inward "
+                                          f"against {FLAG_SIGMAS:g} x {sigma * 1e3:.2f} mV"))
+        if not sample.lower <= sample.own <= sample.upper:
+            found.append(Flag(number, f"{corner}: sample {number} flagged, its own VB2 of {sample.own:.4f} V lies outside its "
+                                      f"window from {sample.lower:.4f} to {sample.upper:.4f} V"))
+    return found
+
+
+def spread(nominal, samples, edge):
+    """Sigma of the samples' shift of edge from the nominal run's, over the samples that hold a window."""
+    shifts = [getattr(sample, edge) - getattr(nominal, edge) for sample in samples if sample is not None]
+    if len(shifts) < 2:
+        raise CheckError(f"{len(shifts)} samples hold a window, too few for a sigma")
+    return float(np.std(shifts, ddof=1))
+
+
+def ratio(simulated, tool):
+    if tool > 0:
+        return simulated / tool
+    return math.inf if simulated > 0 else math.nan
+
+
+def judge(corner, sizing, nominal, samples):
+    """The corner's figures: flags and, for each edge, the simulated sigma, the tool's sigma and their ratio."""
+    upper_sigma = sizing["sigma_cap"] if nominal.binds == "cap" else sizing["sigma_upper"]
+    upper_label = "sigma_cap" if nominal.binds == "cap" else "sigma_upper"
+    found = flags(corner, nominal, samples, sizing["sigma_lower"], upper_sigma)
+    rows = []
+    for edge, tool, label in (("lower", sizing["sigma_lower"], "sigma_lower"), ("upper", upper_sigma, upper_label)):
+        simulated = spread(nominal, samples, edge)
+        value = ratio(simulated, tool)
+        rows.append({"edge": edge, "nominal": getattr(nominal, edge), "simulated": simulated, "tool": tool, "tool_key": label,
+                     "ratio": value, "holds": ratio_holds(value)})
+    flagged = sorted({flag.sample for flag in found})
+    owns = [sample.own for sample in samples if sample is not None]
+    return {"corner": corner, "nominal": nominal, "flags": found, "flagged": flagged, "samples": len(samples),
+            "edges": rows, "own_spread": float(np.std(owns, ddof=1)) if len(owns) > 1 else math.nan,
+            "holds": len(flagged) <= FLAG_LIMIT and all(row["holds"] for row in rows)}
+
+
+def segment_rows(settings):
+    """(current minimum, current maximum, output resistance minimum) of the signoff file's segment rows, in A and Ohm."""
+    try:
+        entries = {entry.get("name"): entry for entry in tomllib.loads(Path(settings).read_text()).get("spec", [])}
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CheckError(f"{settings} can't be read: {error}") from None
+    current, rout = entries.get(SEGMENT_ROWS["current"]), entries.get(SEGMENT_ROWS["rout"])
+    if current is None or rout is None:
+        raise CheckError(f"{settings} has no [[spec]] {SEGMENT_ROWS['current']} and {SEGMENT_ROWS['rout']}")
+    scales = {"uA": 1e-6, "nA": 1e-9, "A": 1.0, "MOhm": 1e6, "GOhm": 1e9, "kOhm": 1e3, "Ohm": 1.0}
+    try:
+        low, high = (current[key] * scales[current["unit"]] for key in ("min", "max"))
+        least = rout["min"] * scales[rout["unit"]]
+    except (KeyError, TypeError) as error:
+        raise CheckError(f"{settings}: the segment rows need min, max and a unit ({type(error).__name__}: {error})") from None
+    return low, high, least
+
+
+def absolute_rows(corner, levels, currents, routs, limits):
+    """Rows of the run without mismatch at the guarded edges: the segment rows must hold at each."""
+    low, high, least = limits
+    rows = []
+    for edge, level, current, rout in zip(("lower", "upper"), levels, currents, routs):
+        rows.append({"corner": corner, "edge": edge, "vb2": level, "current": current, "rout": rout,
+                     "holds": low <= current <= high and rout >= least})
+    return rows
+
+
+# inputs
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def load_sizing(path, corners):
+    """sizing.json with the bias: IREF and, at every corner of the limits file, the window and the tool's sigmas."""
+    if not path.is_file():
+        raise CheckError(f"{path} is missing; run make build")
+    try:
+        result = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CheckError(f"{path} is not JSON: {error}") from None
+    bias = result.get("bias") if isinstance(result, dict) else None
+    if not isinstance(bias, dict) or not _number(bias.get("iref")) or bias["iref"] <= 0:
+        raise CheckError(f"{path} has no bias.iref; the bias sizing step writes it")
+    block = bias.get("corners")
+    if not isinstance(block, dict):
+        raise CheckError(f"{path} has no bias.corners; the bias sizing step writes it")
+    for corner in corners:
+        name = corner["name"]
+        figures = block.get(name)
+        if not isinstance(figures, dict):
+            raise CheckError(f"{path} has no bias.corners.{name}")
+        missing = [key for key in CORNER_KEYS if key not in figures]
+        if missing:
+            raise CheckError(f"{path}: bias.corners.{name} has no {', '.join(missing)}")
+        for key in ("window", "window_nominal"):
+            pair = figures[key]
+            if not (isinstance(pair, list) and len(pair) == 2 and all(map(_number, pair)) and pair[0] < pair[1]):
+                raise CheckError(f"{path}: bias.corners.{name}.{key} is {pair!r}, not [lower, upper] in volts")
+        for key in ("vb2", "cap", "sigma_lower", "sigma_upper", "sigma_cap", "sigma_vb2"):
+            if not _number(figures[key]) or (key.startswith("sigma") and figures[key] < 0):
+                raise CheckError(f"{path}: bias.corners.{name}.{key} is {figures[key]!r}")
+    return result
+
+
+def sweep_of(figures, corner):
+    """(start, stop, step) on the SWEEP_STEP grid, from SWEEP_REACH below the sizing's lower edges to the supply."""
+    lowest = min(figures["window"][0], figures["window_nominal"][0]) - SWEEP_REACH
+    start = math.floor(lowest / SWEEP_STEP + 1e-9) * SWEEP_STEP
+    stop = math.floor(corner["vdd"] / SWEEP_STEP + 1e-9) * SWEEP_STEP
+    middle = sum(figures["window"]) / 2
+    if not start < middle < stop:
+        raise CheckError(f"mid-window at {corner['name']}, {middle:.3f} V, lies outside the sweep from {start:.3f} to {stop:.3f} V")
+    return round(start, 6), round(stop, 6), SWEEP_STEP
+
+
+def cells_of(spec, kit, build):
+    cells = {}
+    for part in ("unit", "switch", "bias"):
+        name = cell_name(spec.name, part)
+        path = (Path(build) / kit.BUILD / "spice" / f"{name}.spice").resolve()
+        if not path.is_file():
+            raise CheckError(f"{path} is missing; the cell {name} is not built (run make build)")
+        cells[name] = path
+    return cells
+
+
+# runs
+
+class Outcome(NamedTuple):
+    reports: list
+    absolute: list
+    limits: tuple
+    runs: dict
+    seconds: float
+
+
+def run(folder, ngspice):
+    """Seconds that ngspice took in folder; a run that fails, or does not end within RUN_LIMIT, fails the check."""
+    began = time.monotonic()
+    model_check.run(folder, ngspice)
+    return time.monotonic() - began
+
+
+def measure(corner, figures, folders, sweep, limits):
+    """The corner's nominal Edges, the samples' Edges and the segment at both guarded edges, from its two runs."""
+    middle = sum(figures["window"]) / 2
+    nominal = edges(read_sweep(folders[NOMINAL] / decks.RAW, 1, sweep, LOAD_STEP)[0], middle, limits[2])
+    if nominal is None:
+        raise CheckError(f"the segment without mismatch holds no window at mid-window, {middle:.3f} V")
+    samples = []
+    for number, curves in enumerate(read_sweep(folders[MISMATCH] / decks.RAW, SAMPLES, sweep, LOAD_STEP), start=1):
+        try:
+            samples.append(edges(curves, middle, limits[2]))
+        except CheckError as error:
+            raise CheckError(f"sample {number}: {error}") from None
+    currents, routs = [], []
+    for number in range(len(figures["window"])):
+        point = read_raw(folders[NOMINAL] / f"edge{number}_op.raw", decks.edge_vectors())
+        small = read_raw(folders[NOMINAL] / f"edge{number}_ac.raw", decks.edge_vectors())
+        currents.append(float(point["i(vsense_1)"][0]))
+        routs.append(float(small["v(outp_1)"][0] / small["i(vsense_1)"][0]))
+    return nominal, samples, absolute_rows(corner, figures["window"], currents, routs, limits)
+
+
+def check(spec_path, build="build", limits=None, settings=None, work=None):
+    """Run the check and return its Outcome; a CheckError stops it."""
+    began = time.monotonic()
+    spec = specs.load(spec_path)
+    kit = kits.load(spec.kit)
+    limits = Path(limits or LIMITS / f"{spec.name}.limits.toml")
+    settings = Path(settings or LIMITS / f"{spec.name}.toml")
+    work = Path(work or Path(build) / "check-window")
+    try:
+        corners = read_corners(limits)
+    except ValueError as error:
+        raise CheckError(str(error)) from None
+    result = load_sizing(Path(build) / kit.BUILD / "sizing.json", corners)
+    options = spice_options(settings)
+    rows = segment_rows(settings)
+    cells = cells_of(spec, kit, build)
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise CheckError("ngspice is not on PATH")
+    if "PDK_ROOT" not in os.environ:
+        raise CheckError("PDK_ROOT is not set")
+    root = os.environ["PDK_ROOT"]
+
+    # decks
+    plans = []
+    for index, corner in enumerate(corners):
+        figures = result["bias"]["corners"][corner["name"]]
+        sweep = sweep_of(figures, corner)
+        seed = SEED + index
+        try:
+            written = {
+                MISMATCH: decks.deck(spec, result, corner, decks.mismatch_library(corner, root), options, cells, SAMPLES, seed,
+                                     sweep, LOAD_STEP),
+                NOMINAL: decks.deck(spec, result, corner, model_decks.library(corner, root), options, cells, 1, None, sweep,
+                                    LOAD_STEP, edges=figures["window"]),
+            }
+        except ValueError as error:
+            raise CheckError(f"decks at {corner['name']}: {error}") from None
+        folders = {kind: work / corner["name"] / kind for kind in written}
+        for kind, deck in written.items():
+            prepare(folders[kind], deck)
+        plans.append((corner, figures, folders, sweep, seed))
+
+    # runs, the mismatch decks first since they take longest
+    jobs = [(corner["name"], kind, folders[kind]) for kind in (MISMATCH, NOMINAL) for corner, _, folders, _, _ in plans]
+    runs, failures = {}, []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=model_check.PARALLEL) as pool:
+        futures = {pool.submit(run, folder, ngspice): (name, kind) for name, kind, folder in jobs}
+        for future in concurrent.futures.as_completed(futures):
+            try:
+                runs[futures[future]] = future.result()
+            except CheckError as error:
+                failures.append(f"{' '.join(futures[future])}: {error}")
+    if failures:
+        raise CheckError("; ".join(sorted(failures)))
+
+    reports, absolute = [], []
+    for corner, figures, folders, sweep, seed in plans:
+        try:
+            nominal, samples, rows_here = measure(corner["name"], figures, folders, sweep, rows)
+        except CheckError as error:
+            raise CheckError(f"{corner['name']}: {error}") from None
+        report = judge(corner["name"], figures, nominal, samples)
+        report.update(seed=seed, sweep=sweep, sizing=figures)
+        reports.append(report)
+        absolute += rows_here
+    return Outcome(reports, absolute, rows, runs, time.monotonic() - began)
+
+
+# report
+
+def table(report, absolute):
+    low, high = RATIO_LIMITS
+    nominal = report["nominal"]
+    start, stop, step = report["sweep"]
+    binds = "the generator's cap" if nominal.binds == "cap" else "the cascode"
+    lines = [f"{report['corner']}: {len(report['flagged'])} of {report['samples']} samples flagged (at most {FLAG_LIMIT}), "
+             f"seed {report['seed']}, VB2 from {start:.3f} to {stop:.3f} V in {step * 1e3:g} mV steps",
+             "",
+             f"| Edge | Nominal | Simulated sigma | Tool's sigma | Ratio | Within {low:g} to {high:g} |",
+             "|---|---|---|---|---|---|"]
+    for row in report["edges"]:
+        label = f"upper, set by {binds}" if row["edge"] == "upper" else row["edge"]
+        lines.append(f"| {label} | {row['nominal']:.4f} V | {row['simulated'] * 1e3:.2f} mV | {row['tool'] * 1e3:.2f} mV "
+                     f"({row['tool_key']}) | {row['ratio']:.2f} | {'yes' if row['holds'] else 'no'} |")
+    sizing = report["sizing"]
+    cap = f"{nominal.cap:.4f} V" if nominal.cap is not None else "above the sweep"
+    lines += ["", f"Without mismatch the generator makes {nominal.own:.4f} V (the sizing's {sizing['vb2']:.4f} V) and can make "
+                  f"up to {cap} (the sizing's {sizing['cap']:.4f} V). Its own VB2 has a sigma of "
+                  f"{report['own_spread'] * 1e3:.2f} mV over the samples against the tool's {sizing['sigma_vb2'] * 1e3:.2f} mV.",
+              "",
+              "| Guarded edge, no mismatch | VB2 | Segment current | Output resistance | Holds |", "|---|---|---|---|---|"]
+    for row in absolute:
+        lines.append(f"| {row['edge']} | {row['vb2']:.4f} V | {row['current'] * 1e6:.4f} uA | {row['rout'] / 1e6:.0f} MOhm | "
+                     f"{'yes' if row['holds'] else 'no'} |")
+    return "\n".join(lines)
+
+
+def most_flagged(reports):
+    """The corner with the most flagged samples, the first of equals."""
+    if not reports:
+        raise CheckError("no corners to judge")
+    return max(reports, key=lambda report: len(report["flagged"]))
+
+
+def problems(reports, absolute, limits):
+    """Every message that fails the check: flagged samples, counts above the limit, ratios and segment rows."""
+    low, high, least = limits
+    found = []
+    for report in reports:
+        found += [flag.text for flag in report["flags"]]
+        if len(report["flagged"]) > FLAG_LIMIT:
+            found.append(f"{report['corner']}: {len(report['flagged'])} of {report['samples']} samples flagged, above {FLAG_LIMIT}")
+        for row in report["edges"]:
+            if not row["holds"]:
+                found.append(f"{report['corner']}: the {row['edge']} edge moves with a sigma of {row['simulated'] * 1e3:.2f} mV "
+                             f"against the tool's {row['tool'] * 1e3:.2f} mV, ratio {row['ratio']:.2f} outside "
+                             f"{RATIO_LIMITS[0]:g} to {RATIO_LIMITS[1]:g}")
+    for row in absolute:
+        if not row["holds"]:
+            found.append(f"{row['corner']}: at the guarded {row['edge']} edge, VB2 = {row['vb2']:.4f} V, the segment gives "
+                         f"{row['current'] * 1e6:.4f} uA and {row['rout'] / 1e6:.0f} MOhm against {low * 1e6:g} to "
+                         f"{high * 1e6:g} uA and at least {least / 1e6:g} MOhm")
+    return found
+
+
+def holds(reports, absolute):
+    return all(report["holds"] for report in reports) and all(row["holds"] for row in absolute)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="check-window", description=__doc__.split("\n")[0])
+    parser.add_argument("spec", help="a spec file, such as specs/dac8_sky130.py")
+    parser.add_argument("--build", default="build", help="the build folder (default build)")
+    parser.add_argument("--limits", help="the limits file whose corners are checked (default signoff/DESIGN.limits.toml)")
+    parser.add_argument("--settings", help="the signoff file with the [spice] options and the segment rows "
+                                           "(default signoff/DESIGN.toml)")
+    args = parser.parse_args(argv)
+    try:
+        outcome = check(args.spec, args.build, args.limits, args.settings)
+    except (CheckError, specs.SpecError) as error:
+        print(f"check-window: {error}", file=sys.stderr)
+        return 1
+    for report in outcome.reports:
+        print(table(report, [row for row in outcome.absolute if row["corner"] == report["corner"]]))
+        print()
+    most = most_flagged(outcome.reports)
+    print(f"most flagged: {len(most['flagged'])} samples at {most['corner']}")
+    print("ngspice: " + ", ".join(f"{name} {kind} {seconds:.0f} s" for (name, kind), seconds in sorted(outcome.runs.items())))
+    print(f"{len(outcome.reports)} corners in {outcome.seconds:.0f} s")
+    for message in problems(outcome.reports, outcome.absolute, outcome.limits):
+        print(f"check-window: {message}", file=sys.stderr)
+    return 0 if holds(outcome.reports, outcome.absolute) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

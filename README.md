@@ -2,7 +2,7 @@
 
 beacon-weights sizes and lays out low-current segmented current-steering DACs. A designer writes one spec in Python. The tool sizes the unit cell by the equations of *Design of a digital-to-analog converter for a Bluetooth transmitter in CMOS technology* (Chapters 2 and 3), in the order of its design strategy, writes the SPICE netlists, draws the layouts with klayout.db and writes the ngspice benches. The block is then proved by `signoff` after extraction.
 
-The proof block is an 8-bit DAC with 4 unary and 4 binary bits, 100 nA per LSB and 1 MS/s, on SKY130 (`specs/dac8_sky130.py`). Today the repository carries the unit current source (`dac8_unit`) and the analog switch slice (`dac8_switch`) through sizing, netlist, layout and sign-off. Everything that is not built yet is listed in `signoff/pending`.
+The proof block is an 8-bit DAC with 4 unary and 4 binary bits, 100 nA per LSB and 1 MS/s, on SKY130 (`specs/dac8_sky130.py`). Today the repository carries the unit current source (`dac8_unit`), the analog switch slice (`dac8_switch`) and the bias (`dac8_bias`) through sizing, netlist, layout and sign-off. Everything that is not built yet is listed in `signoff/pending`.
 
 ## Set-up and use
 
