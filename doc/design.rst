@@ -4,9 +4,9 @@ Design of the 8-bit DAC on SKY130
 The proof block is a segmented current-steering DAC with 4 unary and 4 binary bits, 100 nA per LSB and
 1 MS/s, driving two 10 kOhm loads of 1 pF each, on sky130A at 1.8 V +-10%. Each of its 255 units is one NMOS
 current source, and each of its 19 segments has an analog slice with an NMOS cascode, a PMOS switch pair in
-triode and two half-area PMOS dummies against clock feedthrough. This document covers the two cells that
-exist so far, the unit (``dac8_unit``) and the slice (``dac8_switch``), and the MSB segment that joins them.
-The array, the bias, the logic row and the top block are listed in ``signoff/pending``.
+triode and two half-area PMOS dummies against clock feedthrough. This document covers the three cells that
+exist so far, the unit (``dac8_unit``), the slice (``dac8_switch``) and the bias (``dac8_bias``), and the MSB
+segment that joins them. The array, the logic row and the top block are listed in ``signoff/pending``.
 
 Sizing
 ------
@@ -52,6 +52,11 @@ committed kit table. The sizing itself takes 0.1 s after 1.7 s of start-up.
      - cascode and VB2
      - Cascode 0.5/0.5 um. VB2 = 1.170 V, in the window of 0.919 to 1.420 V at 1.62 V with mismatch at the
        guard S. The upper edge is the highest VB2 that the bias generator can make.
+   * -
+     - bias
+     - One VB1 copy, a PMOS mirror of 4/1 um and a generator of 8/10 um over 1/10 um, chosen from 6,912
+       candidates. The generator's VB2 clears its window by 133 mV at its worst corner, and the branch draws
+       200 nA from VDDA. The section on the bias gives the figures.
 
 The sizing then asserts its invariants. The output resistance and the off leakage together cost 0.165 LSB of
 the 0.5 LSB share. It also evaluates the settling and feedthrough models at each corner of the locked limits
@@ -168,11 +173,11 @@ two runs wrote the same table byte for byte.
 Other specs
 -----------
 
-``make sweep`` sizes the 36 specs of ``tests/cases/spec_sweep.py`` in 3.1 s. They cover 6 to 10 bits with
+``make sweep`` sizes the 36 specs of ``tests/cases/spec_sweep.py`` in 20 s, most of it in the bias step's grid. They cover 6 to 10 bits with
 unary bits from none to all, I_LSB from 5 nA to 1 uA, both supply limits, update rates from 100 kS/s to
 20 MS/s, yield targets up to 0.99999, and the 6-bit trim design. Each spec is sized with its invariants
 asserted, or refused by the step and the inequality that fails, with the figure. ``tests/test_sweep.py`` holds
-every case to its expected outcome. At commit 635e16a, 28 are sized and 8 are refused.
+every case to its expected outcome. 28 are sized and 8 are refused, as before the bias step, which refuses none.
 
 .. list-table::
    :header-rows: 1
@@ -207,6 +212,187 @@ every case to its expected outcome. At commit 635e16a, 28 are sized and 8 are re
 
 The trim design (3 + 3 bits, 20 nA, 50 kOhm loads, 100 kS/s) sizes to a unit of 1.5/16 um, a cascode of
 0.5/0.5 um and switches of 0.84/1 um, where the leakage at the supply skew sets the length.
+
+Bias
+----
+
+IREF, 400 nA from outside the block, flows into four diode-connected units, which will sit in the array's
+dummy ring and which stay ``dac8_unit`` instances, so VB1 is the gate of the units themselves. ``dac8_bias``
+copies VB1 with one more unit of the same size, whose drain sinks 100 nA from a PMOS mirror on VDDA. The
+mirror's output feeds the VB2 generator, two diode-connected NMOS in series. The bottom one sets the node MID
+between them, and the top one, whose source sits on MID and whose body is at VSS like the cascode's, stands for
+the cascode. VB2 is then a gate-source voltage at the cascode's body bias plus the bottom diode's VGS. It moves
+the same way as the window's lower edge, VGS of the cascode plus VDSAT of the sources, over process and
+temperature, but about twice as far, because it holds two thresholds. A stack whose bottom device takes its
+gate from VB2, which follows the lower edge more closely, can't rise above about 0.83 V at 200 nA. The block has no
+state with zero current, because IREF is forced from outside.
+
+.. list-table:: Devices of dac8_bias
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - W/L (um)
+     - Instances
+     - Current
+   * - VB1 copy
+     - nfet_01v8
+     - 1.5/10
+     - 1
+     - 100 nA
+   * - mirror diode and output
+     - pfet_01v8
+     - 4/1
+     - 1 each
+     - 100 nA each
+   * - generator, top
+     - nfet_01v8
+     - 8/10
+     - 1
+     - 100 nA
+   * - generator, bottom
+     - nfet_01v8
+     - 1/10
+     - 1
+     - 100 nA
+
+The sizing step ``bias`` runs after the cascode. It searches two copy counts, six mirror sizes and 24 sizes for
+each generator device, whose lengths are those at which the kit table holds both an EKV fit and the mismatch at
+size. At every corner of the limits file it computes the cascode's window as the cascode step does at the low
+supply, with the corner's threshold and temperature: the lower edge is VGS of the cascode plus VDSAT of the MSB
+segment's units, the upper edge comes from (2.25), and each is moved in by S times the root-sum-square of its
+terms. The upper edge is capped at the highest VB2 that the mirror lets the generator make, the supply less the
+EKV saturation voltage of the mirror's output, and the cap binds at every corner. The generator's VB2 must clear both
+edges by S times its own sigma, and the copies must stay saturated under the mirror's diode. Of the candidates
+that hold, the step takes the one with the largest clearance at its worst corner, and a spec that none holds is
+refused with the inequality and the shortfall.
+
+The generator's sigma adds the top diode's VGS mismatch at its own size, the bottom one's lifted by the top
+one's body effect, and the spread of its current times its slope in ln I. That spread comes from the copies
+against the four reference units and from the mirror pair, 9.9% in all, and the mirror pair dominates it. The
+cap moves only with the mirror output's inversion level. ``sizing.json`` carries every corner's figures under
+``bias.corners`` for the window check.
+
+.. list-table:: VB2 window by corner, from the sizing
+   :header-rows: 1
+
+   * - Corner
+     - VB1
+     - Generator's VB2
+     - Guarded window
+     - Sigma of VB2
+     - Sigma of the lower edge, cascode's upper edge, cap
+   * - tt
+     - 0.596 V
+     - 1.260 V
+     - 0.919 to 1.693 V
+     - 12.2 mV
+     - 13.2, 15.1, 0.3 mV
+   * - ss_cold
+     - 0.646 V
+     - 1.383 V
+     - 0.927 to 1.537 V
+     - 9.6 mV
+     - 13.2, 15.1, 0.2 mV
+   * - ff_hot
+     - 0.539 V
+     - 1.117 V
+     - 0.936 to 1.838 V
+     - 16.0 mV
+     - 13.2, 15.1, 0.3 mV
+
+The bias bench feeds the four reference units from an ideal IREF of the bench and ``dac8_bias`` from VDDA, on
+the extracted netlists, at IREF of 360, 400 and 440 nA. Its three rows hold at every corner and IREF, so the
+datasheet gives IREF as 400 nA +-10%. The
+margin row's post script reads the corner's guarded window from ``sizing.json`` and prints the nearer distance
+of VB2 to its edges.
+
+.. list-table:: Bias bench, extracted, at IREF of 360, 400 and 440 nA
+   :header-rows: 1
+
+   * - Corner
+     - VB1
+     - VB2
+     - Margin in the guarded window
+   * - tt
+     - 0.591, 0.596, 0.602 V
+     - 1.254, 1.266, 1.276 V
+     - 335, 347, 357 mV
+   * - ss_cold
+     - 0.653, 0.657, 0.662 V
+     - 1.389, 1.399, 1.408 V
+     - 148, 138, 129 mV
+   * - ff_hot
+     - 0.514, 0.521, 0.528 V
+     - 1.082, 1.097, 1.110 V
+     - 147, 161, 175 mV
+
+ngspice puts VB2 6 mV above the sizing at tt, 16 mV above at ss_cold and 20 mV below at ff_hot, where the EKV
+fit carries the typical slope factor and specific current. At ss_cold the generator leaves the mirror's output
+0.22 V, five times the 43 mV of VDSAT that ngspice reports for it, but its ratio of ID to gds is then 7.9 V
+against 19 V at tt, and it carries 2.8% less than it does deep in saturation.
+
+With IREF at 0 the reference units carry no current and VB1 sits at VSS. VB2 is left to the leakage of the
+mirror and of the generator, at 0.31, 0.56 and 0.01 V at tt, ss_cold and ff_hot. The MSB segment then carries
+3.1 pA at tt and 3.5 pA at ss_cold, and 0.79 nA of junction and off-switch leakage at ff_hot, against its
+1.6 uA. Every operating point converges, and no node leaves the rails.
+
+Window check
+------------
+
+``make check-window`` proves the VB2 window on the schematic netlists. At each corner one deck holds 40 copies
+of the MSB segment, each with its own four reference units and its own ``dac8_bias``, so the kit gives every
+instance its own mismatch. The cascode gates of all copies are swept together on 2 mV steps, and each copy's
+generator is measured on its own. A copy's lower edge is the lowest VB2 at which its segment keeps 275 MOhm and a
+current within 0.5% of the line that its current follows inside the window. Its upper edge is the highest VB2
+at which the cascode keeps the same, capped where its own generator's output current bends out of saturation.
+A copy is flagged when an edge moves inward by more than three of the sizing's sigmas for that edge, or when
+its own VB2 lies outside its own window. The check fails above 2 flagged copies of 40, or when the simulated
+sigma of an edge lies outside 0.5 to 2 times the sizing's. A run without mismatch must also hold the segment
+rows with VB2 at both guarded edges of the sizing's window.
+
+The check does not pass yet, so it is not part of CI, and the planted fault ``vb2_window_no_mismatch`` waits
+for it in ``signoff/pending``. The figures below are from ``make check-window`` on a clean clone of commit
+fb615fa, whose three corners took about a minute.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Flagged
+     - Lower edge
+     - Lower sigma, simulated over the sizing's
+     - Cap
+     - Cap sigma, simulated over the sizing's
+     - Segment at the guarded lower edge
+   * - tt
+     - 2
+     - 0.894 V
+     - 12.65 / 13.16 mV
+     - 1.703 V
+     - 0.52 / 0.26 mV
+     - 1.551 uA, 427 MOhm
+   * - ss_cold
+     - 6
+     - 0.963 V
+     - 15.36 / 13.16 mV
+     - 1.531 V
+     - 0.53 / 0.20 mV
+     - 1.514 uA, 133 MOhm
+   * - ff_hot
+     - 0
+     - 0.841 V
+     - 11.00 / 13.17 mV
+     - 1.873 V
+     - 0.47 / 0.35 mV
+     - 1.576 uA, 792 MOhm
+
+Two things fail. The sizing's lower edge, VGS of the cascode plus the EKV VDSAT of the units, barely moves with
+the corner (0.891, 0.899 and 0.908 V), while the segment's own curves put it at 0.894, 0.963 and 0.841 V, so at
+ss_cold the guarded edge misses both segment rows. And the cap's sigma in the sizing, from the spread of the
+mirror output's current alone, is half to a third of what ngspice gives, so copies whose cap moves by under
+1.5 mV are flagged at tt and ss_cold. The lower edge's sigma and the generators' own VB2 agree with the sizing,
+and no copy is flagged on its lower edge or its own VB2.
 
 Cells
 -----
@@ -252,7 +438,26 @@ Cells
      - supply
      - body of the cascode
 
-Both cells are drawn on the primitives of the kit module (``beacon_weights/kits/sky130a_draw.py``), a device
+.. list-table:: dac8_bias
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VB1
+     - input
+     - gate of the reference units, which the copies mirror
+   * - VB2
+     - output
+     - cascode gate bias from the generator
+   * - VDDA
+     - supply
+     - source and nwell of the PMOS mirror, and its n-tap
+   * - VSS
+     - supply
+     - sources and bodies of the NMOS, and the p-taps
+
+The cells are drawn on the primitives of the kit module (``beacon_weights/kits/sky130a_draw.py``), a device
 strip, a contact stack, a tap, a rail and a via, so the cell code names no layer or rule of the kit. The unit's channel runs along y, with a floating dummy poly line beyond each end and a p-tap column along its
 left side. Every unit carries its own tap, so no n-diffusion of the array will be more than a few um from a
 tap, and every unit sees the same surroundings. VSS and VB1 are met1 rails from edge to edge, for abutment in
@@ -263,11 +468,17 @@ The latches run on VDDD and drive Q and QN between VSS and VDDD. VDDA - VDDD mus
 is the case whenever both supplies are inside their tolerance. The switch length is chosen for that
 skew, and the segment bench drives the off gate from the lowest VDDD.
 
+The bias cell is drawn bottom up: a p-tap along its foot, one row of NMOS with their channels along y and their
+top terminals in one line, and the PMOS mirror in an nwell under an n-tap. A p-tap column runs up the left side,
+so that the far end of a long channel stays within latch-up distance of a tap. The copies' gates share the VB1
+rail, MID and each diode's tie run on the local interconnect, and PG and VB2 rise to the mirror on metal 2.
+
 Sign-off
 --------
 
-``signoff run signoff/dac8_sky130.toml``, run by ``.ci/run`` on a clean clone of commit 635e16a, ended in
-SIGNOFF OPEN, with drc, lvs, pex, lock and faults passing. The figures below are from that run.
+``signoff run signoff/dac8_sky130.toml``, run by ``.ci/run`` on a clean clone of commit fb615fa, ended in SIGNOFF
+OPEN, with drc, lvs, pex, lock and faults passing and every open row on the pending list. The figures below,
+and those of the bias bench above, are from that run.
 
 .. list-table::
    :header-rows: 1
@@ -275,20 +486,24 @@ SIGNOFF OPEN, with drc, lvs, pex, lock and faults passing. The figures below are
    * - Figure
      - dac8_unit
      - dac8_switch
+     - dac8_bias
    * - bounding box
      - 2.79 x 11.23 um
      - 4.89 x 4.60 um
+     - 13.73 x 16.89 um
    * - area
      - 31.33 um2
      - 22.49 um2
+     - 231.83 um2
    * - extracted wiring capacitance
      - 3.01 fF
      - 5.47 fF
+     - 20.62 fF
 
-The segment bench holds 16 units and one slice on their extracted netlists, with VB1 from one more unit wired
-as a diode and fed with 100 nA, VB2 from the sizing, and OUTP pulled to its full-scale level by a stand-in
-current of 239 x I_LSB. Its rows are the project's own and hold at tt, ss_cold and ff_hot. VB2 moved from
-1.165 to 1.170 V at that commit, with the new guards.
+The segment bench holds 16 units and one slice on their extracted netlists, with OUTP pulled to its full-scale
+level by a stand-in current of 239 x I_LSB. Its bias is the block's own: four reference units fed with
+4 x I_LSB give VB1, and a ``dac8_bias`` on the same VB1 gives VB2. Its rows are the project's own and hold at
+tt, ss_cold and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -300,24 +515,24 @@ current of 239 x I_LSB. Its rows are the project's own and hold at tt, ss_cold a
      - Range over the corners
    * - segment_current
      - 1.52 to 1.68 uA
-     - 1.565 uA
+     - 1.585 uA
      - ss_cold
-     - 1.565 to 1.594 uA
+     - 1.585 to 1.590 uA
    * - segment_rout
      - at least 275 MOhm
-     - 962 MOhm
+     - 981 MOhm
      - ss_cold
-     - 962 to 1,601 MOhm
+     - 981 to 1,671 MOhm
    * - off_switch_leakage
      - at most 1.3 nA
      - 0.774 nA
      - ff_hot
-     - 0.15 fA to 0.774 nA
+     - 0.61 fA to 0.774 nA
 
 Two of these figures were also computed another way. The kit table gives 0.771 nA for the same off switch,
 from a separate ngspice run on a lone device, against 0.774 nA on the extracted slice. The sizing's model of
 the segment's output resistance gives 1.10 GOhm from the tt figures of the kit table, with the cascode read at
-its own current density, and the bench measured 0.96 GOhm at ss_cold and 1.60 GOhm at tt.
+its own current density, and the bench measured 0.98 GOhm at ss_cold and 1.67 GOhm at tt.
 
 The planted fault ``cascode_short_l`` draws the cascode 0.1 um shorter in the layout only, and LVS refuses it
 ("XMcas is nfet_01v8 W=0.5 L=0.5 in the schematic and W=0.5 L=0.4 in the layout").

@@ -37,8 +37,10 @@ or the row of ``signoff/pending`` that it waits on while its part is not built.
        clean and faulty copies alike.
      - Edges from the saturation margins of the units and the cascode, with OUTP pulled to its full-scale
        level, the upper edge capped at what the VB2 generator can make.
-     - ``unbuilt/check/window``. The segment bench already holds OUTP at its full-scale level with the same
-       stand-in current.
+     - ``make check-window`` takes each sample's edges from its own curves, the output resistance of segment_rout
+       and a current within 0.5% of the line that it follows inside the window, so the slope of this finding no
+       longer moves an edge. Its nominal lower edges are 0.894, 0.963 and 0.841 V at tt, ss_cold and ff_hot
+       (commit fb615fa). The check does not pass yet, and waits on ``unbuilt/check/window``.
    * - R4 the unit's mismatch depends on the model library
      - high
      - The ngspice library gives 3.2 to 3.3% at W 1.1 um and L 8.8 um, the combined library 2.2%.
@@ -54,7 +56,8 @@ or the row of ``signoff/pending`` that it waits on while its part is not built.
      - medium
      - A guard of 1.645 sigma flags 19% of clean samples.
      - The window check uses its own guard of 3 sigma and compares the simulated sigma of each edge shift.
-     - ``unbuilt/check/window``.
+     - ``make check-window`` flags at 3 sigma, fails above 2 of 40 and outside a ratio of 0.5 to 2, with the cases
+       just past each limit in ``tests/test_window_check.py``.
    * - R7 SFDR over the whole resampled record sees the hold images
      - medium
      - The first image at Fs - f0 reads as a spur of the tone.
@@ -145,14 +148,17 @@ P5. This table gives each finding with what covers it now, or the row of ``signo
      - high
      - At VB2 = 0.910 V the segment gave 4.3% less current than at 1.165 V at ss_cold.
      - Edges from what the segment must deliver, and the segment rows held at both guarded edges.
-     - ``unbuilt/check/window``.
+     - ``make check-window`` holds the segment rows at both guarded edges on its run without mismatch. At ss_cold
+       the sizing's guarded lower edge of 0.927 V still gives 1.514 uA and 133 MOhm, because VGS of the cascode
+       plus the EKV VDSAT falls 64 mV below the edge that the segment's own curves give there. Open in
+       ``unbuilt/check/window``.
    * - E6 the lower edge's mismatch term is too small
      - medium
      - The lower edge moved with sigma 14.2 mV against 8.9 mV implied by the guard.
      - The mismatch of each device at its own size and bias in the kit table.
      - The kit table's ``mismatch_at_size`` section from ``make kit-table KIT=sky130A``, read by the cascode step
-       through ``beacon_weights.kits.device`` (``tests/test_device.py``). The ratio of simulated to modelled
-       sigma waits on ``unbuilt/check/window``.
+       through ``beacon_weights.kits.device`` (``tests/test_device.py``). ``make check-window`` measures the lower
+       edge's sigma at 0.96, 1.17 and 0.83 times the sizing's at tt, ss_cold and ff_hot (commit fb615fa).
    * - E7 the feedthrough estimate is 2.4 to 4.2 times below ngspice
      - medium
      - One slice with its dummy gates held still, against 0.62 mV.
@@ -176,19 +182,22 @@ P5. This table gives each finding with what covers it now, or the row of ``signo
      - high
      - 7 of 40 clean samples flagged at ss_cold.
      - Each sample's edge from its own curves, and the absolute rows on the run without mismatch.
-     - ``unbuilt/check/window``.
+     - ``make check-window`` flags no sample on its lower edge at any corner (commit fb615fa).
    * - P2 the lower-edge guard is smaller than the cascode's own threshold sigma
      - medium
      - 18.98 mV at S = 2.13 against a simulated spread of 14.5 to 14.8 mV.
      - A root-sum-square of the terms' magnitudes times the guard, and VB2 swept on 2 mV or finer.
      - ``vb2_lower_guard`` and ``vb2_upper_guard`` in the equation core, with the case of the cascode's threshold
-       term in ``tests/test_equations.py`` and ``tests/test_sizing.py``. The sweep waits on
-       ``unbuilt/check/window``.
+       term in ``tests/test_equations.py`` and ``tests/test_sizing.py``. ``make check-window`` sweeps VB2 on
+       2 mV.
    * - P3 the sigma-ratio rule cannot judge a capped upper edge
      - medium
      - A cap with a spread of 1.2 mV against a guard sigma of 18 mV.
      - The capped edge modelled with the generator's own sigma.
-     - ``unbuilt/cell/dac8_bias`` and ``unbuilt/check/window``.
+     - The bias step gives the cap a sigma from the spread of the mirror output's current (0.26, 0.20 and 0.35 mV
+       at tt, ss_cold and ff_hot). ``make check-window`` measures 0.52, 0.53 and 0.47 mV, ratios of 2.01, 2.64
+       and 1.35, so tt and ss_cold fail and flag 2 and 6 samples on their upper edge. Open in
+       ``unbuilt/check/window``.
    * - P4 settling, SFDR and supply current were first measured after the layout
      - medium
      - An ideal staircase already reads 54.2 to 59.4 dB against the 48 dB row.
