@@ -13,7 +13,8 @@ Sizing
 
 ``beacon-weights size specs/dac8_sky130.py`` runs the steps of the thesis's design strategy (Section 3.1)
 in its order, one function a step. The figures below are from that command at commit 635e16a, with the
-committed kit table. The sizing itself takes 0.1 s after 1.7 s of start-up.
+committed kit table. The sizing itself took 0.1 s there after 1.7 s of start-up, and 1.3 s at commit fb615fa,
+where the bias step searches its grid.
 
 .. list-table::
    :header-rows: 1
@@ -173,7 +174,7 @@ two runs wrote the same table byte for byte.
 Other specs
 -----------
 
-``make sweep`` sizes the 36 specs of ``tests/cases/spec_sweep.py`` in 20 s, most of it in the bias step's grid. They cover 6 to 10 bits with
+``make sweep`` sizes the 36 specs of ``tests/cases/spec_sweep.py`` in 23 s at commit fb615fa, most of it in the bias step's grid. They cover 6 to 10 bits with
 unary bits from none to all, I_LSB from 5 nA to 1 uA, both supply limits, update rates from 100 kS/s to
 20 MS/s, yield targets up to 0.99999, and the 6-bit trim design. Each spec is sized with its invariants
 asserted, or refused by the step and the inequality that fails, with the figure. ``tests/test_sweep.py`` holds
