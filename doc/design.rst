@@ -12,9 +12,9 @@ Sizing
 ------
 
 ``beacon-weights size specs/dac8_sky130.py`` runs the steps of the thesis's design strategy (Section 3.1)
-in its order, one function a step. The figures below are from that command at commit 635e16a, with the
-committed kit table. The sizing itself took 0.1 s there after 1.7 s of start-up, and 1.3 s at commit fb615fa,
-where the bias step searches its grid.
+in its order, one function a step, and then sizes the bias. The figures below are from that command at commit
+fb615fa, with the committed kit table. The sizing takes 1.3 s after 1.4 s of start-up, most of it in the bias
+step's grid.
 
 .. list-table::
    :header-rows: 1
