@@ -66,42 +66,53 @@ class CheckError(Exception):
 
 # raw files
 
-def read_raw(path, vectors):
-    """The time and the named vectors of an ngspice ASCII raw file with one real plot."""
+def read_vectors(path, vectors, flags=("real",)):
+    """The named vectors of an ngspice ASCII raw file with one plot whose flags are among flags; complex values give
+    their magnitude."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path} is missing")
     text = path.read_text(errors="replace")
     head, values = text.split("Values:", 1) if "Values:" in text else (text, None)
     fields = dict(re.findall(r"^(Flags|No\. Variables|No\. Points):\s*(\S+)", head, re.M))
-    if values is None or "Variables:" not in head or len(fields) < 3:
+    if values is None or "\nVariables:" not in head or len(fields) < 3:
         raise CheckError(f"{path} is not an ASCII raw file with a header and values")
-    if fields["Flags"] != "real":
-        raise CheckError(f"{path} holds {fields['Flags']} values, not real ones")
+    if fields["Flags"] not in flags:
+        raise CheckError(f"{path} holds {fields['Flags']} values, not {' or '.join(flags)} ones")
     try:
         count, points = int(fields["No. Variables"]), int(fields["No. Points"])
     except ValueError:
         raise CheckError(f"{path}: garbled variable or point count") from None
-    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", head.split("Variables:", 1)[1], re.M)
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", head.split("\nVariables:", 1)[1], re.M)
     if len(names) != count:
         raise CheckError(f"{path} lists {len(names)} variables against its count of {count}")
     words = values.split()
     if len(words) != points * (count + 1):
         raise CheckError(f"{path} holds {len(words)} values, not {points} points of {count} variables")
     try:
-        table = np.array(words, dtype=float).reshape(points, count + 1)[:, 1:]
-    except ValueError:
+        rows = [words[index * (count + 1) + 1:(index + 1) * (count + 1)] for index in range(points)]
+        if fields["Flags"] == "complex":
+            table = np.array([[abs(complex(*map(float, word.split(",")))) for word in row] for row in rows])
+        else:
+            table = np.array(rows, dtype=float)
+    except (ValueError, TypeError):
         raise CheckError(f"{path} holds a value that is not a number") from None
+    table = table.reshape(points, count)
     if not np.all(np.isfinite(table)):
         raise CheckError(f"{path} holds a value that is not finite")
     columns = {name.lower(): table[:, index] for index, name in enumerate(names)}
-    wanted = ["time", *(vector.lower() for vector in vectors)]
-    missing = [vector for vector in wanted if vector not in columns]
+    missing = [vector for vector in vectors if vector.lower() not in columns]
     if missing:
         raise CheckError(f"{path} has no vector {', '.join(missing)}")
-    if points < 2 or np.any(np.diff(columns["time"]) <= 0):
-        raise CheckError(f"{path}: time does not rise over {points} points")
-    return {vector: columns[vector] for vector in wanted}
+    return {vector: columns[vector.lower()] for vector in vectors}
+
+
+def read_raw(path, vectors):
+    """The time and the named vectors of a transient's raw file, whose time must rise."""
+    wave = read_vectors(path, ["time", *(vector.lower() for vector in vectors)])
+    if wave["time"].size < 2 or np.any(np.diff(wave["time"]) <= 0):
+        raise CheckError(f"{path}: time does not rise over {wave['time'].size} points")
+    return wave
 
 
 def finished(folder, returncode):

@@ -13,7 +13,6 @@ import concurrent.futures
 import json
 import math
 import os
-import re
 import shutil
 import sys
 import time
@@ -26,7 +25,7 @@ import numpy as np
 from beacon_weights import kits, spec as specs
 from beacon_weights.benches import models as model_decks, window as decks
 from beacon_weights.checks import models as model_check
-from beacon_weights.checks.models import CheckError, RATIO_LIMITS, prepare, ratio_holds, spice_options
+from beacon_weights.checks.models import CheckError, RATIO_LIMITS, prepare, ratio_holds, read_vectors, spice_options
 from beacon_weights.sizing import LIMITS, read_corners
 from beacon_weights.spec import cell_name
 
@@ -79,43 +78,8 @@ class Edges(NamedTuple):
 # raw files
 
 def read_raw(path, vectors):
-    """The named vectors of an ngspice ASCII raw file with one real or complex plot; complex values give their magnitude."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path} is missing")
-    text = path.read_text(errors="replace")
-    head, values = text.split("Values:", 1) if "Values:" in text else (text, None)
-    fields = dict(re.findall(r"^(Flags|No\. Variables|No\. Points):\s*(\S+)", head, re.M))
-    if values is None or "\nVariables:" not in head or len(fields) < 3:
-        raise CheckError(f"{path} is not an ASCII raw file with a header and values")
-    if fields["Flags"] not in ("real", "complex"):
-        raise CheckError(f"{path} holds {fields['Flags']} values")
-    try:
-        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
-    except ValueError:
-        raise CheckError(f"{path}: garbled variable or point count") from None
-    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", head.split("\nVariables:", 1)[1], re.M)
-    if len(names) != count:
-        raise CheckError(f"{path} lists {len(names)} variables against its count of {count}")
-    words = values.split()
-    if len(words) != points * (count + 1):
-        raise CheckError(f"{path} holds {len(words)} values, not {points} points of {count} variables")
-    try:
-        rows = [words[index * (count + 1) + 1:(index + 1) * (count + 1)] for index in range(points)]
-        if fields["Flags"] == "complex":
-            table = np.array([[abs(complex(*map(float, word.split(",")))) for word in row] for row in rows])
-        else:
-            table = np.array(rows, dtype=float)
-    except (ValueError, TypeError):
-        raise CheckError(f"{path} holds a value that is not a number") from None
-    table = table.reshape(points, count)
-    if not np.all(np.isfinite(table)):
-        raise CheckError(f"{path} holds a value that is not finite")
-    columns = {name.lower(): table[:, index] for index, name in enumerate(names)}
-    missing = [vector for vector in vectors if vector.lower() not in columns]
-    if missing:
-        raise CheckError(f"{path} has no vector {', '.join(missing)}")
-    return {vector: columns[vector.lower()] for vector in vectors}
+    """The named vectors of a sweep, an operating point or an AC point; complex values give their magnitude."""
+    return read_vectors(path, vectors, flags=("real", "complex"))
 
 
 def grid(sweep):
