@@ -168,8 +168,8 @@ and the sizing interpolates in log current. A device of another width is read at
 of the same density. The mismatch of the cascode, switch and bias sizes at their own bias is tabulated as the
 spread of VGS at a fixed current and of ID at a fixed gate, at all three corners. The off current of the
 switch covers lengths from 0.15 to 2 um. Points that a device can't be biased at are listed in the table's
-meta and left out. The last run took 8.5 minutes, with 12.4 GB at the peak over all ngspice processes, and
-two runs wrote the same table byte for byte.
+meta and left out. The run that wrote the table of commit 635e16a took 8.5 minutes, with 12.4 GB at the peak
+over all ngspice processes, and two runs wrote the same table byte for byte.
 
 Other specs
 -----------
@@ -274,7 +274,7 @@ against the four reference units and from the mirror pair, 9.9% in all, and the 
 cap moves only with the mirror output's inversion level. ``sizing.json`` carries every corner's figures under
 ``bias.corners`` for the window check.
 
-.. list-table:: VB2 window by corner, from the sizing
+.. list-table:: VB2 window by corner, from the sizing at commit fb615fa
    :header-rows: 1
 
    * - Corner

@@ -170,8 +170,9 @@ P5. This table gives each finding with what covers it now, or the row of ``signo
      - 34.4 kOhm against 7.53 kOhm at ss_cold.
      - On-resistance from the EKV current at the corner.
      - The sizing's cascode step and its models read the switch through the EKV slope at zero drain-source
-       voltage. At the full-scale output this gives 34.2 kOhm at ss_cold against ngspice's 34.4 kOhm, but 10.6
-       and 9.0 kOhm at tt and ff_hot against 17.1 and 12.7 kOhm, so the upper edge still waits on
+       voltage. At the full-scale output the sizing of commit d200ceb gives 34.2 kOhm at ss_cold, against the
+       34.4 kOhm of this finding, but 10.6 and 9.0 kOhm at tt and ff_hot, where a one-off ngspice operating point
+       of the slice, not kept in the repository, gave 17.1 and 12.7 kOhm. The upper edge still waits on
        ``unbuilt/check/window``.
    * - E9 settling of all 19 slices is 6 to 9% slower than the model
      - low
