@@ -329,9 +329,10 @@ of VB2 to its edges.
      - 147, 161, 175 mV
 
 ngspice puts VB2 6 mV above the sizing at tt, 16 mV above at ss_cold and 20 mV below at ff_hot, where the EKV
-fit carries the typical slope factor and specific current. At ss_cold the generator leaves the mirror's output
-0.22 V, five times the 43 mV of VDSAT that ngspice reports for it, but its ratio of ID to gds is then 7.9 V
-against 19 V at tt, and it carries 2.8% less than it does deep in saturation.
+fit carries the typical slope factor and specific current. A one-off operating point of the bias at ss_cold,
+not kept in the repository, showed the generator leaving the mirror's output 0.22 V, five times the 43 mV of
+VDSAT that ngspice reports for it. Its ratio of ID to gds was then 7.9 V against 19 V at tt, and it carried
+2.8% less than deep in saturation.
 
 With IREF at 0 the reference units carry no current and VB1 sits at VSS. VB2 is left to the leakage of the
 mirror and of the generator, at 0.31, 0.56 and 0.01 V at tt, ss_cold and ff_hot. The MSB segment then carries
