@@ -334,7 +334,8 @@ not kept in the repository, showed the generator leaving the mirror's output 0.2
 VDSAT that ngspice reports for it. Its ratio of ID to gds was then 7.9 V against 19 V at tt, and it carried
 2.8% less than deep in saturation.
 
-With IREF at 0 the reference units carry no current and VB1 sits at VSS. VB2 is left to the leakage of the
+With IREF at 0, in one-off runs of the bias and segment benches that are not kept in the repository, the
+reference units carry no current and VB1 sits at VSS. VB2 is left to the leakage of the
 mirror and of the generator, at 0.31, 0.56 and 0.01 V at tt, ss_cold and ff_hot. The MSB segment then carries
 3.1 pA at tt and 3.5 pA at ss_cold, and 0.79 nA of junction and off-switch leakage at ff_hot, against its
 1.6 uA. Every operating point converges, and no node leaves the rails.
