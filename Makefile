@@ -42,6 +42,7 @@ test:
 	@t=$$(date +%s); $(MAKE) --no-print-directory build && echo "stage build: $$(( $$(date +%s) - t )) s"
 	@t=$$(date +%s); $(MAKE) --no-print-directory pytest && echo "stage pytest: $$(( $$(date +%s) - t )) s"
 	@t=$$(date +%s); $(PYTHON) -m beacon_weights.checks.models specs/$(DESIGN).py && echo "stage check-models: $$(( $$(date +%s) - t )) s"
+	@t=$$(date +%s); $(PYTHON) -m beacon_weights.checks.window specs/$(DESIGN).py && echo "stage check-window: $$(( $$(date +%s) - t )) s"
 	@t=$$(date +%s); $(SIGNOFF) run signoff/$(DESIGN).toml && echo "stage signoff: $$(( $$(date +%s) - t )) s"
 
 kit-table: $(VENV_STAMP)

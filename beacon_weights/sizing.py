@@ -36,6 +36,9 @@ REFERENCE_UNITS = 4
 BIAS_BRANCH_LSBS = 4
 # the range of IREF that the bias is proved over, as shares of its nominal value
 IREF_TOLERANCE = (0.9, 1.1)
+# the signoff file's row for the output resistance that the largest source keeps at the window's lower edge
+SEGMENT_ROUT_ROW = "segment_rout"
+UNIT_SCALES = {"A": 1.0, "mA": 1e-3, "uA": 1e-6, "nA": 1e-9, "Ohm": 1.0, "kOhm": 1e3, "MOhm": 1e6, "GOhm": 1e9}
 
 
 class SizingError(ValueError):
@@ -443,14 +446,16 @@ def cascode_window(spec, kit, earlier, corner):
 
     vdsat_cs = nmos.vdsat(segment_current, unit["w"] * units, unit["l"], celsius, process)
     vgs_cas = nmos.vgs_for(segment_current, cas["w"], cas["l"], celsius, vsb=vdsat_cs, corner=process)
-    lower = FORMS["vb2_min"](V_GS_CAS=vgs_cas, V_DSAT_CS=vdsat_cs)
+    thesis_lower = FORMS["vb2_min"](V_GS_CAS=vgs_cas, V_DSAT_CS=vdsat_cs)
 
-    # upper edge: node 3 below the lowest output by the on switch's drop
+    # node 3 below the lowest output by the on switch's drop
     v_out_low = vdd - spec.full_scale_drop
     sw_fit = pmos.ekv(sw["l"], process)
     on_resistance = 1 / FORMS["switch_conductance"](V_GB=vdd, V_SB=vdd - v_out_low, Vt_SW=sw_fit["vt"], n_SW=sw_fit["n"], U_T=ut,
                                                      I_S=sw_fit["i_spec"] * sw["w"] / sw["l"])
     v3 = max(v_out_low - segment_current * on_resistance, 0.0)
+    floor, floor_source = rout_floor(spec, earlier)
+    lower, edge = segment_lower_edge(spec, kit, earlier, corner, floor, v3)
     cas_fit = nmos.ekv(cas["l"], process)
     body = nmos.body_factor(cas["l"])
     vt_upper = cas_fit["vt"] + body * (v3 - nmos.vdsat(segment_current, cas["w"], cas["l"], celsius, process))
@@ -465,7 +470,69 @@ def cascode_window(spec, kit, earlier, corner):
                               sigma_Vt_CS=sigma_unit / gm_id_unit / math.sqrt(units)).total
     d_upper = vb2_upper_guard(S=guard, I_LSB=spec.i_lsb, N=spec.resolution, R_L=spec.r_load, sigma_I=sigma_unit, sigma_RL=0.0,
                               sigma_Vt_CAS=sigma_vt_cas).total
-    return {"lower": lower, "upper": upper, "d_lower": d_lower, "d_upper": d_upper, "vdsat_cs": vdsat_cs, "vgs_cas": vgs_cas}
+    return {"lower": lower, "upper": upper, "d_lower": d_lower, "d_upper": d_upper, "vdsat_cs": vdsat_cs, "vgs_cas": vgs_cas,
+            "thesis_lower": thesis_lower, "rout_floor": floor, "rout_floor_source": floor_source, **edge}
+
+
+def rout_floor(spec, earlier):
+    """(ohms, source) of the output resistance that the largest source keeps at the window's lower edge: the
+    signoff file's segment row where the design has one, otherwise the segment's share of the minimum of (3.4)."""
+    path = LIMITS / f"{spec.name}.toml"
+    if path.is_file():
+        try:
+            rows = {entry.get("name"): entry for entry in tomllib.loads(path.read_text()).get("spec", [])}
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise SizingError("bias", "the signoff file's segment rows", f"{path} can't be read: {error}") from None
+        row = rows.get(SEGMENT_ROUT_ROW)
+        if row is not None:
+            value, unit = row.get("min"), row.get("unit")
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or unit not in UNIT_SCALES or value <= 0:
+                raise SizingError("bias", "the signoff file's segment rows",
+                                  f"{path}: {SEGMENT_ROUT_ROW} needs a positive min and a unit of {', '.join(UNIT_SCALES)}, not {row}")
+            return value * UNIT_SCALES[unit], f"{SEGMENT_ROUT_ROW} of {path.relative_to(LIMITS.parent)}"
+    return earlier["output_resistance"].values["r_lsb_min"] / largest_source_units(spec), "(3.4)"
+
+
+def segment_lower_edge(spec, kit, earlier, corner, floor, v3):
+    """(VB2, figures) of the lowest VB2 at which the largest source keeps floor ohms and its units' current stays
+    in saturation, at one corner.
+
+    Each tabulated drain-source voltage of the units gives the segment's output resistance from the corner's Early
+    voltages, and the cascode's gate-source voltage with its source there gives VB2. The cascode's own Early
+    voltage is read at its drain-source voltage below node 3, or at the highest tabulated one where that lies
+    above, which underestimates it."""
+    nmos = kit.nmos
+    unit, cas = earlier["unit_area"].values, earlier["cascode"].values
+    process, celsius = corner["process"], corner["temp"]
+    current = largest_source_units(spec) * spec.i_lsb
+    gm_cas = current * nmos.gm_over_id(current, cas["w"], cas["l"], celsius, process)
+    voltages = nmos.drain_voltages(process)
+    levels, routs = [], []
+    for vds in voltages:
+        # the cascode needs a drain-source voltage that the table holds
+        if v3 - vds < voltages[0]:
+            break
+        r_cs = nmos.early_voltage_at(spec.i_lsb, unit["l"], vds, process, width=unit["w"]) / current
+        r_cas = nmos.early_voltage_at(current, cas["l"], min(v3 - vds, voltages[-1]), process, width=cas["w"]) / current
+        routs.append(r_cs + r_cas + gm_cas * r_cas * r_cs)
+        levels.append(vds + nmos.vgs_for(current, cas["w"], cas["l"], celsius, vsb=vds, corner=process))
+    if not routs or max(routs) < floor:
+        best = max(routs, default=0.0)
+        raise ValueError(f"the largest source reaches {best / 1e6:.0f} MOhm at most with node 3 at {v3:.3f} V, short of "
+                         f"{floor / 1e6:.0f} MOhm")
+    # the lowest level above which the output resistance stays at the floor
+    index = len(routs) - 1
+    while index > 0 and routs[index - 1] >= floor:
+        index -= 1
+    if index == 0:
+        by_rout = levels[0]
+    else:
+        share = math.log(floor / routs[index - 1]) / math.log(routs[index] / routs[index - 1])
+        by_rout = levels[index - 1] + share * (levels[index] - levels[index - 1])
+    knee = nmos.knee(spec.i_lsb, unit["w"], unit["l"], process)
+    by_knee = knee + nmos.vgs_for(current, cas["w"], cas["l"], celsius, vsb=knee, corner=process)
+    return max(by_rout, by_knee), {"lower_by_rout": by_rout, "lower_by_knee": by_knee, "unit_knee": knee,
+                                   "lower_binds": "rout" if by_rout >= by_knee else "knee"}
 
 
 def _device_key(width, length):
@@ -497,9 +564,8 @@ def generator_point(spec, kit, earlier, corner, copies, mirror, top, bottom, cac
 
     # the mirror's diode and output
     vsg = once(("vsg", copies, *_device_key(*mirror), process, celsius), lambda: pmos.vgs_for(current, *mirror, celsius, corner=process))
-    vsdsat = once(("vsdsat", copies, *_device_key(*mirror), process, celsius),
-                  lambda: pmos.vdsat(current, *mirror, celsius, process))
-    headroom = vdd - vsg - once(("vdsat", process, celsius), lambda: nmos.vdsat(spec.i_lsb, unit["w"], unit["l"], celsius, process))
+    knee = once(("knee", copies, *_device_key(*mirror), process), lambda: pmos.knee(current, *mirror, process))
+    headroom = vdd - vsg - once(("copy knee", process), lambda: nmos.knee(spec.i_lsb, unit["w"], unit["l"], process))
 
     # mismatch: the copies against the reference units, the mirror pair, and each generator device at its own size
     sigma_copy = unit["sigma_unit"] * math.sqrt(1 / copies + 1 / REFERENCE_UNITS)
@@ -515,10 +581,17 @@ def generator_point(spec, kit, earlier, corner, copies, mirror, top, bottom, cac
                                   lambda: nmos.gm_over_id(current, *top, celsius, process)))
     sigma_vb2 = math.sqrt(sigma_top ** 2 + (lift * sigma_bottom) ** 2 + (per_log_current * sigma_current) ** 2)
 
-    # The cap moves with the output's inversion level, so only its current's spread moves it.
-    inversion = once(("inversion", copies, *_device_key(*mirror), process), lambda: pmos.inversion(current, *mirror, process))
-    sigma_cap = thermal_voltage(celsius) * inversion / math.sqrt(inversion + 0.25) * sigma_current
-    return {"vb1": vb1, "vb2": vb2, "middle": middle, "cap": vdd - vsdsat, "sigma_vb2": sigma_vb2, "sigma_cap": sigma_cap,
+    # The cap is the output's knee, which moves with its current density. The copy's current and the pair's
+    # threshold offset move that density, and the pair's current-factor offset does not. The slope comes from the
+    # kit table's knees because the EKV form misses most of it in weak inversion.
+    gm_id_mirror = once(("gm_id mirror", copies, *_device_key(*mirror), process, celsius),
+                        lambda: pmos.gm_over_id(current, *mirror, celsius, process))
+    sigma_offset = math.sqrt(2) * once(("mirror_vgs", copies, *_device_key(*mirror)),
+                                       lambda: pmos.mismatch_at_size(*mirror, current)["design"])
+    sigma_density = math.hypot(sigma_copy, gm_id_mirror * sigma_offset)
+    slope = once(("knee slope", copies, *_device_key(*mirror), process), lambda: pmos.knee_slope(current, *mirror, process))
+    sigma_cap = abs(slope) * sigma_density
+    return {"vb1": vb1, "vb2": vb2, "middle": middle, "cap": vdd - knee, "sigma_vb2": sigma_vb2, "sigma_cap": sigma_cap,
             "headroom": headroom, "sigma_current": sigma_current,
             "sigma_terms": {"top": sigma_top, "bottom": lift * sigma_bottom, "current": per_log_current * sigma_current}}
 
@@ -587,7 +660,7 @@ def bias(spec, kit, earlier):
     if best is None:
         if starved is not None:
             name, headroom, copies, mirror = starved
-            raise SizingError("bias", "VDDA - VSG(mirror) >= VDSAT(copy)",
+            raise SizingError("bias", "VDDA - VSG(mirror) >= VDS(copy) at its knee",
                               f"{headroom * 1e3:.0f} mV at corner {name} with {copies} copies and a mirror of "
                               f"{mirror[0]:g}/{mirror[1]:g}, the best of {tried} candidates")
         reason = problems.most_common(1)[0][0] if problems else "no candidate"
@@ -626,7 +699,10 @@ def bias(spec, kit, earlier):
                  "detail": {name: {"middle": points[name]["middle"], "headroom": points[name]["headroom"],
                                    "sigma_current": points[name]["sigma_current"], "sigma_terms": points[name]["sigma_terms"],
                                    "clear_lower": judged[name]["clear_lower"], "clear_upper": judged[name]["clear_upper"],
-                                   "vgs_cas": windows[name]["vgs_cas"], "vdsat_cs": windows[name]["vdsat_cs"]}
+                                   "vgs_cas": windows[name]["vgs_cas"], "vdsat_cs": windows[name]["vdsat_cs"],
+                                   **{key: windows[name][key] for key in ("thesis_lower", "rout_floor", "rout_floor_source",
+                                                                           "lower_by_rout", "lower_by_knee", "unit_knee",
+                                                                           "lower_binds")}}
                             for name in report}})
 
 

@@ -15,7 +15,7 @@ NMOS, PMOS = sky130a.NMOS, sky130a.PMOS
 KEYS = {"vb1", "vb2", "window", "window_nominal", "cap", "sigma_lower", "sigma_upper", "sigma_cap", "sigma_vb2"}
 LOWER = "VB2min + |dVB2min| + S sigma(VB2) < VB2 of the generator"
 UPPER = "VB2 of the generator + S sigma(VB2) < min(VB2max - |dVB2max|, cap - S sigma(cap))"
-HEADROOM = "VDDA - VSG(mirror) >= VDSAT(copy)"
+HEADROOM = "VDDA - VSG(mirror) >= VDS(copy) at its knee"
 
 
 @pytest.fixture(scope="module")
@@ -46,6 +46,14 @@ def quiet(spec):
 
 def only(monkeypatch, *candidates):
     monkeypatch.setattr(sizing, "bias_candidates", lambda kit: list(candidates))
+
+
+def windows_at_the_design_supply(monkeypatch, proof):
+    """The cascode's windows stay at each corner's own supply, so that a lowered supply reaches the generator only."""
+    corners = {corner["name"]: corner for corner in sizing.design_corners(proof, sizing.kit_devices(proof))[0]}
+    window = sizing.cascode_window
+    monkeypatch.setattr(sizing, "cascode_window",
+                        lambda spec, kit, earlier, corner: window(spec, kit, earlier, corners[corner["name"]]))
 
 
 # sizing.json
@@ -100,14 +108,14 @@ def test_vb1_and_vb2_by_hand(result):
         assert figures["vb2"] == pytest.approx(middle + nmos.vgs_for(current, top["w"], top["l"], temp, vsb=middle, corner=process))
 
 
-def test_cap_is_the_mirror_output_at_its_saturation_voltage(result):
+def test_cap_is_the_mirror_output_at_its_knee(result):
     pmos = Device(sky130a.table(), PMOS)
     mirror = result["devices"]["bias_mirror"]
     current = result["devices"]["bias_copy"]["count"] * 100e-9
     for corner in sizing.read_corners("signoff/dac8_sky130.limits.toml"):
         figures = result["bias"]["corners"][corner["name"]]
-        vsdsat = pmos.vdsat(current, mirror["w"], mirror["l"], corner["temp"], corner["process"])
-        assert figures["cap"] == pytest.approx(corner["vdd"] - vsdsat)
+        knee = pmos.knee(current, mirror["w"], mirror["l"], corner["process"])
+        assert figures["cap"] == pytest.approx(corner["vdd"] - knee)
 
 
 def test_guards_are_the_sigmas_times_s(result, step):
@@ -159,6 +167,7 @@ def _lowered(corners, name, drop):
 
 def test_cap_just_past_the_generator(proof, step, chosen, monkeypatch):
     only(monkeypatch, chosen)
+    windows_at_the_design_supply(monkeypatch, proof)
     detail = step["values"]["detail"]
     name = min(detail, key=lambda each: detail[each]["clear_upper"])
     corners = sizing.design_corners(proof, sizing.kit_devices(proof))
@@ -175,6 +184,7 @@ def test_cap_just_past_the_generator(proof, step, chosen, monkeypatch):
 
 def test_copy_headroom_just_past_the_mirror(proof, step, chosen, monkeypatch):
     only(monkeypatch, chosen)
+    windows_at_the_design_supply(monkeypatch, proof)
     headroom = step["values"]["detail"]["ss_cold"]["headroom"]
     corners = sizing.design_corners(proof, sizing.kit_devices(proof))
     for drop, inequality in ((headroom + 1e-3, HEADROOM), (headroom - 1e-3, UPPER)):
@@ -315,3 +325,82 @@ def test_garbled_sizing_fails(tmp_path, capsys, content):
     path.write_text(content)
     assert bench.main([str(path), "--corner", "tt", "--log", str(log(tmp_path, "vb2_v = 1.2\n"))]) == 1
     assert "sizing.json" in capsys.readouterr().err
+
+
+# lower edge from what the segment delivers
+
+def test_rout_floor_is_the_signoff_row_of_the_design(proof, result):
+    floor, source = sizing.rout_floor(proof, None)
+    assert floor == pytest.approx(275e6) and source.startswith("segment_rout of signoff/")
+    for name, figures in result["steps"][-1]["values"]["detail"].items():
+        assert figures["rout_floor"] == pytest.approx(275e6)
+
+
+def test_rout_floor_without_a_signoff_file_is_the_share_of_3_4(proof, result, monkeypatch, tmp_path):
+    monkeypatch.setattr(sizing, "LIMITS", tmp_path)
+    earlier = {"output_resistance": sizing.Step("3.1.5", "", "", 1, {"r_lsb_min": 0.648e9})}
+    floor, source = sizing.rout_floor(proof, earlier)
+    assert floor == pytest.approx(0.648e9 / 16) and source == "(3.4)"
+
+
+@pytest.mark.parametrize("row, message", [
+    ('name = "segment_rout"\nmin = 275\nunit = "furlong"\n', "needs a positive min and a unit"),
+    ('name = "segment_rout"\nmin = -1\nunit = "MOhm"\n', "needs a positive min and a unit"),
+    ('name = "segment_rout"\nunit = "MOhm"\n', "needs a positive min and a unit"),
+    ('name = "segment_rout\n', "can't be read"),
+])
+def test_garbled_rout_row_fails(proof, monkeypatch, tmp_path, row, message):
+    (tmp_path / f"{proof.name}.toml").write_text("[[spec]]\n" + row)
+    monkeypatch.setattr(sizing, "LIMITS", tmp_path)
+    with pytest.raises(SizingError, match=message):
+        sizing.rout_floor(proof, None)
+
+
+def _earlier(result):
+    pick = lambda name: next(sizing.Step(s["section"], s["name"], "", 1, s["values"]) for s in result["steps"] if s["name"].startswith(name))
+    return {"unit_area": pick("unit area"), "cascode": pick("cascode")}
+
+
+def test_lower_edge_by_hand_at_one_voltage(proof, result):
+    """At the table's drain voltage where the segment first keeps the floor, the edge is that VDS plus the cascode's
+    gate-source voltage with its source there, within one step of the grid."""
+    kit = sizing.kit_devices(proof)
+    nmos = kit.nmos
+    corner = next(c for c in sizing.design_corners(proof, kit)[0] if c["name"] == "ss_cold")
+    earlier = _earlier(result)
+    unit, cas = earlier["unit_area"].values, earlier["cascode"].values
+    edge, figures = sizing.segment_lower_edge(proof, kit, earlier, corner, 275e6, 1.3)
+    current = 16 * 100e-9
+    gm = current * nmos.gm_over_id(current, cas["w"], cas["l"], -40.0, "ss")
+    r_cas = nmos.early_voltage_at(current, cas["l"], 1.0, "ss", width=cas["w"]) / current
+    for vds in nmos.drain_voltages("ss"):
+        r_cs = nmos.early_voltage_at(100e-9, unit["l"], vds, "ss", width=unit["w"]) / current
+        if r_cs + r_cas + gm * r_cas * r_cs >= 275e6:
+            break
+    level = vds + nmos.vgs_for(current, cas["w"], cas["l"], -40.0, vsb=vds, corner="ss")
+    assert figures["lower_binds"] == "rout" and level - 0.011 <= edge <= level
+    # the ngspice segment of the window check puts this edge at 0.963 V
+    assert 0.95 < edge < 1.0
+
+
+@pytest.mark.parametrize("floor, binds", [(1e3, "knee"), (275e6, "rout")])
+def test_the_higher_of_the_two_lower_edges_binds_in_both_orders(proof, result, floor, binds):
+    kit = sizing.kit_devices(proof)
+    corner = next(c for c in sizing.design_corners(proof, kit)[0] if c["name"] == "tt")
+    edge, figures = sizing.segment_lower_edge(proof, kit, _earlier(result), corner, floor, 1.4)
+    assert figures["lower_binds"] == binds
+    assert edge == max(figures["lower_by_rout"], figures["lower_by_knee"])
+
+
+def test_floor_just_past_the_largest_rout_is_refused(proof, result):
+    kit = sizing.kit_devices(proof)
+    corner = next(c for c in sizing.design_corners(proof, kit)[0] if c["name"] == "tt")
+    earlier = _earlier(result)
+    with pytest.raises(ValueError, match="short of") as refusal:
+        sizing.segment_lower_edge(proof, kit, earlier, corner, 1e12, 1.4)
+    best = float(str(refusal.value).split("reaches ")[1].split(" MOhm")[0]) * 1e6
+    with pytest.raises(ValueError, match="short of"):
+        sizing.segment_lower_edge(proof, kit, earlier, corner, best * 1.01, 1.4)
+    sizing.segment_lower_edge(proof, kit, earlier, corner, best * 0.99, 1.4)
+    with pytest.raises(ValueError, match="reaches 0 MOhm at most with node 3 at 0.040 V"):
+        sizing.segment_lower_edge(proof, kit, earlier, corner, 275e6, 0.04)

@@ -117,3 +117,54 @@ def test_gate_voltage_gives_back_its_current(corner, celsius, vsb):
 def test_no_gate_voltage_for_a_current_of_zero_or_less(current):
     with pytest.raises(ValueError, match="no gate voltage"):
         Device(sky130a.table(), sky130a.NMOS).vgs_for(current, 1.0, 4.0)
+
+
+def knees():
+    """Drain-sweep figures at the ss corner only, with knees and Early voltages simple in current and voltage."""
+    table = synthetic()
+    table[MODEL]["drain_corners"] = {"ss": {
+        "1e-8": {1.0: {"w": 1.0, "vgs": 0.5, "knee": 0.08, "va": {0.05: 1.0, 0.1: 3.0, 1.0: 12.0}}},
+        "1e-7": {1.0: {"w": 1.0, "vgs": 0.6, "knee": 0.12, "va": {0.05: 2.0, 0.1: 6.0, 1.0: 24.0}}},
+    }}
+    table[MODEL]["ekv"] = {1.0: {"w": 1.0, "vt": 0.6, "n": 1.4, "i_spec": 8e-7}}
+    table[MODEL]["vt_corners"] = {1.0: {"ss": 0.65}}
+    return table
+
+
+def test_early_voltage_at_a_corner_interpolates_in_voltage_and_current():
+    device = Device(knees(), MODEL)
+    assert device.early_voltage_at(1e-8, 1.0, 0.075, "ss") == pytest.approx(2.0)
+    assert device.early_voltage_at(math.sqrt(1e-15), 1.0, 0.1, "ss") == pytest.approx(4.5)
+    assert device.drain_voltages("ss") == [0.05, 0.1, 1.0]
+
+
+@pytest.mark.parametrize("vds", [0.049, 1.001])
+def test_early_voltage_just_outside_the_drain_points_fails(vds):
+    with pytest.raises(ValueError, match="tabulated from VDS = 0.05 to 1 V"):
+        Device(knees(), MODEL).early_voltage_at(1e-8, 1.0, vds, "ss")
+
+
+def test_knee_and_its_slope_by_hand():
+    device = Device(knees(), MODEL)
+    assert device.knee(1e-7, 1.0, 1.0, "ss") == 0.12
+    # twice the width at twice the current sits at the tabulated density
+    assert device.knee(2e-8, 2.0, 1.0, "ss") == 0.08
+    assert device.knee_slope(math.sqrt(1e-15), 1.0, 1.0, "ss") == pytest.approx(0.04 / math.log(10))
+
+
+def test_corner_without_drain_sweeps_fails():
+    with pytest.raises(ValueError, match="no drain_corners at the ff corner"):
+        Device(knees(), MODEL).knee(1e-8, 1.0, 1.0, "ff")
+    table = synthetic()
+    with pytest.raises(ValueError, match="has no knee_corners"):
+        Device(table, MODEL).knee(1e-8, 1.0, 1.0, "ss")
+
+
+def test_whole_fit_at_a_corner_replaces_the_typical_slope_and_current():
+    table = knees()
+    assert Device(table, MODEL).ekv(1.0, "ss") == {"vt": 0.65, "n": 1.4, "i_spec": 8e-7}
+    table[MODEL]["ekv_corners"] = {1.0: {"ss": {"vt": 0.66, "n": 1.3, "i_spec": 7e-7, "fit_error": 0.02}}}
+    assert Device(table, MODEL).ekv(1.0, "ss") == {"vt": 0.66, "n": 1.3, "i_spec": 7e-7}
+    assert Device(table, MODEL).ekv(1.0)["n"] == 1.4
+    with pytest.raises(ValueError, match="no EKV fit at the ff corner"):
+        Device(table, MODEL).ekv(1.0, "ff")

@@ -487,6 +487,8 @@ def test_every_current_of_the_grid_is_tabulated_or_listed_as_left_out():
             assert positive(entry["vgs"]) and all(positive(va) for va in entry["va"].values())
     # only the long units at the top of the grid run out of gate, and only a gate below 0 V at the foot
     for entry in table["meta"]["left_out"]:
+        if entry["section"] in ("drain_corners", "knee_corners"):
+            continue
         if float(entry["current"]) >= 5e-6:
             assert "1.8 V" in entry["reason"]
         else:
@@ -727,3 +729,46 @@ def test_off_current_falls_with_a_subthreshold_slope_between_gate_levels():
         ratio = off[1.62][0.84][length] / off[1.98][0.84][length]
         slope = 0.36 / (ut * math.log(ratio))
         assert 1.1 < slope < 1.8, (length, slope)
+
+
+def test_drain_sweeps_cover_the_grid_at_every_corner_up_to_strong_inversion():
+    table = sky130a_table.TABLE
+    grid = list(characterise.CURRENTS)
+    devices = ((NMOS, "drain_corners", characterise.EARLY_DEVICES), (PMOS, "knee_corners", characterise.KNEE_PFETS))
+    for model, section, tabulated in devices:
+        for corner in characterise.CORNERS:
+            missing = left_out(section, corner)
+            by_current = table[model][section][corner]
+            for key in grid:
+                for device in tabulated:
+                    if (device.l, key) in missing:
+                        assert device.l not in by_current.get(key, {})
+                        continue
+                    entry = by_current[key][device.l]
+                    assert entry["w"] == device.w and 0.05 < entry["knee"] < 0.6
+                    if model == NMOS:
+                        assert list(entry["va"]) == list(characterise.DRAIN_POINTS)
+                        assert all(positive(va) for va in entry["va"].values())
+    # The rule finds no knee only where a large overdrive leaves the triode region too gentle a curve.
+    for entry in table["meta"]["left_out"]:
+        if entry["section"] in ("drain_corners", "knee_corners"):
+            assert float(entry["current"]) >= 1e-6
+            assert entry["reason"].startswith("no knee") or "1.8 V" in entry["reason"]
+
+
+def test_knee_rises_with_the_current_at_the_unit_and_the_mirror():
+    table = sky130a_table.TABLE
+    for corner in characterise.CORNERS:
+        units = [table[NMOS]["drain_corners"][corner][key][10.0]["knee"] for key in ("10e-9", "100e-9", "1e-6")]
+        mirrors = [table[PMOS]["knee_corners"][corner][key][1.0]["knee"] for key in ("10e-9", "100e-9", "1e-6")]
+        assert units == sorted(units) and mirrors == sorted(mirrors)
+
+
+def test_corner_fits_are_whole_and_close():
+    table = sky130a_table.TABLE
+    for model in (NMOS, PMOS):
+        for length, fits in table[model]["ekv_corners"].items():
+            assert set(fits) == {"ss", "ff"}
+            for corner, fit in fits.items():
+                assert fit["vt"] == table[model]["vt_corners"][length][corner]
+                assert 1.0 < fit["n"] < 2.5 and positive(fit["i_spec"]) and fit["fit_error"] < 0.1

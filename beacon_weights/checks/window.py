@@ -23,6 +23,7 @@ from typing import NamedTuple
 import numpy as np
 
 from beacon_weights import kits, spec as specs
+from beacon_weights.knee import CURRENT_SHORTFALL, KneeError, shortfalls
 from beacon_weights.benches import models as model_decks, window as decks
 from beacon_weights.checks import models as model_check
 from beacon_weights.checks.models import CheckError, RATIO_LIMITS, prepare, ratio_holds, read_vectors, spice_options
@@ -34,12 +35,6 @@ SAMPLES = 40
 FLAG_LIMIT = 2
 # an edge that moves inward by more than this many of the tool's sigmas flags its sample
 FLAG_SIGMAS = 3.0
-# A current counts as short where it falls this share of its reference below the line through its values BEND_SPAN
-# and twice BEND_SPAN further inside the window. The segment's current and the generator's output current both slope
-# through the window with their devices' output conductance, so a shortfall against a level would find the slope and
-# not the knee.
-CURRENT_SHORTFALL = 0.005
-BEND_SPAN = 0.02
 SWEEP_STEP = 0.002
 # the sweep starts this far below the lowest lower edge that the sizing gives, and ends at the corner's supply
 SWEEP_REACH = 0.2
@@ -161,9 +156,9 @@ def own_level(x, port):
 
 
 def generator_cap(x, supply, own):
-    """The highest VB2 that the generator can make: the lowest VB2 above its own at which its output current bends
-    CURRENT_SHORTFALL of its value at its own VB2 below the line through its values BEND_SPAN and twice BEND_SPAN
-    lower. None when it holds to the end of the sweep.
+    """The highest VB2 that the generator can make: the lowest VB2 above its own at which its output current is
+    short of the line through its values BEND_SPAN and twice BEND_SPAN lower, by CURRENT_SHORTFALL of its value at
+    its own VB2. None when it holds to the end of the sweep.
 
     The sweep ends at VDDA, where the output device carries nothing, so the supply current there is the copy
     branch's, which does not see the port, and the rest is the output current."""
@@ -172,32 +167,21 @@ def generator_cap(x, supply, own):
     at_own = float(np.interp(own, x, output))
     if not at_own > 0:
         raise CheckError(f"the generator's output carries {at_own * 1e9:.3f} nA at its own VB2 of {own:.3f} V")
-    span = int(round(BEND_SPAN / np.median(np.diff(x))))
-    if span < 1 or not np.allclose(np.diff(x), x[1] - x[0], rtol=1e-3):
-        raise CheckError(f"the sweep is not an even grid fine enough for a bend over {BEND_SPAN * 1e3:g} mV")
-    bend = 2 * output[span:-span] - output[:-2 * span] - output[2 * span:]
-    levels = x[2 * span:]
-    margin = CURRENT_SHORTFALL * at_own - bend
-    first = int(np.searchsorted(levels, own))
-    if first >= levels.size:
+    _, up = _shortfalls(x, output)
+    margin = CURRENT_SHORTFALL * at_own - up
+    first = int(np.searchsorted(x, own))
+    if first >= x.size:
         return None
     if margin[first] < 0:
         return float(own)
-    return _crossing(levels, margin, first, 1)
+    return _crossing(x, margin, first, 1)
 
 
-def _bends(x, current):
-    """How far the current falls below the line through its values BEND_SPAN and twice BEND_SPAN further inside
-    the window, walking down (for the lower edge) and up (for the upper edge). A point without both neighbours on
-    its inner side gets -inf, so that it never sets the edge that its direction does not walk to."""
-    span = int(round(BEND_SPAN / np.median(np.diff(x))))
-    if span < 1 or not np.allclose(np.diff(x), x[1] - x[0], rtol=1e-3):
-        raise CheckError(f"the sweep is not an even grid fine enough for a bend over {BEND_SPAN * 1e3:g} mV")
-    down = np.full(x.size, -np.inf)
-    up = np.full(x.size, -np.inf)
-    down[:-2 * span] = 2 * current[span:-span] - current[2 * span:] - current[:-2 * span]
-    up[2 * span:] = 2 * current[span:-span] - current[:-2 * span] - current[2 * span:]
-    return down, up
+def _shortfalls(x, current):
+    try:
+        return shortfalls(x, current)
+    except KneeError as error:
+        raise CheckError(f"the sweep can't be judged for a bend: {error}") from None
 
 
 def segment_span(curves, middle, rout_min):
@@ -214,7 +198,7 @@ def segment_span(curves, middle, rout_min):
         raise CheckError(f"the segment carries {reference * 1e6:.4f} uA at mid-window")
     with np.errstate(divide="ignore", invalid="ignore"):
         rout_margin = np.where(rout > 0, np.log(np.where(rout > 0, rout, 1.0) / rout_min), -np.inf)
-    down, up = _bends(x, current)
+    down, up = _shortfalls(x, current)
     by_rout = holding_span(x, rout_margin, middle)
     below = holding_span(x, CURRENT_SHORTFALL * reference - down, middle)
     above = holding_span(x, CURRENT_SHORTFALL * reference - up, middle)

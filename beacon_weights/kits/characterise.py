@@ -23,6 +23,7 @@ import numpy as np
 from scipy import optimize
 
 from beacon_weights.kits import sky130a
+from beacon_weights.knee import KneeError, knee
 
 ROOT = Path(__file__).resolve().parents[2]
 TABLE_FILE = ROOT / "beacon_weights" / "kits" / "sky130a_table.py"
@@ -78,6 +79,9 @@ BIAS_VDS = 0.3
 STRONG_V = 1.2
 EARLY_SWEEP = (0.15, 1.05, 0.01)
 EARLY_POINTS = tuple(round(0.2 + 0.1 * step, 1) for step in range(9))
+# drain sweeps at every corner, fine near the knee, for the VB2 window's lower edge and the generator's cap
+DRAIN_SWEEP = (0.02, 1.05, 0.005)
+DRAIN_POINTS = tuple(round(0.05 + 0.01 * step, 2) for step in range(26)) + tuple(round(0.4 + 0.1 * step, 1) for step in range(7))
 
 # currents, named as the table's keys
 # Every deck runs the groups in this order, each after those before it, so that a group added at the end can't
@@ -494,6 +498,7 @@ PMOS_MISMATCH_DEVICE = Device(PMOS, SHORT_W, PMOS_MISMATCH_L)
 OUTER_DEVICES = tuple(Device(NMOS, UNIT_W, l) for l in OUTER_LENGTHS)
 OUTER_FITTED = tuple(device for device in OUTER_DEVICES if device.l not in SHORT_LENGTHS)
 EARLY_DEVICES = (*UNIT_DEVICES, *CASCODE_DEVICES, *OUTER_FITTED)
+KNEE_PFETS = tuple(Device(PMOS, SHORT_W, l) for l in SHORT_LENGTHS)
 SIZE_DEVICES = {model: tuple(Device(model, w, l) for w, l in sizes) for model, sizes in SIZES.items()}
 
 
@@ -735,6 +740,41 @@ def early_deck(bias, key):
     start, stop, step = EARLY_SWEEP
     lines += _control([f"dc vsweep {start} {stop} {step}", "write drain.raw"])
     return _deck(f"early_{key}", lines, ("drain.raw",), NOMINAL_LIBRARY)
+
+
+def drain_deck(corner, nfet_bias, pfet_bias, key):
+    """Drain sweeps at one corner and one current of the grid: each nfet gate held where the nominal current flows at
+    BIAS_VDS, each pfet gate where it flows at EKV_VDS."""
+    section, celsius = CORNERS[corner]
+    lines = _header(f"drain sweeps at {key} A, {NOMINAL_LIBRARY} library, {section} at {celsius:g} C", NOMINAL_LIBRARY,
+                    section, celsius)
+    # the pfet drain sits the swept voltage below the supply
+    lines += [f"Vdd vdd 0 {SUPPLY}", f"Vsweep drain 0 {BIAS_VDS}", "Epdrain pdrain 0 vdd drain 1"]
+    for device in EARLY_DEVICES:
+        if (device, key) in nfet_bias:
+            lines.append(f"Vgate_{device.name} gate_{device.name} 0 {_number(nfet_bias[device, key])}")
+            lines += _instance(f"drain_{device.name}", device, "drain", f"gate_{device.name}", "0", "0")
+    for device in KNEE_PFETS:
+        if (device, key) in pfet_bias:
+            lines.append(f"Vgate_{device.name} vdd gate_{device.name} {_number(pfet_bias[device, key])}")
+            lines += _instance(f"drain_{device.name}", device, "pdrain", f"gate_{device.name}", "vdd", "vdd")
+    start, stop, step = DRAIN_SWEEP
+    lines += _control([f"dc vsweep {start} {stop} {step}", "write drain.raw"])
+    return _deck(f"drain_{corner}_{key}", lines, ("drain.raw",), NOMINAL_LIBRARY)
+
+
+def pfet_knee_biases(raw, below):
+    """The source-gate voltage of each pfet of KNEE_PFETS at each current that its saturated EKV sweep crosses."""
+    sweep = raw["v(v-sweep)"]
+    bias = {}
+    for device in KNEE_PFETS:
+        current = _current(raw, f"ekv_{device.name}")
+        for key, target in CURRENTS.items():
+            if current[0] >= target:
+                below.add((device, key))
+            elif np.any(current >= target):
+                bias[device, key] = gate_for_current(sweep, current, target)
+    return bias
 
 
 def _off_tag(gate, drop, device):
@@ -1156,10 +1196,17 @@ def characterise():
             second.append(size_deck(library, corner, model, chosen))
     early = {**gates[NOMINAL_LIBRARY, TYPICAL], **outer_gates[NOMINAL_LIBRARY, TYPICAL]}
     second += [early_deck(early, key) for key in CURRENTS]
+    knee_bias, knee_below = {}, {corner: set() for corner in CORNERS}
+    for corner in CORNERS:
+        knee_bias[corner] = pfet_knee_biases(runs[f"nominal_{NOMINAL_LIBRARY}_{corner}"].outputs["sweep.raw"],
+                                             knee_below[corner])
+        drain_gates = {**gates[NOMINAL_LIBRARY, corner], **outer_gates[NOMINAL_LIBRARY, corner]}
+        pfet_gates = {point: gate for point, (gate, _) in knee_bias[corner].items()}
+        second += [drain_deck(corner, drain_gates, pfet_gates, key) for key in CURRENTS]
     runs.update(_stage("mismatch and drain sweeps", second, BUILD, times))
 
     start = time.monotonic()
-    table = build_table(runs, biases, outer, sizes, below, root, version[0])
+    table = build_table(runs, biases, outer, sizes, below, root, version[0], (knee_bias, knee_below))
     write_table(table, TABLE_FILE)
     fit_seconds += time.monotonic() - start
     times.append(("fits and table", fit_seconds, {}))
@@ -1212,7 +1259,7 @@ def _why_left_out(biases, below, device, corner, key, margin=None):
     return ", and ".join(reasons)
 
 
-def build_table(runs, biases, outer, sizes, below, root, version):
+def build_table(runs, biases, outer, sizes, below, root, version, knees):
     """The table from the runs, with biases, outer and sizes the nominal (gate, gm/ID) of each library and corner
     for the devices of the unit decks, the outer lengths and the devices at their own size, and below the points
     of each whose gate lies below the nominal sweep's start."""
@@ -1235,8 +1282,10 @@ def build_table(runs, biases, outer, sizes, below, root, version):
             if corner == TYPICAL:
                 continue
             raw = nominal(device, corner)
-            vt = fit_ekv(raw["v(v-sweep)"], _current(raw, f"ekv_{device.name}"), device.w, device.l, CORNERS[corner][1])["vt"]
-            target.setdefault("vt_corners", {}).setdefault(device.l, {})[corner] = _significant(vt)
+            corner_fit = fit_ekv(raw["v(v-sweep)"], _current(raw, f"ekv_{device.name}"), device.w, device.l, CORNERS[corner][1])
+            target.setdefault("vt_corners", {}).setdefault(device.l, {})[corner] = _significant(corner_fit["vt"])
+            target.setdefault("ekv_corners", {}).setdefault(device.l, {})[corner] = {
+                key: _significant(value, 5 if key != "fit_error" else 2) for key, value in corner_fit.items()}
 
     # body effect of the nfet
     for device in (*EKV_DEVICES, *OUTER_FITTED):
@@ -1263,6 +1312,31 @@ def build_table(runs, biases, outer, sizes, below, root, version):
             nfet.setdefault("early_voltage", {}).setdefault(key, {})[device.l] = {
                 "w": device.w, "vgs": _significant(typical_bias[device, key][0]),
                 "va": {vds: _significant(value, 4) for vds, value in voltages.items()}}
+
+    # drain sweeps at every corner: Early voltage near the knee and the knee itself
+    knee_bias, knee_below = knees
+    for corner in CORNERS:
+        nfet_bias = {**biases[NOMINAL_LIBRARY, corner], **outer[NOMINAL_LIBRARY, corner]}
+        for key in CURRENTS:
+            drain = runs[f"drain_{corner}_{key}"].outputs["drain.raw"]
+            for device, bias, below_here, target in (
+                    *((device, nfet_bias, below[NOMINAL_LIBRARY, corner], nfet) for device in EARLY_DEVICES),
+                    *((device, knee_bias[corner], knee_below[corner], pfet) for device in KNEE_PFETS)):
+                section = "drain_corners" if device.letter == "n" else "knee_corners"
+                if (device, key) not in bias:
+                    left_out.append(_left_out(section, device, corner, key, _unbiased(NOMINAL_LIBRARY, (device, key) in below_here)))
+                    continue
+                current = _current(drain, f"drain_{device.name}")
+                try:
+                    at_knee = knee(drain["v(v-sweep)"], current)
+                except KneeError as error:
+                    left_out.append(_left_out(section, device, corner, key, f"no knee: {error}"))
+                    continue
+                entry = {"w": device.w, "vgs": _significant(bias[device, key][0]), "knee": _significant(at_knee, 4)}
+                if device.letter == "n":
+                    voltages = early_voltages(drain["v(v-sweep)"], current, DRAIN_POINTS)
+                    entry["va"] = {vds: _significant(value, 4) for vds, value in voltages.items()}
+                target.setdefault(section, {}).setdefault(corner, {}).setdefault(key, {})[device.l] = entry
 
     # oxide and overlap capacitance from the model cards
     cards = read_cards(runs[f"cards_{NOMINAL_LIBRARY}"].log, [f"card_{device.name}" for device in CARD_DEVICES], CARD_PARAMETERS)
@@ -1375,6 +1449,17 @@ def build_table(runs, biases, outer, sizes, below, root, version):
         "body_effect": {"vsb": list(BODY_VSB), "vds": EKV_VDS},
         "currents": list(CURRENTS),
         "early_voltage": {"bias": f"gate held where ID is the named current at VDS = {BIAS_VDS} V", "corner": TYPICAL},
+        "ekv_corners": "the fit of ekv at each other corner, at that corner's temperature",
+        "drain_corners": {
+            "bias": f"gate held where ID is the named current at VDS = {BIAS_VDS} V", "library": NOMINAL_LIBRARY,
+            "sweep": list(DRAIN_SWEEP), "va": "ID / gds at each drain-source voltage, from a local quadratic",
+            "knee": "the highest drain-source voltage at which ID falls short of its saturation trend, by the rule of "
+                    "beacon_weights/knee.py with the current at the top of the sweep as reference",
+        },
+        "knee_corners": {
+            "bias": f"gate held where ID is the named current at VSD = {EKV_VDS} V", "library": NOMINAL_LIBRARY,
+            "sweep": list(DRAIN_SWEEP), "knee": "source-drain voltage, by the same rule as drain_corners",
+        },
         "capacitance": "read from the model card that ngspice resolves for each size (showmod): "
                        "cox = epsrox * eps0 / toxe, cgdo and cf as given",
         "off_current": {

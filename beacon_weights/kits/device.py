@@ -78,7 +78,14 @@ class Device:
     # EKV
 
     def ekv(self, length, corner="tt"):
-        """vt, n and i_spec at L; vt at another corner comes from the corner's own fit."""
+        """vt, n and i_spec at L, from the corner's own fit. A table without whole fits at the other corners gives
+        their threshold with the typical n and i_spec."""
+        if corner != "tt" and "ekv_corners" in self.data:
+            fits = self.data["ekv_corners"]
+            if any(corner not in entry for entry in fits.values()):
+                raise ValueError(f"kit table: {self.model} has no EKV fit at the {corner} corner")
+            return {key: self._interpolate({l: entry[corner][key] for l, entry in fits.items()}, length)
+                    for key in ("vt", "n", "i_spec")}
         fits = self._section("ekv")
         fit = {key: self._interpolate({l: entry[key] for l, entry in fits.items()}, length) for key in ("vt", "n", "i_spec")}
         if corner != "tt":
@@ -130,20 +137,18 @@ class Device:
 
     # output conductance
 
-    def early_voltage(self, current, length, vds, width=None):
-        """ID / gds at the tabulated drain-source voltage nearest vds, for a device of this width at the current."""
-        points = self._section("early_voltage")
-
-        def nearest(entry):
-            return entry["va"][min(entry["va"], key=lambda each: abs(float(each) - vds))]
-
+    def _by_length(self, points, current, length, width, read, what):
+        """read(entry) of a section keyed by current and then length, at the current density of a device of this
+        width, interpolated in log L between the two tabulated neighbours."""
         # each length carries its own tabulated width, so the density is mapped a length at a time
         lengths = sorted({l for by_length in points.values() for l in by_length})
+        if not lengths:
+            raise ValueError(f"kit table: {self.model} has no {what} points")
         upper = bisect.bisect_left(lengths, length)
         if upper < len(lengths) and math.isclose(lengths[upper], length):
             needed = [lengths[upper]]
         elif upper == 0 or upper == len(lengths):
-            raise ValueError(f"kit table: {self.model} Early voltage tabulated from L = {lengths[0]:g} to {lengths[-1]:g} um, "
+            raise ValueError(f"kit table: {self.model} {what} tabulated from L = {lengths[0]:g} to {lengths[-1]:g} um, "
                              f"not {length:g} um")
         else:
             needed = [lengths[upper - 1], lengths[upper]]
@@ -152,8 +157,54 @@ class Device:
             entries = {key: by_length[l] for key, by_length in points.items() if l in by_length}
             table_width = float(next(iter(entries.values()))["w"])
             at = current if width is None else current * table_width / width
-            values[l] = self._at_current(entries, at, nearest, f"Early voltage at L = {l:g} um")
+            values[l] = self._at_current(entries, at, read, f"{what} at L = {l:g} um")
         return self._interpolate(values, length)
+
+    def early_voltage(self, current, length, vds, width=None):
+        """ID / gds at the tabulated drain-source voltage nearest vds, for a device of this width at the current."""
+
+        def nearest(entry):
+            return entry["va"][min(entry["va"], key=lambda each: abs(float(each) - vds))]
+
+        return self._by_length(self._section("early_voltage"), current, length, width, nearest, "Early voltage")
+
+    def _corner_section(self, name, corner):
+        section = self._section(name)
+        if corner not in section:
+            raise ValueError(f"kit table: {self.model} has no {name} at the {corner} corner")
+        return section[corner]
+
+    def drain_voltages(self, corner):
+        """The drain-source voltages at which the corner's drain sweeps tabulate the Early voltage, rising."""
+        points = self._corner_section("drain_corners", corner)
+        entry = next(iter(next(iter(points.values())).values()))
+        return sorted(float(vds) for vds in entry["va"])
+
+    def early_voltage_at(self, current, length, vds, corner, width=None):
+        """ID / gds at the corner, interpolated linearly in the drain-source voltage between the tabulated ones."""
+
+        def between(entry):
+            levels = sorted(entry["va"], key=float)
+            if not float(levels[0]) - 1e-9 <= vds <= float(levels[-1]) + 1e-9:
+                raise ValueError(f"kit table: {self.model} Early voltage tabulated from VDS = {float(levels[0]):g} to "
+                                 f"{float(levels[-1]):g} V, not {vds:g} V")
+            return float(np.interp(vds, [float(level) for level in levels], [entry["va"][level] for level in levels]))
+
+        return self._by_length(self._corner_section("drain_corners", corner), current, length, width, between,
+                               f"Early voltage at {corner}")
+
+    def knee(self, current, width, length, corner):
+        """The drain-source voltage magnitude at which the current leaves saturation, by the rule of
+        beacon_weights.knee, at the corner."""
+        name = "drain_corners" if "drain_corners" in self.data else "knee_corners"
+        return self._by_length(self._corner_section(name, corner), current, length, width,
+                               lambda entry: float(entry["knee"]), f"knee at {corner}")
+
+    def knee_slope(self, current, width, length, corner, step=0.05):
+        """d knee / d ln(current), V, from the knee at the current times exp(+-step)."""
+        above = self.knee(current * math.exp(step), width, length, corner)
+        below = self.knee(current * math.exp(-step), width, length, corner)
+        return (above - below) / (2 * step)
 
     # mismatch
 

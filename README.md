@@ -11,9 +11,9 @@ Two commands do all of the set-up on a fresh machine. Both create a Python envir
 | Command | What it does |
 |---|---|
 | `make` | builds the default design (dac8_sky130) from source: sizing, netlists, layouts and benches under `build/sky130/` |
-| `make test` | builds, runs pytest and `make check-models`, and then `signoff run signoff/dac8_sky130.toml` |
+| `make test` | builds, runs pytest, `make check-models` and `make check-window`, and then `signoff run signoff/dac8_sky130.toml` |
 
-Other targets are `make size`, `make netlist`, `make layout`, `make benches` and `make kit-table KIT=sky130A`, which regenerates the committed device table from ngspice runs on the kit's own models. The sizing alone is `build/venv/bin/beacon-weights size specs/dac8_sky130.py`; it prints one line per step of the strategy and writes `build/sky130/sizing.json`. `make check-models` compares the sizing's settling and feedthrough models with ngspice at every corner. `make check-window` proves the VB2 window over corners and mismatch; it does not pass yet, so `make test` leaves it out, and `signoff/pending` says why. `make sweep` sizes every spec of `tests/cases/spec_sweep.py` and prints a table with the sizes chosen for each, or the step and inequality that refuse it.
+Other targets are `make size`, `make netlist`, `make layout`, `make benches` and `make kit-table KIT=sky130A`, which regenerates the committed device table from ngspice runs on the kit's own models. The sizing alone is `build/venv/bin/beacon-weights size specs/dac8_sky130.py`; it prints one line per step of the strategy and writes `build/sky130/sizing.json`. `make check-models` compares the sizing's settling and feedthrough models with ngspice at every corner. `make check-window` proves the VB2 window over corners and mismatch. `make sweep` sizes every spec of `tests/cases/spec_sweep.py` and prints a table with the sizes chosen for each, or the step and inequality that refuse it.
 
 ## Tools the project needs
 
