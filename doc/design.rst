@@ -13,8 +13,7 @@ Sizing
 
 ``beacon-weights size specs/dac8_sky130.py`` runs the steps of the thesis's design strategy (Section 3.1)
 in its order, one function a step, and then sizes the bias. The figures below are from that command at commit
-fb615fa, with the committed kit table. The sizing takes 1.3 s after 1.4 s of start-up, most of it in the bias
-step's grid.
+15ac2b1, with the committed kit table. The whole command takes about 3 s, most of it in the bias step's grid.
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +54,8 @@ step's grid.
        guard S. The upper edge is the highest VB2 that the bias generator can make.
    * -
      - bias
-     - One VB1 copy, a PMOS mirror of 4/1 um and a generator of 8/10 um over 1/10 um, chosen from 6,912
-       candidates. The generator's VB2 clears its window by 133 mV at its worst corner, and the branch draws
+     - One VB1 copy, a PMOS mirror of 4/1 um and a generator of 4/10 um over 2/10 um, chosen from 6,912
+       candidates. The generator's VB2 clears its window by 113 mV at its worst corner, and the branch draws
        200 nA from VDDA. The section on the bias gives the figures.
 
 The sizing then asserts its invariants. The output resistance and the off leakage together cost 0.165 LSB of
@@ -171,10 +170,21 @@ switch covers lengths from 0.15 to 2 um. Points that a device can't be biased at
 meta and left out. The run that wrote the table of commit 635e16a took 8.5 minutes, with 12.4 GB at the peak
 over all ngspice processes, and two runs wrote the same table byte for byte.
 
+The table of commit 15ac2b1 adds three sections for the VB2 window at every corner. ``ekv_corners`` holds the
+whole EKV fit at ss and ff, so that the sizing no longer carries the typical slope factor and specific current
+to the other corners. ``drain_corners`` holds drain sweeps of every nfet length at each current of the grid,
+with the Early voltage from 0.05 to 0.30 V in 10 mV steps and from 0.4 to 1.0 V in 0.1 V steps.
+``knee_corners`` holds the same sweeps of the pfet at W 1 um. Each sweep also gives its knee, the highest
+drain-source voltage at which the current falls short of its saturation trend by the rule of
+``beacon_weights/knee.py``, which the window check applies to its own curves. That rule finds no knee where a
+large overdrive leaves the triode region too gentle a curve, which happens only at 1 uA and above, and those
+points are listed as left out. The run at commit 15ac2b1 took 443 s, and every section that the table held
+before came out unchanged.
+
 Other specs
 -----------
 
-``make sweep`` sizes the 36 specs of ``tests/cases/spec_sweep.py`` in 23 s at commit fb615fa, most of it in the bias step's grid. They cover 6 to 10 bits with
+``make sweep`` sizes the 36 specs of ``tests/cases/spec_sweep.py`` in 31 s at commit 15ac2b1, most of it in the bias step's grid. They cover 6 to 10 bits with
 unary bits from none to all, I_LSB from 5 nA to 1 uA, both supply limits, update rates from 100 kS/s to
 20 MS/s, yield targets up to 0.99999, and the 6-bit trim design. Each spec is sized with its invariants
 asserted, or refused by the step and the inequality that fails, with the figure. ``tests/test_sweep.py`` holds
@@ -248,33 +258,45 @@ state with zero current, because IREF is forced from outside.
      - 100 nA each
    * - generator, top
      - nfet_01v8
-     - 8/10
+     - 4/10
      - 1
      - 100 nA
    * - generator, bottom
      - nfet_01v8
-     - 1/10
+     - 2/10
      - 1
      - 100 nA
 
 The sizing step ``bias`` runs after the cascode. It searches two copy counts, six mirror sizes and 24 sizes for
 each generator device, whose lengths are those at which the kit table holds both an EKV fit and the mismatch at
-size. At every corner of the limits file it computes the cascode's window as the cascode step does at the low
-supply, with the corner's threshold and temperature: the lower edge is VGS of the cascode plus VDSAT of the MSB
-segment's units, the upper edge comes from (2.25), and each is moved in by S times the root-sum-square of its
-terms. The upper edge is capped at the highest VB2 that the mirror lets the generator make, the supply less the
-EKV saturation voltage of the mirror's output, and the cap binds at every corner. The generator's VB2 must clear both
-edges by S times its own sigma, and the copies must stay saturated under the mirror's diode. Of the candidates
-that hold, the step takes the one with the largest clearance at its worst corner, and a spec that none holds is
-refused with the inequality and the shortfall.
+size. At every corner of the limits file it computes the MSB segment's window with that corner's own EKV fits,
+drain sweeps and temperature, and each edge is moved in by S times the root-sum-square of its terms.
+
+The thesis puts the lower edge at VGS of the cascode plus VDSAT of the units. That level gave the segment too
+little current and output resistance at ss_cold, so the step puts the edge where the segment still delivers.
+For each tabulated drain-source voltage of the units it takes the segment's output resistance from the
+corner's Early voltages of the units and the cascode and the cascode's gm, and VB2 from the cascode's
+gate-source voltage with its source there. The lower edge is the lowest VB2 at which that output resistance
+keeps the ``segment_rout`` row of ``signoff/dac8_sky130.toml``, or the units' knee, whichever lies higher. A
+spec without a signoff file takes the segment's share of the minimum of (3.4) instead. The output resistance
+binds at every corner, and the thesis's form stays in ``sizing.json`` beside it.
+
+The upper edge comes from (2.25) and is capped at the highest VB2 that the mirror lets the generator make,
+which is the supply less the knee of the mirror's output. The cap binds at every corner. The generator's VB2
+must clear both edges by S times its own sigma, and the copy must keep its knee under the mirror's diode. Of
+the candidates that hold, the step takes the one with the largest clearance at its worst corner, and a spec
+that none holds is refused with the inequality and the shortfall.
 
 The generator's sigma adds the top diode's VGS mismatch at its own size, the bottom one's lifted by the top
 one's body effect, and the spread of its current times its slope in ln I. That spread comes from the copies
 against the four reference units and from the mirror pair, 9.9% in all, and the mirror pair dominates it. The
-cap moves only with the mirror output's inversion level. ``sizing.json`` carries every corner's figures under
-``bias.corners`` for the window check.
+cap's sigma is the slope of the mirror's knee in ln I, from the kit table's knees, times the spread of the
+output's current density, which the copy's current and the pair's threshold offset move and the pair's
+current-factor offset does not. A one-off run of the mirror pair alone at tt, not kept in the repository, moved
+its knee by 0.11 mV for each millivolt of gate offset, which is 2.4 times the slope of the EKV form.
+``sizing.json`` carries every corner's figures under ``bias.corners`` for the window check.
 
-.. list-table:: VB2 window by corner, from the sizing at commit fb615fa
+.. list-table:: VB2 window by corner, from the sizing at commit 15ac2b1
    :header-rows: 1
 
    * - Corner
@@ -285,22 +307,22 @@ cap moves only with the mirror output's inversion level. ``sizing.json`` carries
      - Sigma of the lower edge, cascode's upper edge, cap
    * - tt
      - 0.596 V
-     - 1.260 V
-     - 0.919 to 1.693 V
-     - 12.2 mV
-     - 13.2, 15.1, 0.3 mV
+     - 1.244 V
+     - 0.954 to 1.699 V
+     - 11.5 mV
+     - 13.2, 15.1, 0.67 mV
    * - ss_cold
-     - 0.646 V
-     - 1.383 V
-     - 0.927 to 1.537 V
-     - 9.6 mV
-     - 13.2, 15.1, 0.2 mV
+     - 0.657 V
+     - 1.389 V
+     - 0.994 to 1.526 V
+     - 9.8 mV
+     - 13.2, 15.1, 0.78 mV
    * - ff_hot
-     - 0.539 V
-     - 1.117 V
-     - 0.936 to 1.838 V
-     - 16.0 mV
-     - 13.2, 15.1, 0.3 mV
+     - 0.520 V
+     - 1.060 V
+     - 0.917 to 1.868 V
+     - 14.2 mV
+     - 13.2, 15.1, 0.63 mV
 
 The bias bench feeds the four reference units from an ideal IREF of the bench and ``dac8_bias`` from VDDA, on
 the extracted netlists, at IREF of 360, 400 and 440 nA. Its three rows hold at every corner and IREF, so the
@@ -308,7 +330,7 @@ datasheet gives IREF as 400 nA +-10%. The
 margin row's post script reads the corner's guarded window from ``sizing.json`` and prints the nearer distance
 of VB2 to its edges.
 
-.. list-table:: Bias bench, extracted, at IREF of 360, 400 and 440 nA
+.. list-table:: Bias bench, extracted, at IREF of 360, 400 and 440 nA, from signoff in CI at commit 15ac2b1
    :header-rows: 1
 
    * - Corner
@@ -317,24 +339,21 @@ of VB2 to its edges.
      - Margin in the guarded window
    * - tt
      - 0.591, 0.596, 0.602 V
-     - 1.254, 1.266, 1.276 V
-     - 335, 347, 357 mV
+     - 1.232, 1.243, 1.253 V
+     - 278, 289, 299 mV
    * - ss_cold
      - 0.653, 0.657, 0.662 V
-     - 1.389, 1.399, 1.408 V
-     - 148, 138, 129 mV
+     - 1.369, 1.378, 1.387 V
+     - 157, 148, 140 mV
    * - ff_hot
      - 0.514, 0.521, 0.528 V
-     - 1.082, 1.097, 1.110 V
-     - 147, 161, 175 mV
+     - 1.056, 1.070, 1.082 V
+     - 139, 153, 166 mV
 
-ngspice puts VB2 6 mV above the sizing at tt, 16 mV above at ss_cold and 20 mV below at ff_hot, where the EKV
-fit carries the typical slope factor and specific current. A one-off operating point of the bias at ss_cold,
-not kept in the repository, showed the generator leaving the mirror's output 0.22 V, five times the 43 mV of
-VDSAT that ngspice reports for it. Its ratio of ID to gds was then 7.9 V against 19 V at tt, and it carried
-2.8% less than deep in saturation.
+At 400 nA ngspice puts VB2 2 mV below the sizing at tt, 11 mV below at ss_cold and 9 mV above at ff_hot.
 
-With IREF at 0, in one-off runs of the bias and segment benches that are not kept in the repository, the
+With IREF at 0, in one-off runs of the bias and segment benches with the generator of commit fb615fa (8/10
+over 1/10), which are not kept in the repository, the
 reference units carry no current and VB1 sits at VSS. VB2 is left to the leakage of the
 mirror and of the generator, at 0.31, 0.56 and 0.01 V at tt, ss_cold and ff_hot. The MSB segment then carries
 3.1 pA at tt and 3.5 pA at ss_cold, and 0.79 nA of junction and off-switch leakage at ff_hot, against its
@@ -354,48 +373,48 @@ its own VB2 lies outside its own window. The check fails above 2 flagged copies 
 sigma of an edge lies outside 0.5 to 2 times the sizing's. A run without mismatch must also hold the segment
 rows with VB2 at both guarded edges of the sizing's window.
 
-The check does not pass yet, so it is not part of CI, and the planted fault ``vb2_window_no_mismatch`` waits
-for it in ``signoff/pending``. The figures below are from ``make check-window`` on a clean clone of commit
-fb615fa, whose three corners took about a minute.
+The check is a stage of ``make test``. The figures below are from that stage in CI on a clean clone of
+commit 15ac2b1, whose three corners took about a minute. No copy is flagged at any corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Flagged
-     - Lower edge
+     - Lower edge, no mismatch
      - Lower sigma, simulated over the sizing's
-     - Cap
+     - Cap, no mismatch
      - Cap sigma, simulated over the sizing's
      - Segment at the guarded lower edge
+     - Segment at the guarded upper edge
    * - tt
-     - 2
      - 0.894 V
-     - 12.65 / 13.16 mV
+     - 12.65 / 13.16 mV, 0.96
      - 1.703 V
-     - 0.52 / 0.26 mV
-     - 1.551 uA, 427 MOhm
+     - 0.52 / 0.67 mV, 0.78
+     - 1.559 uA, 667 MOhm
+     - 1.618 uA, 1416 MOhm
    * - ss_cold
-     - 6
      - 0.963 V
-     - 15.36 / 13.16 mV
+     - 15.36 / 13.16 mV, 1.17
      - 1.531 V
-     - 0.53 / 0.20 mV
-     - 1.514 uA, 133 MOhm
+     - 0.53 / 0.78 mV, 0.68
+     - 1.542 uA, 431 MOhm
+     - 1.596 uA, 915 MOhm
    * - ff_hot
-     - 0
      - 0.841 V
-     - 11.00 / 13.17 mV
+     - 11.00 / 13.17 mV, 0.84
      - 1.873 V
-     - 0.47 / 0.35 mV
-     - 1.576 uA, 792 MOhm
+     - 0.47 / 0.63 mV, 0.74
+     - 1.574 uA, 686 MOhm
+     - 1.632 uA, 1379 MOhm
 
-Two things fail. The sizing's lower edge, VGS of the cascode plus the EKV VDSAT of the units, barely moves with
-the corner (0.891, 0.899 and 0.908 V), while the segment's own curves put it at 0.894, 0.963 and 0.841 V, so at
-ss_cold the guarded edge misses both segment rows. And the cap's sigma in the sizing, from the spread of the
-mirror output's current alone, is half to a third of what ngspice gives, so copies whose cap moves by under
-1.5 mV are flagged at tt and ss_cold. The lower edge's sigma and the generators' own VB2 agree with the sizing,
-and no copy is flagged on its lower edge or its own VB2.
+The sizing's lower edges without mismatch, 0.926, 0.966 and 0.889 V, lie 32, 3 and 48 mV above the segment's
+own, and its caps of 1.700, 1.528 and 1.869 V lie within 4 mV of the generators'. Each generator's own VB2 has a
+sigma of 8.8, 7.5 and 9.5 mV over its copies against the sizing's 11.5, 9.8 and 14.2 mV.
+
+The planted fault ``vb2_window_no_mismatch`` drops the dVB2 terms from the equation core, so that the
+sizing's lower and upper sigmas are zero. Signoff applies it to a copy, and ``make check-window`` then fails
+with "flagged, lower edge moved" on the copies whose lower edges lie above the nominal one.
 
 Cells
 -----
@@ -479,7 +498,7 @@ rail, MID and each diode's tie run on the local interconnect, and PG and VB2 ris
 Sign-off
 --------
 
-``signoff run signoff/dac8_sky130.toml``, run by ``.ci/run`` on a clean clone of commit fb615fa, ended in SIGNOFF
+``signoff run signoff/dac8_sky130.toml``, run by ``.ci/run`` on a clean clone of commit 15ac2b1, ended in SIGNOFF
 OPEN, with drc, lvs, pex, lock and faults passing and every open row on the pending list. The figures below,
 and those of the bias bench above, are from that run.
 
@@ -493,15 +512,15 @@ and those of the bias bench above, are from that run.
    * - bounding box
      - 2.79 x 11.23 um
      - 4.89 x 4.60 um
-     - 13.73 x 16.89 um
+     - 10.73 x 16.89 um
    * - area
      - 31.33 um2
      - 22.49 um2
-     - 231.83 um2
+     - 181.18 um2
    * - extracted wiring capacitance
      - 3.01 fF
      - 5.47 fF
-     - 20.62 fF
+     - 17.71 fF
 
 The segment bench holds 16 units and one slice on their extracted netlists, with OUTP pulled to its full-scale
 level by a stand-in current of 239 x I_LSB. Its bias is the block's own: four reference units fed with
@@ -518,14 +537,14 @@ tt, ss_cold and ff_hot.
      - Range over the corners
    * - segment_current
      - 1.52 to 1.68 uA
-     - 1.585 uA
+     - 1.584 uA
      - ss_cold
-     - 1.585 to 1.590 uA
+     - 1.584 to 1.588 uA
    * - segment_rout
      - at least 275 MOhm
-     - 981 MOhm
+     - 988 MOhm
      - ss_cold
-     - 981 to 1,671 MOhm
+     - 988 to 1,663 MOhm
    * - off_switch_leakage
      - at most 1.3 nA
      - 0.774 nA
@@ -535,7 +554,8 @@ tt, ss_cold and ff_hot.
 Two of these figures were also computed another way. The kit table gives 0.771 nA for the same off switch,
 from a separate ngspice run on a lone device, against 0.774 nA on the extracted slice. The sizing's model of
 the segment's output resistance gives 1.10 GOhm from the tt figures of the kit table, with the cascode read at
-its own current density, and the bench measured 0.98 GOhm at ss_cold and 1.67 GOhm at tt.
+its own current density, and the bench measured 0.99 GOhm at ss_cold and 1.66 GOhm at tt.
 
 The planted fault ``cascode_short_l`` draws the cascode 0.1 um shorter in the layout only, and LVS refuses it
-("XMcas is nfet_01v8 W=0.5 L=0.5 in the schematic and W=0.5 L=0.4 in the layout").
+("XMcas is nfet_01v8 W=0.5 L=0.5 in the schematic and W=0.5 L=0.4 in the layout"). Signoff also plants
+``vb2_window_no_mismatch`` and finds the window check's flag message, as the section on the window check says.

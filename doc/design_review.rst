@@ -39,8 +39,9 @@ or the row of ``signoff/pending`` that it waits on while its part is not built.
        level, the upper edge capped at what the VB2 generator can make.
      - ``make check-window`` takes each sample's edges from its own curves, the output resistance of segment_rout
        and a current within 0.5% of the line that it follows inside the window, so the slope of this finding no
-       longer moves an edge. Its nominal lower edges are 0.894, 0.963 and 0.841 V at tt, ss_cold and ff_hot
-       (commit fb615fa). The check does not pass yet, and waits on ``unbuilt/check/window``.
+       longer moves an edge. Its nominal lower edges are 0.894, 0.963 and 0.841 V at tt, ss_cold and ff_hot, and
+       it passes as a stage of ``make test`` (CI at commit 15ac2b1). The rule is ``beacon_weights/knee.py``, with
+       its tests in ``tests/test_knee.py``.
    * - R4 the unit's mismatch depends on the model library
      - high
      - The ngspice library gives 3.2 to 3.3% at W 1.1 um and L 8.8 um, the combined library 2.2%.
@@ -148,17 +149,17 @@ P5. This table gives each finding with what covers it now, or the row of ``signo
      - high
      - At VB2 = 0.910 V the segment gave 4.3% less current than at 1.165 V at ss_cold.
      - Edges from what the segment must deliver, and the segment rows held at both guarded edges.
-     - ``make check-window`` holds the segment rows at both guarded edges on its run without mismatch. At ss_cold
-       the sizing's guarded lower edge of 0.927 V still gives 1.514 uA and 133 MOhm, because VGS of the cascode
-       plus the EKV VDSAT falls 64 mV below the edge that the segment's own curves give there. Open in
-       ``unbuilt/check/window``.
+     - The bias step puts each corner's lower edge where the segment keeps the segment_rout row, from the kit
+       table's Early voltages near the knee and EKV fits at that corner (``tests/test_bias.py``). ``make
+       check-window`` holds the segment rows at both guarded edges on its run without mismatch at every corner.
+       At ss_cold the guarded lower edge of 0.994 V gives 1.542 uA and 431 MOhm (CI at commit 15ac2b1).
    * - E6 the lower edge's mismatch term is too small
      - medium
      - The lower edge moved with sigma 14.2 mV against 8.9 mV implied by the guard.
      - The mismatch of each device at its own size and bias in the kit table.
      - The kit table's ``mismatch_at_size`` section from ``make kit-table KIT=sky130A``, read by the cascode step
        through ``beacon_weights.kits.device`` (``tests/test_device.py``). ``make check-window`` measures the lower
-       edge's sigma at 0.96, 1.17 and 0.83 times the sizing's at tt, ss_cold and ff_hot (commit fb615fa).
+       edge's sigma at 0.96, 1.17 and 0.84 times the sizing's at tt, ss_cold and ff_hot (CI at commit 15ac2b1).
    * - E7 the feedthrough estimate is 2.4 to 4.2 times below ngspice
      - medium
      - One slice with its dummy gates held still, against 0.62 mV.
@@ -172,8 +173,9 @@ P5. This table gives each finding with what covers it now, or the row of ``signo
      - The sizing's cascode step and its models read the switch through the EKV slope at zero drain-source
        voltage. At the full-scale output the sizing of commit d200ceb gives 34.2 kOhm at ss_cold, against the
        34.4 kOhm of this finding, but 10.6 and 9.0 kOhm at tt and ff_hot, where a one-off ngspice operating point
-       of the slice, not kept in the repository, gave 17.1 and 12.7 kOhm. The upper edge still waits on
-       ``unbuilt/check/window``.
+       of the slice, not kept in the repository, gave 17.1 and 12.7 kOhm. At commit 15ac2b1 the EKV fit of each
+       corner gives 54.9 kOhm at ss_cold instead. On SKY130 the generator's cap sets the upper edge at every
+       corner, and ``make check-window`` holds the segment rows there.
    * - E9 settling of all 19 slices is 6 to 9% slower than the model
      - low
      - 66.4 to 68.0 ns against 62.6 ns.
@@ -183,7 +185,7 @@ P5. This table gives each finding with what covers it now, or the row of ``signo
      - high
      - 7 of 40 clean samples flagged at ss_cold.
      - Each sample's edge from its own curves, and the absolute rows on the run without mismatch.
-     - ``make check-window`` flags no sample on its lower edge at any corner (commit fb615fa).
+     - ``make check-window`` flags no sample at any corner (CI at commit 15ac2b1).
    * - P2 the lower-edge guard is smaller than the cascode's own threshold sigma
      - medium
      - 18.98 mV at S = 2.13 against a simulated spread of 14.5 to 14.8 mV.
@@ -195,10 +197,10 @@ P5. This table gives each finding with what covers it now, or the row of ``signo
      - medium
      - A cap with a spread of 1.2 mV against a guard sigma of 18 mV.
      - The capped edge modelled with the generator's own sigma.
-     - The bias step gives the cap a sigma from the spread of the mirror output's current (0.26, 0.20 and 0.35 mV
-       at tt, ss_cold and ff_hot). ``make check-window`` measures 0.52, 0.53 and 0.47 mV, ratios of 2.01, 2.64
-       and 1.35, so tt and ss_cold fail and flag 2 and 6 samples on their upper edge. Open in
-       ``unbuilt/check/window``.
+     - The bias step gives the cap a sigma from the slope of the mirror's knee in the kit table and the spread of
+       the output's current density, 0.67, 0.78 and 0.63 mV at tt, ss_cold and ff_hot. ``make check-window``
+       measures 0.52, 0.53 and 0.47 mV, ratios of 0.78, 0.68 and 0.74 (CI at commit 15ac2b1). The first model,
+       from the EKV inversion level, gave 0.26, 0.20 and 0.35 mV and failed at tt and ss_cold.
    * - P4 settling, SFDR and supply current were first measured after the layout
      - medium
      - An ideal staircase already reads 54.2 to 59.4 dB against the 48 dB row.
