@@ -6,7 +6,7 @@ PYTHON ?= build/venv/bin/python
 VENV_STAMP = build/venv/.installed
 SIGNOFF ?= signoff
 
-.PHONY: all build size netlist layout benches sweep test pytest signoff check-models check-window kit-table clean
+.PHONY: all build size netlist layout benches sweep test pytest signoff check-models check-window check-decoder check-levels views kit-table clean
 
 all: build
 
@@ -36,6 +36,16 @@ check-models: build
 check-window: build
 	$(PYTHON) -m beacon_weights.checks.window specs/$(DESIGN).py
 
+check-decoder: build
+	$(PYTHON) -m beacon_weights.checks.decoder specs/$(DESIGN).py
+
+check-levels: build
+	$(PYTHON) -m beacon_weights.checks.levels specs/$(DESIGN).py
+
+# the committed views, rewritten from the spec
+views: $(VENV_STAMP)
+	$(PYTHON) -m beacon_weights.views.verilog specs/$(DESIGN).py
+
 # each stage prints its own time for CI's record
 test:
 	@t=$$(date +%s); $(MAKE) --no-print-directory $(VENV_STAMP) && echo "stage python environment: $$(( $$(date +%s) - t )) s"
@@ -43,6 +53,8 @@ test:
 	@t=$$(date +%s); $(MAKE) --no-print-directory pytest && echo "stage pytest: $$(( $$(date +%s) - t )) s"
 	@t=$$(date +%s); $(PYTHON) -m beacon_weights.checks.models specs/$(DESIGN).py && echo "stage check-models: $$(( $$(date +%s) - t )) s"
 	@t=$$(date +%s); $(PYTHON) -m beacon_weights.checks.window specs/$(DESIGN).py && echo "stage check-window: $$(( $$(date +%s) - t )) s"
+	@t=$$(date +%s); $(PYTHON) -m beacon_weights.checks.decoder specs/$(DESIGN).py && echo "stage check-decoder: $$(( $$(date +%s) - t )) s"
+	@t=$$(date +%s); $(PYTHON) -m beacon_weights.checks.levels specs/$(DESIGN).py && echo "stage check-levels: $$(( $$(date +%s) - t )) s"
 	@t=$$(date +%s); $(SIGNOFF) run signoff/$(DESIGN).toml && echo "stage signoff: $$(( $$(date +%s) - t )) s"
 
 kit-table: $(VENV_STAMP)

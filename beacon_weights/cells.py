@@ -22,4 +22,5 @@ CELLS = (
     Cell("unit", netlists.unit, drawings.unit),
     Cell("switch", netlists.switch, drawings.switch),
     Cell("bias", netlists.bias, drawings.bias),
+    Cell("latch", netlists.latch, drawings.latch),
 )

@@ -34,7 +34,12 @@ def netlist(args):
     from beacon_weights.cells import CELLS
     spec = specs.load(args.spec)
     sizes = _sizing(spec, args.build)["devices"]
-    for path in netlister.write(kits.load(spec.kit), sizes, spec.name, _build_folder(spec, args.build) / "spice", CELLS):
+    from beacon_weights.netlist import logic
+    folder = _build_folder(spec, args.build) / "spice"
+    for path in netlister.write(kits.load(spec.kit), sizes, spec.name, folder, CELLS) + logic.write(spec, folder):
+        print(f"wrote {path}")
+    verilog = _build_folder(spec, args.build) / "verilog"
+    for path in (logic.write_verilog(spec, verilog), logic.write_logic_verilog(spec, verilog)):
         print(f"wrote {path}")
 
 
@@ -87,8 +92,14 @@ def sweep(args):
     print(f"{len(cases)} specs in {time.monotonic() - start:.1f} s")
 
 
+def views(args):
+    from beacon_weights.views import verilog
+    spec = specs.load(args.spec)
+    print(f"wrote {verilog.write(spec, _build_folder(spec, args.build) / 'views')}")
+
+
 def build(args):
-    for step in (size, netlist, layout, benches):
+    for step in (size, netlist, layout, benches, views):
         step(args)
 
 
@@ -100,6 +111,7 @@ def main(argv=None):
         ("netlist", netlist, "write the cells' SPICE netlists"),
         ("layout", layout, "draw the cells' layouts"),
         ("benches", benches, "write the benches"),
+        ("views", views, "write the views that views/ holds, under the build folder"),
         ("build", build, "all of the above"),
         ("sweep", sweep, "size every spec of a case file and print the table"),
     ):

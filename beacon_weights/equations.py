@@ -105,6 +105,23 @@ vb2_max_design = vb2_max - dvb2_max  # (3.5)
 # 3.1.4 and 3.1.6 pole at node 2
 Cgd_cs = sp.Symbol("C_overlap") * sp.Symbol("W_CS")  # (3.3)
 
+# 3.2 latch: propagation delays of a static inverter, and the gate level at which a switch at the lowest output
+# just conducts
+kn, kp, WLn, WLp = sp.symbols("k_n k_p WL_n WL_p", positive=True)
+t_phl = sp.Rational(17, 10) * CL / (kn * WLn * VDD)  # (3.7)
+t_plh = sp.Rational(17, 10) * CL / (kp * WLp * VDD)  # (3.7)
+Vt_sw = sp.Symbol("Vt_SW", positive=True)
+vp_sw = VDD - I * (2**N - 1) * RL - Vt_sw  # (3.8)
+
+# 3.2 a bistable node pulled to y through the pass device Ma and a driver's NMOS, both in triode at a gate of
+# VDD, against the bistable's PMOS in triode at a gate of 0: the current that the PMOS gives over the one that
+# the NMOS pair takes, which must fall below 1 for the node to pass y (Figure 3.8)
+WLa, Vtn, Vtp, y = sp.symbols("WL_a Vt_n Vt_p V_y", positive=True)
+# The PMOS's drain-source voltage is clamped at its saturation voltage, past which the triode form turns back.
+_pair = 1 / (1 / WLa + 1 / WLn)
+_vsd = sp.Min(VDD - y, VDD - Vtp)
+write_ratio = (kp * WLp * ((VDD - Vtp) * _vsd - _vsd**2 / 2)) / (kn * _pair * ((VDD - Vtn) * y - y**2 / 2))
+
 SECTIONS = {
     "output_current": "2.8.0.1 (2.17)", "inl_worst": "3.1.5 (3.4)",
     "sigma_id_square_law": "2.8.1 (2.20)", "sigma_id_ekv": "2.8.1 (2.20)", "sigma_inl": "2.8.1 (2.21)",
@@ -116,7 +133,8 @@ SECTIONS = {
     "vb2_max_design": "3.1.7 (3.5)", "Cgd_cs": "3.1.4 (3.3)", "settling_response": "2.8.3 (2.37)",
     "sfdr_rout": "2.8.0.1 (2.18)", "settling_off": "2.8.3 (2.37)", "output_pole": "2.8.3 (2.37)",
     "node3_pole": "2.8.3 (2.37)", "node2_pole": "2.8.3 (2.37)", "off_pole": "2.8.3 (2.37)", "switch_conductance": "2.8.3 (2.37)",
-    "channel_overdrive": "2.8.4 (2.39)",
+    "channel_overdrive": "2.8.4 (2.39)", "t_phl": "3.2 (3.7)", "t_plh": "3.2 (3.7)", "vp_sw": "3.2 (3.8)",
+    "write_ratio": "3.2 Figure 3.8",
 }
 
 

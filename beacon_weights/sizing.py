@@ -34,6 +34,8 @@ LIMITS = Path(__file__).resolve().parent.parent / "signoff"
 # IREF feeds this many diode-connected units, and the VB2 branch may draw as much again from VDDA
 REFERENCE_UNITS = 4
 BIAS_BRANCH_LSBS = 4
+# the widest pass device that the latch step tries, um
+LATCH_PASS_MAX_W = 5.0
 # the range of IREF that the bias is proved over, as shares of its nominal value
 IREF_TOLERANCE = (0.9, 1.1)
 # the signoff file's row for the output resistance that the largest source keeps at the window's lower edge
@@ -430,6 +432,145 @@ def cascode(spec, kit, earlier):
                  "r_segment": r_segment, "switch_on_resistance": on_resistance, "v3_low": v3, "v_out_low": v_out_low})
 
 
+# latch
+
+# The ramp model of the crossing leaves out the slow tail of each edge, so the step asks it for this share of
+# VpSW, and the latch bench measures the crossing itself.
+CROSSING_SHARE = 0.5
+
+
+def transconductance_factor(device, length, corner, celsius):
+    """mu Cox in A/V2 from the corner's EKV fit, whose specific current per square is 2 n mu Cox UT^2."""
+    fit = device.ekv(length, corner)
+    return fit["i_spec"] / (2 * fit["n"] * thermal_voltage(celsius) ** 2)
+
+
+def gate_capacitance(device, width, length):
+    """Channel and both overlaps of one gate, F."""
+    return device.cox() * width * length + 2 * device.overlap() * width
+
+
+def _latch_supplies(spec, corner):
+    """The VDDD levels that a corner's latch must work at: its supply, and the supply less the skew where that
+    stays inside the band."""
+    low = max(corner["vdd"] - spec.supply_skew, spec.supply_low)
+    return sorted({corner["vdd"], low}, reverse=True)
+
+
+def crossing(spec, kit, earlier, corner, vddd, driver):
+    """(crossing, VpSW, rise, fall, threshold) in V and s of the output NORs at one corner and VDDD.
+
+    Each output is a NOR of its side of the bistable and the other output, so it starts to rise only when the
+    other output has fallen to the NOR's threshold. From there the two ramp at their drivers' saturation currents
+    into the two switch gates that each drives, and they cross below the threshold by the share of the rise in
+    the two rates. The NOR's two PMOS in series carry half of what one carries."""
+    nmos, pmos = kit.nmos, kit.pmos
+    sw = earlier["switch"].values
+    process, celsius = corner["process"], corner["temp"]
+    load = gate_capacitance(pmos, sw["w"], sw["l"]) + gate_capacitance(pmos, sw["dummy_w"], sw["l"])
+    pull_down = lambda level: nmos.current(level, driver["wn"], driver["ln"], celsius, corner=process)
+    pull_up = lambda level: pmos.current(level, driver["wp"], driver["lp"], celsius, corner=process) / 2
+    threshold = optimize.brentq(lambda level: pull_down(level) - pull_up(vddd - level), 1e-3, vddd - 1e-3, xtol=1e-6)
+    rise, fall = pull_up(vddd), pull_down(vddd)
+    level = threshold * rise / (rise + fall)
+    vp_sw = FORMS["vp_sw"](V_DD=corner["vdd"], I_LSB=spec.i_lsb, N=spec.resolution, R_L=spec.r_load,
+                           Vt_SW=pmos.ekv(sw["l"], process)["vt"])
+    return level, vp_sw, load * vddd / rise, load * vddd / fall, threshold
+
+
+def latch(spec, kit, earlier):
+    """The latch of Figure 3.6 on VDDD, at every corner of the design and at both ends of VDDD.
+
+    Its equal inverters come from (3.7) with tPLH = tPHL at the smallest width, and the pass devices Ma1 and Ma2
+    from the two write cases of Figure 3.8, the larger of the two, against keepers as long as LATCH_KEEPER_LENGTH.
+    The output NORs, strong NMOS and weak PMOS, are the smallest on their grid whose crossing lies at
+    CROSSING_SHARE of VpSW (3.8) or below."""
+    nmos, pmos = kit.nmos, kit.pmos
+    length, grid, narrow = kit.kit.LATCH_LENGTH, kit.kit.GRID, kit.kit.MIN_W
+    corners, _ = design_corners(spec, kit)
+    for corner in corners:
+        _corner_fit(kit, corner, "3.2")
+    snap_up = lambda value: math.ceil(value / grid - 1e-9) * grid
+
+    # (3.7) at tt: the PMOS as strong as the NMOS, for the input inverters and for the bistable's keepers
+    def equal(at):
+        ratio = transconductance_factor(nmos, at, "tt", TYPICAL) / transconductance_factor(pmos, at, "tt", TYPICAL)
+        return {"wn": narrow, "wp": round(snap_up(narrow * ratio), 3), "l": at}
+
+    inverter, keeper = equal(length), equal(kit.kit.LATCH_KEEPER_LENGTH)
+    k_n = transconductance_factor(nmos, length, "tt", TYPICAL)
+    k_p = transconductance_factor(pmos, length, "tt", TYPICAL)
+    inverter_load = gate_capacitance(nmos, inverter["wn"], length) + gate_capacitance(pmos, inverter["wp"], length)
+    t_phl = FORMS["t_phl"](C_L=inverter_load, k_n=k_n, WL_n=inverter["wn"] / length, V_DD=spec.supply)
+    t_plh = FORMS["t_plh"](C_L=inverter_load, k_p=k_p, WL_p=inverter["wp"] / length, V_DD=spec.supply)
+
+    # Figure 3.8: each side is written low through its pass device by its input inverter's NMOS, against the
+    # keeper PMOS that holds it high, case A on node S with X2 and case B on node R with X1b, and the node must
+    # fall below Vtn. An NMOS pass can't lift a node past VDD - |Vtp| at ff, so neither case writes high. With
+    # keepers as short as the input inverters no Ma brings the node down to Vtn at ff, so the keepers are longer.
+    iterations = 0
+    cases = {}
+    for case in ("A", "B"):
+        width = narrow
+        while True:
+            iterations += 1
+            worst = 0.0
+            for corner in corners:
+                process, celsius = corner["process"], corner["temp"]
+                vt_n = nmos.ekv(length, process)["vt"]
+                for vddd in _latch_supplies(spec, corner):
+                    ratio = FORMS["write_ratio"](
+                        k_n=transconductance_factor(nmos, length, process, celsius),
+                        k_p=transconductance_factor(pmos, keeper["l"], process, celsius),
+                        WL_a=width / length, WL_n=inverter["wn"] / length, WL_p=keeper["wp"] / keeper["l"],
+                        V_DD=vddd, Vt_n=vt_n, Vt_p=pmos.ekv(keeper["l"], process)["vt"], V_y=vt_n)
+                    worst = max(worst, ratio)
+            if worst < 1:
+                break
+            if width >= LATCH_PASS_MAX_W:
+                raise SizingError("3.2", "the input inverter's NMOS and Ma take more than the keeper's PMOS gives at Vtn",
+                                  f"ratio {worst:.2f} with Ma at {width:g}/{length:g} in case {case}")
+            width = round(width + grid * round(narrow / 2 / grid), 3)
+        cases[case] = {"w": width, "ratio": worst}
+    pass_w = max(case["w"] for case in cases.values())
+
+    # output drivers, smallest area first
+    candidates = sorted(((wn, lp) for wn in kit.kit.LATCH_DRIVER_N_WIDTHS for lp in kit.kit.LATCH_DRIVER_P_LENGTHS),
+                        key=lambda pair: (pair[0] * length + narrow * pair[1], pair[1]))
+    chosen, closest = None, None
+    for wn, lp in candidates:
+        iterations += 1
+        driver = {"wn": wn, "ln": length, "wp": narrow, "lp": lp}
+        figures = {}
+        for corner in corners:
+            for vddd in _latch_supplies(spec, corner):
+                level, vp_sw, rise, fall, threshold = crossing(spec, kit, earlier, corner, vddd, driver)
+                figures[corner["name"], round(vddd, 3)] = {"crossing": level, "vp_sw": vp_sw, "rise": rise, "fall": fall,
+                                                           "threshold": threshold}
+        margin = min(CROSSING_SHARE * each["vp_sw"] - each["crossing"] for each in figures.values())
+        if closest is None or margin > closest[0]:
+            closest = (margin, driver)
+        if margin >= 0:
+            chosen = (driver, figures)
+            break
+    if chosen is None:
+        margin, driver = closest
+        raise SizingError("3.2", f"crossing of Q and QN <= {CROSSING_SHARE:g} VpSW at every corner and VDDD",
+                          f"{-margin * 1e3:.0f} mV above at best, with drivers {driver['wn']:g}/{driver['ln']:g} and "
+                          f"{driver['wp']:g}/{driver['lp']:g}, after {iterations} tries")
+    driver, figures = chosen
+    worst_key = max(figures, key=lambda key: figures[key]["crossing"] / figures[key]["vp_sw"])
+    worst = figures[worst_key]
+    slowest = max(each["rise"] for each in figures.values())
+    return Step("3.2", "latch", f"inverters {inverter['wn']:g}/{inverter['wp']:g} at L {length:g} (tPHL {t_phl * 1e12:.0f}, "
+                f"tPLH {t_plh * 1e12:.0f} ps); keepers {keeper['wn']:g}/{keeper['wp']:g} at L {keeper['l']:g}; Ma {pass_w:g}/{length:g}; drivers {driver['wn']:g}/{driver['ln']:g} and "
+                f"{driver['wp']:g}/{driver['lp']:g}; crossing {worst['crossing']:.3f} V against VpSW {worst['vp_sw']:.3f} V at "
+                f"{worst_key[0]}, VDDD {worst_key[1]:g} V; slowest rise {slowest * 1e9:.1f} ns", iterations,
+                {"inverter": inverter, "keeper": keeper, "pass": {"w": pass_w, "l": length}, "driver": driver, "t_phl": t_phl, "t_plh": t_plh,
+                 "cases": cases, "crossing_share": CROSSING_SHARE,
+                 "corners": {f"{name} {vddd:g}": each for (name, vddd), each in figures.items()}})
+
+
 # bias
 
 def cascode_window(spec, kit, earlier, corner):
@@ -706,7 +847,7 @@ def bias(spec, kit, earlier):
                             for name in report}})
 
 
-STEPS = (segmentation, unit_area, load_resistance, lsb_current, output_resistance, current_source, switch, cascode, bias)
+STEPS = (segmentation, unit_area, load_resistance, lsb_current, output_resistance, current_source, switch, cascode, latch, bias)
 
 
 # invariants and models
@@ -934,6 +1075,7 @@ def size(spec, echo=print, table=None, corners=None):
 
     unit, cas, sw = earlier["unit_area"].values, earlier["cascode"].values, earlier["switch"].values
     generator = earlier["bias"].values
+    latch_sizes = earlier["latch"].values
     r_lsb = earlier["output_resistance"].values["r_lsb_min"]
     iref = REFERENCE_UNITS * spec.i_lsb
     return {
@@ -948,6 +1090,13 @@ def size(spec, echo=print, table=None, corners=None):
             "bias_mirror": {"model": kit.kit.PMOS, **generator["mirror"]},
             "bias_generator_top": {"model": kit.kit.NMOS, **generator["top"]},
             "bias_generator_bottom": {"model": kit.kit.NMOS, **generator["bottom"]},
+            "latch_inverter_n": {"model": kit.kit.NMOS, "w": latch_sizes["inverter"]["wn"], "l": latch_sizes["inverter"]["l"]},
+            "latch_inverter_p": {"model": kit.kit.PMOS, "w": latch_sizes["inverter"]["wp"], "l": latch_sizes["inverter"]["l"]},
+            "latch_keeper_n": {"model": kit.kit.NMOS, "w": latch_sizes["keeper"]["wn"], "l": latch_sizes["keeper"]["l"]},
+            "latch_keeper_p": {"model": kit.kit.PMOS, "w": latch_sizes["keeper"]["wp"], "l": latch_sizes["keeper"]["l"]},
+            "latch_pass": {"model": kit.kit.NMOS, **latch_sizes["pass"]},
+            "latch_driver_n": {"model": kit.kit.NMOS, "w": latch_sizes["driver"]["wn"], "l": latch_sizes["driver"]["ln"]},
+            "latch_driver_p": {"model": kit.kit.PMOS, "w": latch_sizes["driver"]["wp"], "l": latch_sizes["driver"]["lp"]},
         },
         "bias": {"vb1": earlier["current_source"].values["vb1"], "vb2": round(cas["vb2"], 3), "window": cas["window"],
                  "iref": iref, "iref_range": [IREF_TOLERANCE[0] * iref, IREF_TOLERANCE[1] * iref], "corners": generator["corners"]},

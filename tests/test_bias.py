@@ -49,11 +49,23 @@ def only(monkeypatch, *candidates):
 
 
 def windows_at_the_design_supply(monkeypatch, proof):
-    """The cascode's windows stay at each corner's own supply, so that a lowered supply reaches the generator only."""
+    """The cascode's windows and the latch stay at each corner's own supply, so that a lowered supply reaches the
+    generator only."""
     corners = {corner["name"]: corner for corner in sizing.design_corners(proof, sizing.kit_devices(proof))[0]}
-    window = sizing.cascode_window
+    window, latch, design_corners = sizing.cascode_window, sizing.latch, sizing.design_corners
     monkeypatch.setattr(sizing, "cascode_window",
                         lambda spec, kit, earlier, corner: window(spec, kit, earlier, corners[corner["name"]]))
+
+    def latch_at_the_design_supply(spec, kit, earlier):
+        lowered = sizing.design_corners
+        sizing.design_corners = design_corners
+        try:
+            return latch(spec, kit, earlier)
+        finally:
+            sizing.design_corners = lowered
+
+    latch_at_the_design_supply.__name__ = "latch"
+    monkeypatch.setattr(sizing, "STEPS", tuple(latch_at_the_design_supply if step is latch else step for step in sizing.STEPS))
 
 
 # sizing.json
@@ -75,7 +87,7 @@ def test_devices_and_corners_as_the_window_check_reads_them(result):
 
 
 def test_bias_runs_after_the_cascode_over_its_whole_grid(result, step):
-    assert [each["name"] for each in result["steps"][-2:]] == ["cascode MCAS and VB2", "bias VB1 copy, mirror and VB2"]
+    assert [each["name"] for each in result["steps"][-3:]] == ["cascode MCAS and VB2", "latch", "bias VB1 copy, mirror and VB2"]
     grid = (len(sky130a.BIAS_MIRROR_LENGTHS) * len(sky130a.BIAS_MIRROR_WIDTHS)
             * (len(sky130a.BIAS_GENERATOR_LENGTHS) * len(sky130a.BIAS_GENERATOR_WIDTHS)) ** 2)
     assert step["iterations"] == sizing.BIAS_BRANCH_LSBS // 2 * grid
@@ -259,7 +271,7 @@ def test_segment_deck_takes_both_biases_from_the_cells(proof, result):
 
 def test_writer_writes_both_benches(proof, result, tmp_path):
     paths = benches.write(proof, sky130a, result, tmp_path / "benches")
-    assert [path.name for path in paths] == ["segment.sp", "bias.sp"]
+    assert [path.name for path in paths] == ["segment.sp", "bias.sp", "latch.sp"]
     assert paths[1].read_text() == bench.deck(proof, result)
 
 

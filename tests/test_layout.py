@@ -17,7 +17,17 @@ from beacon_weights.layout.canvas import Canvas
 from beacon_weights.layout.geometry import Rect
 from beacon_weights.spec import cell_name
 
-SIZES = json.loads(Path("tests/cases/cell_sizes.json").read_text())
+# One row holds the latch at the sizes that the sizing gives dac8_sky130, though not at those of cell_sizes.json.
+LATCH_SIZES = {
+    "latch_inverter_n": {"w": 0.42, "l": 0.35},
+    "latch_inverter_p": {"w": 1.055, "l": 0.35},
+    "latch_keeper_n": {"w": 0.42, "l": 1.0},
+    "latch_keeper_p": {"w": 0.915, "l": 1.0},
+    "latch_pass": {"w": 0.42, "l": 0.35},
+    "latch_driver_n": {"w": 0.42, "l": 0.35},
+    "latch_driver_p": {"w": 0.42, "l": 0.35},
+}
+SIZES = {**json.loads(Path("tests/cases/cell_sizes.json").read_text()), **LATCH_SIZES}
 LAYERS = sky130a.draw.LAYERS
 
 
@@ -39,7 +49,7 @@ def channels(drawn, cell, implant):
 
 def test_every_cell_is_written(tmp_path):
     paths = layout.write(sky130a, SIZES, "dac8_sky130", tmp_path, CELLS)
-    assert [path.name for path in paths] == ["dac8_unit.gds", "dac8_switch.gds", "dac8_bias.gds"]
+    assert [path.name for path in paths] == ["dac8_unit.gds", "dac8_switch.gds", "dac8_bias.gds", "dac8_latch.gds"]
     for path in paths:
         drawn, cell = read(path)
         assert [top.name for top in drawn.top_cells()] == [path.stem]
@@ -110,7 +120,8 @@ def test_one_new_row_gives_one_netlist_and_one_layout(tmp_path, monkeypatch):
         assert cli.main([command, "specs/dac8_sky130.py", "--build", str(build)]) == 0
 
     names = [cell_name("dac8_sky130", row.part) for row in CELLS] + ["dac8_probe"]
-    assert sorted(path.stem for path in (build / "sky130" / "spice").iterdir()) == sorted(names)
+    # the logic row is a netlist of kit cells and latches, with no layout of its own yet
+    assert sorted(path.stem for path in (build / "sky130" / "spice").iterdir()) == sorted(names + ["dac8_logic"])
     assert sorted(path.stem for path in (build / "sky130" / "gds").iterdir()) == sorted(names)
     assert ".subckt dac8_probe A VSS" in (build / "sky130" / "spice" / "dac8_probe.spice").read_text()
     drawn, cell = read(build / "sky130" / "gds" / "dac8_probe.gds")
@@ -158,3 +169,73 @@ def test_bias_without_a_whole_copy_count_fails(tmp_path, count):
     sizes["bias_copy"]["count"] = count
     with pytest.raises(ValueError, match="whole count"):
         cells.bias(sky130a, sizes, "dac8_bias")
+
+
+def _latch(tmp_path, sizes=SIZES):
+    return read(cells.latch(sky130a, sizes, "dac8_latch").write(tmp_path / "dac8_latch.gds"))
+
+
+def _um(drawn, *values):
+    return db.Box(*(round(value / drawn.dbu) for value in values))
+
+
+def test_latch_fills_whole_rows_between_rails_that_span_it(tmp_path):
+    drawn, cell = _latch(tmp_path)
+    box = cell.bbox()
+    rail = sky130a.draw.ROW_RAIL_WIDTH
+    rows = (box.height() * drawn.dbu - rail) / sky130a.ROW_HEIGHT
+    assert rows == pytest.approx(round(rows)) and round(rows) >= 1
+    width = box.width() * drawn.dbu
+    assert width / sky130a.draw.SITE_WIDTH == pytest.approx(round(width / sky130a.draw.SITE_WIDTH))
+
+    height = round(rows) * sky130a.ROW_HEIGHT
+    metal = region(drawn, cell, "met1")
+    labels = {text.text.string: text.text.trans.disp.y * drawn.dbu
+              for text in cell.shapes(drawn.layer(*LAYERS["met1.label"])).each(db.Shapes.STexts)}
+    for name, y in (("VSS", 0.0), ("VDDD", height)):
+        assert (db.Region(_um(drawn, 0, y - rail / 2, width, y + rail / 2)) - metal).is_empty(), name
+        assert labels[name] == pytest.approx(y)
+    well = db.Region(_um(drawn, 0, sky130a.draw.ROW_WELL_Y0, width, height))
+    assert (well - region(drawn, cell, "nwell")).is_empty()
+
+
+def test_latch_bodies_sit_on_their_taps(tmp_path):
+    drawn, cell = _latch(tmp_path)
+    diffusion, poly, well = (region(drawn, cell, layer) for layer in ("diff", "poly", "nwell"))
+    n_channels = diffusion & poly & region(drawn, cell, "nsdm")
+    p_channels = diffusion & poly & region(drawn, cell, "psdm")
+    assert n_channels.merged().count() == 10 and p_channels.merged().count() == 8
+    assert (n_channels & well).is_empty()
+    assert (p_channels - well).is_empty()
+    taps = region(drawn, cell, "tap")
+    assert not (taps & well & region(drawn, cell, "nsdm")).is_empty()
+    assert not ((taps - well) & region(drawn, cell, "psdm")).is_empty()
+
+
+@pytest.mark.parametrize("changes", [{}, {"latch_driver_p": {"w": 0.42, "l": 1.0},
+                                          "latch_keeper_n": {"w": 0.42, "l": 2.0}, "latch_keeper_p": {"w": 0.915, "l": 2.0}}])
+def test_latch_devices_are_drawn_at_the_sizes_asked(tmp_path, changes):
+    sizes = {**SIZES, **changes}
+    drawn, cell = _latch(tmp_path, sizes)
+    # channels run along x, so each reads as (length, width)
+    size = lambda role: (sizes[role]["l"], sizes[role]["w"])
+    nmos = [size("latch_pass")] * 2 + [size("latch_inverter_n")] * 2 + [size("latch_keeper_n")] * 2 + [size("latch_driver_n")] * 4
+    pmos = [size("latch_inverter_p")] * 2 + [size("latch_keeper_p")] * 2 + [size("latch_driver_p")] * 4
+    assert channels(drawn, cell, "nsdm") == [pytest.approx(each) for each in sorted(nmos)]
+    assert channels(drawn, cell, "psdm") == [pytest.approx(each) for each in sorted(pmos)]
+
+
+@pytest.mark.parametrize("role", sorted(LATCH_SIZES))
+def test_latch_without_a_device_fails_clearly(role):
+    sizes = {key: value for key, value in SIZES.items() if key != role}
+    with pytest.raises(ValueError, match=f"sizing has no '{role}' device"):
+        cells.latch(sky130a, sizes, "dac8_latch")
+
+
+@pytest.mark.parametrize("role, device, message", [
+    ("latch_pass", {"w": 0.84, "l": 0.35}, "need one width"),
+    ("latch_inverter_p", {"w": 2.0, "l": 0.35}, "more than one row"),
+])
+def test_latch_that_the_row_cannot_hold_fails_clearly(role, device, message):
+    with pytest.raises(ValueError, match=message):
+        cells.latch(sky130a, {**SIZES, role: device}, "dac8_latch")

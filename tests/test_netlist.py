@@ -56,7 +56,8 @@ def test_missing_size_fails():
 def test_writer_gives_one_file_a_row_of_the_table(tmp_path):
     probe = Cell("probe", lambda kit, sizes, name: f".subckt {name} A\n.ends", None)
     paths = netlist.write(sky130a, SIZES, "dac8_sky130", tmp_path, CELLS + (probe,))
-    assert [path.name for path in paths] == ["dac8_unit.spice", "dac8_switch.spice", "dac8_bias.spice", "dac8_probe.spice"]
+    assert [path.name for path in paths] == ["dac8_unit.spice", "dac8_switch.spice", "dac8_bias.spice", "dac8_latch.spice",
+                                             "dac8_probe.spice"]
     assert paths[0].read_text() == f"* dac8_unit, written by beacon_weights.netlist\n{cells.unit(sky130a, SIZES, 'dac8_unit')}\n"
     assert paths[-1].read_text().splitlines()[1:] == [".subckt dac8_probe A", ".ends"]
 

@@ -30,8 +30,9 @@ def changed(spec, **values):
 
 def test_steps_run_in_the_thesis_order(result):
     assert [step["section"] for step in result["steps"]] == ["3.1.1", "3.1.2", "3.1.3", "3.1.4", "3.1.5", "3.1.6", "3.1.7", "3.1.7",
-                                                             "bias"]
-    assert [step["name"] for step in result["steps"]][-3:] == ["switch MSW", "cascode MCAS and VB2", "bias VB1 copy, mirror and VB2"]
+                                                             "3.2", "bias"]
+    assert [step["name"] for step in result["steps"]][-4:] == ["switch MSW", "cascode MCAS and VB2", "latch",
+                                                               "bias VB1 copy, mirror and VB2"]
 
 
 def test_unit_meets_the_yield_target_with_the_larger_library(result):

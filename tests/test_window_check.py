@@ -268,9 +268,10 @@ def test_missing_bias_cell_fails(tmp_path, proof):
     (spice / "dac8_unit.spice").write_text(UNIT)
     (spice / "dac8_switch.spice").write_text(SWITCH)
     with pytest.raises(CheckError, match="the cell dac8_bias is not built"):
-        check.cells_of(proof, sky130a, tmp_path)
+        model_check.schematics(proof, sky130a, tmp_path, ("unit", "switch", "bias"))
     (spice / "dac8_bias.spice").write_text(BIAS)
-    assert sorted(check.cells_of(proof, sky130a, tmp_path)) == ["dac8_bias", "dac8_switch", "dac8_unit"]
+    assert sorted(model_check.schematics(proof, sky130a, tmp_path, ("unit", "switch", "bias"))) == ["dac8_bias", "dac8_switch",
+                                                                                                      "dac8_unit"]
 
 
 def test_check_without_the_bias_fails_before_any_run(tmp_path, capsys):

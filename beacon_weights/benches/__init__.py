@@ -1,8 +1,8 @@
 """Writers of the plain ngspice decks that signoff runs."""
 
-from beacon_weights.benches import bias, segment
+from beacon_weights.benches import bias, latch, segment
 
-DECKS = {"segment.sp": segment.deck, "bias.sp": bias.deck}
+DECKS = {"segment.sp": segment.deck, "bias.sp": bias.deck, "latch.sp": latch.deck}
 
 
 def write(spec, kit, result, folder):

@@ -264,32 +264,53 @@ def measure(spec, kind, folder):
     return settling(wave["time"], wave["v(outn)"] - wave["v(outp)"], middle, 2 * units * drop, 0.5 / spec.units)
 
 
-def check(spec_path, build="build", limits=None, settings=None, work=None):
-    """Run the check and return (rows, seconds); a CheckError stops it."""
-    began = time.monotonic()
+class Inputs(NamedTuple):
+    spec: object
+    kit: object
+    corners: list
+    options: str
+    ngspice: str
+
+
+def inputs(spec_path, limits=None, settings=None):
+    """The spec and its kit, the corners of its limits file and the [spice] options of its signoff file, and
+    ngspice with PDK_ROOT set; a CheckError names whichever is missing."""
     spec = specs.load(spec_path)
     kit = kits.load(spec.kit)
     limits = Path(limits or LIMITS / f"{spec.name}.limits.toml")
     settings = Path(settings or LIMITS / f"{spec.name}.toml")
-    work = Path(work or Path(build) / "check-models")
     try:
         corners = read_corners(limits)
     except ValueError as error:
         raise CheckError(str(error)) from None
-    result = load_sizing(Path(build) / kit.BUILD / "sizing.json", corners)
     options = spice_options(settings)
-    cells = {}
-    for part in ("unit", "switch"):
-        name = cell_name(spec.name, part)
-        path = (Path(build) / kit.BUILD / "spice" / f"{name}.spice").resolve()
-        if not path.is_file():
-            raise CheckError(f"{path} is missing; run make build")
-        cells[name] = path
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise CheckError("ngspice is not on PATH")
     if "PDK_ROOT" not in os.environ:
         raise CheckError("PDK_ROOT is not set")
+    return Inputs(spec, kit, corners, options, ngspice)
+
+
+def schematics(spec, kit, build, parts):
+    """{cell: path} of the built schematic netlists of the parts, each of which must exist."""
+    cells = {}
+    for part in parts:
+        name = cell_name(spec.name, part)
+        path = (Path(build) / kit.BUILD / "spice" / f"{name}.spice").resolve()
+        if not path.is_file():
+            raise CheckError(f"{path} is missing; the cell {name} is not built (run make build)")
+        cells[name] = path
+    return cells
+
+
+def check(spec_path, build="build", limits=None, settings=None, work=None):
+    """Run the check and return (rows, seconds); a CheckError stops it."""
+    began = time.monotonic()
+    spec, kit, corners, options, ngspice = inputs(spec_path, limits, settings)
+    work = Path(work or Path(build) / "check-models")
+    result = load_sizing(Path(build) / kit.BUILD / "sizing.json", corners)
+    cells = schematics(spec, kit, build, ("unit", "switch"))
 
     # decks
     msb = largest_source_units(spec)

@@ -13,7 +13,6 @@ import concurrent.futures
 import json
 import math
 import os
-import shutil
 import sys
 import time
 import tomllib
@@ -22,13 +21,12 @@ from typing import NamedTuple
 
 import numpy as np
 
-from beacon_weights import kits, spec as specs
+from beacon_weights import spec as specs
 from beacon_weights.knee import CURRENT_SHORTFALL, KneeError, shortfalls
 from beacon_weights.benches import models as model_decks, window as decks
 from beacon_weights.checks import models as model_check
-from beacon_weights.checks.models import CheckError, RATIO_LIMITS, prepare, ratio_holds, read_vectors, spice_options
-from beacon_weights.sizing import LIMITS, read_corners
-from beacon_weights.spec import cell_name
+from beacon_weights.checks.models import CheckError, RATIO_LIMITS, prepare, ratio_holds, read_vectors
+from beacon_weights.sizing import LIMITS
 
 SAMPLES = 40
 # more flagged samples than this fails a corner
@@ -365,17 +363,6 @@ def sweep_of(figures, corner):
     return round(start, 6), round(stop, 6), SWEEP_STEP
 
 
-def cells_of(spec, kit, build):
-    cells = {}
-    for part in ("unit", "switch", "bias"):
-        name = cell_name(spec.name, part)
-        path = (Path(build) / kit.BUILD / "spice" / f"{name}.spice").resolve()
-        if not path.is_file():
-            raise CheckError(f"{path} is missing; the cell {name} is not built (run make build)")
-        cells[name] = path
-    return cells
-
-
 # runs
 
 class Outcome(NamedTuple):
@@ -417,24 +404,11 @@ def measure(corner, figures, folders, sweep, limits):
 def check(spec_path, build="build", limits=None, settings=None, work=None):
     """Run the check and return its Outcome; a CheckError stops it."""
     began = time.monotonic()
-    spec = specs.load(spec_path)
-    kit = kits.load(spec.kit)
-    limits = Path(limits or LIMITS / f"{spec.name}.limits.toml")
-    settings = Path(settings or LIMITS / f"{spec.name}.toml")
+    spec, kit, corners, options, ngspice = model_check.inputs(spec_path, limits, settings)
     work = Path(work or Path(build) / "check-window")
-    try:
-        corners = read_corners(limits)
-    except ValueError as error:
-        raise CheckError(str(error)) from None
     result = load_sizing(Path(build) / kit.BUILD / "sizing.json", corners)
-    options = spice_options(settings)
-    rows = segment_rows(settings)
-    cells = cells_of(spec, kit, build)
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise CheckError("ngspice is not on PATH")
-    if "PDK_ROOT" not in os.environ:
-        raise CheckError("PDK_ROOT is not set")
+    rows = segment_rows(Path(settings or LIMITS / f"{spec.name}.toml"))
+    cells = model_check.schematics(spec, kit, build, ("unit", "switch", "bias"))
     root = os.environ["PDK_ROOT"]
 
     # decks

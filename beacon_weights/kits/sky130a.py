@@ -37,6 +37,13 @@ BIAS_GENERATOR_LENGTHS = (1.0, 2.0, 4.0, 10.0)
 BIAS_GENERATOR_WIDTHS = (0.5, 1.0, 2.0, 4.0, 8.0, 16.0)
 # switches and dummies no shorter than this, against off leakage at the hot corner
 SWITCH_MIN_L = 0.35
+# latch: the shortest length that the kit table fits, and the grids of its output drivers
+LATCH_LENGTH = 0.35
+LATCH_KEEPER_LENGTH = 1.0
+LATCH_DRIVER_N_WIDTHS = (0.42, 0.84, 1.26, 1.68, 2.1)
+LATCH_DRIVER_P_LENGTHS = (0.35, 0.5, 1.0, 2.0)
+# standard-cell row of the logic row, um
+ROW_HEIGHT = 2.72
 
 
 def table():

@@ -5,6 +5,8 @@ places its cuts, pads and landings by the periphery rules below, and the cells d
 where each device, rail and pin goes, in the generic measures that measures() derives.
 """
 
+import math
+
 from beacon_weights.layout.geometry import Contact, Measures, Rect, Strip, cut_origins
 
 # GDS layers, (number, datatype)
@@ -66,6 +68,13 @@ RULES = {
     "m2.4": 0.055,
     "m2.5": 0.085,
 }
+
+# rows of sky130_fd_sc_hd in um, with the site's width, the met1 rails centred on a row's edges, the n-well's
+# lower edge above the VGND edge, and how far the kit's cells take their implants and n-well past the edges
+SITE_WIDTH = 0.46
+ROW_RAIL_WIDTH = 0.48
+ROW_WELL_Y0 = 1.305
+ROW_OVERHANG = 0.19
 
 # wire levels: li under the metals, because contacts land on it
 WIRES = {0: "li", 1: "met1", 2: "met2"}
@@ -302,3 +311,37 @@ def via(canvas, x, y, long_axis="x", landings=(1, 2)):
         near, far = (rule["via.4a"], rule["via.5a"]) if metal == 1 else (rule["m2.4"], rule["m2.5"])
         canvas.draw(_wire_layer(metal), cut.grown(far, near) if long_axis == "x" else cut.grown(near, far))
     return cut
+
+
+# standard-cell rows
+
+def row_width(canvas, width):
+    """The width rounded up to whole sites."""
+    return canvas.snap(math.ceil(width / SITE_WIDTH - 1e-6) * SITE_WIDTH)
+
+
+def row_rail(canvas, x0, x1, y):
+    """A supply rail along a row edge at y as the kit's cells draw theirs, li and met1 centred on y and joined by one
+    mcon in the middle of each site, so that a neighbour's cuts fall on ours. Returns the li and the met1."""
+    sites = (x1 - x0) / SITE_WIDTH
+    if abs(sites - round(sites)) > 1e-6:
+        raise ValueError(f"layout: a row rail spans whole sites of {SITE_WIDTH} um, not {x1 - x0:.3f} um")
+    half = RULES["li.1"] / 2
+    li = canvas.draw("li", canvas.rect(x0, y - half, x1, y + half))
+    for index in range(round(sites)):
+        canvas.draw("mcon", canvas.square(x0 + (index + 0.5) * SITE_WIDTH, y, RULES["ct.1"]))
+    metal = canvas.draw("met1", canvas.rect(x0, y - ROW_RAIL_WIDTH / 2, x1, y + ROW_RAIL_WIDTH / 2))
+    return li, metal
+
+
+def row_well(canvas, x0, x1, y1):
+    """The n-well of a row whose VGND edge lies at y = 0 and VPWR edge at y1, from the kit's line to past y1."""
+    return canvas.draw("nwell", canvas.rect(x0, ROW_WELL_Y0, x1, y1 + ROW_OVERHANG))
+
+
+def row_implants(canvas, x0, x1, y1):
+    """The implants that the kit's cells lay along a row's edges, n at VGND (y = 0) and p at VPWR (y1), each as far
+    inside as beyond. A neighbour's implants reach as far into the cell, so a tap keeps clear of them. Returns the
+    two."""
+    return (canvas.draw("nsdm", canvas.rect(x0, -ROW_OVERHANG, x1, ROW_OVERHANG)),
+            canvas.draw("psdm", canvas.rect(x0, y1 - ROW_OVERHANG, x1, y1 + ROW_OVERHANG)))

@@ -1,9 +1,12 @@
-"""The unit current source, the switch slice and the bias, drawn from the sizing's devices on the kit's primitives.
+"""The unit current source, switch slice, bias and latch, drawn from the sizing's devices on the kit's primitives.
 
 The unit and the slice abut in x with their rails running edge to edge. Shapes that must not join a
 neighbour keep half their spacing from the cell's edge; implants and the switch's well
-cover the cell from edge to edge, so they merge with the neighbour's.
+cover the cell from edge to edge, so they merge with the neighbour's. The latch sits in a row of the
+kit's standard cells and draws its rails and well as they do.
 """
+
+import math
 
 from beacon_weights.layout.canvas import Canvas
 
@@ -329,4 +332,255 @@ def bias(kit, sizes, name):
     for metal, text, px, py in ((1, "VB1", vb1.cx, vb1.cy), (2, "VB2", jog.cx, jog.cy),
                                 (1, "VDDA", cell_x1 / 2, vdda.cy), (1, "VSS", cell_x1 / 2, vss.cy)):
         draw.pin(canvas, metal, text, px, py)
+    return canvas
+
+
+def _strap(canvas, draw, measure, wire, y1, contacts):
+    """A local wire from a terminal's wire to y1, moved sideways clear of the wires of the gate contacts beside it."""
+    shift = 0.0
+    for pad in (contact.wire for contact in contacts):
+        if pad.cx < wire.cx:
+            shift = max(shift, pad.x1 + measure.wire_space - wire.x0)
+        else:
+            shift = min(shift, pad.x0 - measure.wire_space - wire.x1)
+    return draw.wire(canvas, 0, canvas.rect(wire.x0 + shift, min(wire.y0, y1), wire.x1 + shift, max(wire.y1, y1)))
+
+
+def _join(canvas, draw, measure, low, high, contacts):
+    """An NMOS terminal's wire joined to the PMOS terminal's wire above it, across the contact line.
+
+    Where the two gates beside differ in length the wires stand apart in x, and a piece from the foot of the upper
+    wire to its middle bridges them inside the PMOS band."""
+    strap = _strap(canvas, draw, measure, low, high.cy + measure.contact / 2, contacts)
+    draw.wire(canvas, 0, canvas.rect(min(strap.x0, high.x0), high.y0, max(strap.x1, high.x1), high.cy + measure.contact / 2))
+    return strap
+
+
+def _drop(canvas, draw, measure, wire, y):
+    """Metal 1 over one contact on a vertical wire at height y."""
+    if wire.y0 > y - measure.contact / 2 + 1e-6 or wire.y1 < y + measure.contact / 2 - 1e-6:
+        raise ValueError(f"layout: a contact at y = {y:.3f} um falls outside its terminal's wire")
+    return draw.stack(canvas, draw.wire(canvas, 0, canvas.square(wire.cx, y, measure.contact)), 1)
+
+
+def _track(canvas, draw, measure, x0, x1, y):
+    half = measure.track_width / 2
+    return draw.wire(canvas, 1, canvas.rect(x0, y - half, x1, y + half))
+
+
+def _riser(canvas, draw, measure, x, y0, y1):
+    half = measure.track_width / 2
+    return draw.wire(canvas, 1, canvas.rect(x - half, y0, x + half, y1))
+
+
+def latch(kit, sizes, name):
+    """One row of the kit's standard cells, VSS along the bottom and VDDD along the top. Each gate runs up from the
+    NMOS band into the PMOS band above it, and every gate is contacted in one line between the bands. From the left
+    come the p-tap, one NMOS diffusion S | CLK | DN | D | VSS | DN | DB | CLK | R | S | VSS | R | S under the input
+    inverters and the keepers, the NOR that drives Q, the NOR that drives QN and the n-tap."""
+    inverter_n, inverter_p = device_size(sizes, "latch_inverter_n"), device_size(sizes, "latch_inverter_p")
+    keeper_n, keeper_p = device_size(sizes, "latch_keeper_n"), device_size(sizes, "latch_keeper_p")
+    pass_w, pass_l = device_size(sizes, "latch_pass")
+    driver_n, driver_p = device_size(sizes, "latch_driver_n"), device_size(sizes, "latch_driver_p")
+    shared = {"latch_pass": pass_w, "latch_inverter_n": inverter_n[0], "latch_keeper_n": keeper_n[0]}
+    if len(set(shared.values())) > 1:
+        widths = ", ".join(f"{role} {width:g}" for role, width in shared.items())
+        raise ValueError(f"layout: the latch's pass devices, input inverters and keepers share one NMOS diffusion "
+                         f"and need one width, not {widths} um")
+    canvas = Canvas(kit, name)
+    draw = kit.draw
+    measure = draw.measures(canvas)
+    height = kit.ROW_HEIGHT
+    end, contact, track_half = measure.end_terminal, measure.contact, measure.track_width / 2
+    box_half = contact / 2 + measure.metal_enclosure
+    beside = measure.contact_to_gate + contact / 2
+    edge = measure.diffusion_space / 2
+
+    # gate pitch
+    # Metal 1 over a terminal between two gates must clear the landings on both gates' contacts.
+    first_lengths = [pass_l, inverter_n[1], inverter_n[1], pass_l, keeper_n[1], keeper_n[1]]
+    shortest = min(first_lengths + [inverter_p[1], keeper_p[1], driver_n[1], driver_p[1]])
+    inner = canvas.snap_up(max(measure.inner_terminal, 2 * (measure.track_width + measure.metal_space) - shortest,
+                               2 * (contact + measure.wire_space) - shortest))
+    first_inner = canvas.snap_up(max(inner, measure.inner_terminal + inverter_p[1] - inverter_n[1],
+                                     measure.inner_terminal + keeper_p[1] - keeper_n[1]))
+    nor_long = max(driver_n[1], driver_p[1])
+    nor_pitch = nor_long + inner
+
+    # columns in x
+    tap_x1 = edge + measure.tap_width
+    p_column_x1 = tap_x1 + measure.implant_enclosure
+    first_x0 = canvas.snap_up(max(tap_x1 + measure.diffusion_space, p_column_x1 + measure.implant_enclosure))
+    centres, x = [], first_x0 + end
+    for length in first_lengths:
+        centres.append(canvas.snap(x + length / 2))
+        x += length + first_inner
+    _, d_x, dn_x, _, s_keeper_x, r_keeper_x = centres
+    first_x1 = canvas.snap(x - first_inner + end)
+    s_column = r_keeper_x + keeper_p[1] / 2 + beside
+    # R climbs from the low track to the top one between the keepers and the NOR of Q
+    riser_x = canvas.snap(s_column + 2 * track_half + measure.metal_space)
+    body_x1 = max(first_x1, r_keeper_x + keeper_p[1] / 2 + end)
+    q_first = canvas.snap_up(max(body_x1 + measure.diffusion_space + nor_long / 2 + end,
+                                 riser_x + 2 * track_half + measure.metal_space + beside + driver_n[1] / 2))
+    q_x1 = q_first + nor_pitch + nor_long / 2 + end
+    qn_first = canvas.snap_up(q_x1 + measure.diffusion_space + nor_long / 2 + end)
+    qn_x1 = qn_first + nor_pitch + nor_long / 2 + end
+    width = draw.row_width(canvas, qn_x1 + max(measure.diffusion_space, 2 * measure.implant_enclosure)
+                           + measure.tap_width + measure.well_tap_enclosure)
+    ntap_x1 = width - measure.well_tap_enclosure
+    ntap_x0 = ntap_x1 - measure.tap_width
+    n_column_x0 = ntap_x0 - measure.implant_enclosure
+
+    # rails
+    vss_wire, vss = draw.row_rail(canvas, 0, width, 0)
+    vddd_wire, vddd = draw.row_rail(canvas, 0, width, height)
+
+    # NMOS band, bottom-aligned clear of the VSS rail
+    n_y0 = canvas.snap_up(vss_wire.y1 + measure.wire_space)
+    first = draw.device(canvas, first_x0, n_y0, pass_w, first_lengths, along="x", inner=first_inner)
+    nor_q_n = draw.device(canvas, q_first - driver_n[1] / 2 - end, n_y0, driver_n[0], [driver_n[1]] * 2, along="x",
+                          inner=nor_pitch - driver_n[1])
+    nor_qn_n = draw.device(canvas, qn_first - driver_n[1] / 2 - end, n_y0, driver_n[0], [driver_n[1]] * 2, along="x",
+                           inner=nor_pitch - driver_n[1])
+    n_strips = (first, nor_q_n, nor_qn_n)
+    n_top = max(strip.diffusion.y1 for strip in n_strips)
+    n_wires = [wire for strip in n_strips for wire in strip.terminals]
+    n_wire_top = max(wire.y1 for wire in n_wires)
+    if min(wire.y0 for wire in n_wires) < vss_wire.y1 + measure.wire_space - 1e-6:
+        raise ValueError("layout: the latch's NMOS terminals reach into the VSS rail's wire")
+    low_y = canvas.snap_up(vss.y1 + measure.metal_space + box_half)
+
+    # contact line, clear of the NMOS terminals' wires and of the low track's metal
+    # A short gate brings its pad's wire diagonally close to an end terminal's wire, so the pads rise further.
+    gap = shortest / 2 + measure.contact_to_gate - contact / 2
+    above = math.sqrt(measure.wire_space ** 2 - gap ** 2) if gap < measure.wire_space else 0.0
+    gate_y = canvas.snap_up(max(n_top + measure.gate_contact_from_n,
+                                n_wire_top + above + measure.gate_wire_half,
+                                n_wire_top + measure.wire_space + contact / 2,
+                                low_y + 2 * box_half + measure.metal_space,
+                                n_top + measure.well_to_n_diffusion + measure.well_enclosure - measure.gate_contact_from_p))
+
+    # PMOS band, bottom-aligned above the contact line, each gate over its NMOS gate
+    p_y0 = canvas.snap_up(gate_y + measure.gate_contact_from_p)
+    inverters_p = draw.device(canvas, d_x - inverter_p[1] / 2 - end, p_y0, inverter_p[0], [inverter_p[1]] * 2, along="x",
+                              inner=dn_x - d_x - inverter_p[1])
+    keepers_p = draw.device(canvas, s_keeper_x - keeper_p[1] / 2 - end, p_y0, keeper_p[0], [keeper_p[1]] * 2, along="x",
+                            inner=r_keeper_x - s_keeper_x - keeper_p[1])
+    nor_q_p = draw.device(canvas, q_first - driver_p[1] / 2 - end, p_y0, driver_p[0], [driver_p[1]] * 2, along="x",
+                          inner=nor_pitch - driver_p[1])
+    nor_qn_p = draw.device(canvas, qn_first - driver_p[1] / 2 - end, p_y0, driver_p[0], [driver_p[1]] * 2, along="x",
+                           inner=nor_pitch - driver_p[1])
+    p_strips = (inverters_p, keepers_p, nor_q_p, nor_qn_p)
+    if max(wire.y1 for strip in p_strips for wire in strip.terminals) > vddd_wire.y0 - measure.wire_space + 1e-6:
+        needed = max(strip.diffusion.y1 for strip in p_strips) + (height - vddd_wire.y0) + measure.wire_space
+        raise ValueError(f"layout: the latch's devices need {needed:.2f} um, more than one row of {height} um")
+
+    # gates, each contacted on the line between the bands
+    # The gate of S on the NOR of Q takes S on the local wire, and the others reach metal 1.
+    wired = [(first.channels[0], None), (first.channels[1], inverters_p.channels[0]),
+             (first.channels[2], inverters_p.channels[1]), (first.channels[3], None),
+             (first.channels[4], keepers_p.channels[0]), (first.channels[5], keepers_p.channels[1]),
+             (nor_q_n.channels[1], nor_q_p.channels[1]), (nor_qn_n.channels[0], nor_qn_p.channels[0]),
+             (nor_qn_n.channels[1], nor_qn_p.channels[1])]
+    contacts = draw.gate_stack(canvas, [canvas.snap(n.cx) for n, _ in wired], gate_y)
+    s_nor = draw.gate_stack(canvas, [canvas.snap(nor_q_n.channels[0].cx)], gate_y, metal=0)[0]
+    for (n, p), stack in zip(wired + [(nor_q_n.channels[0], nor_q_p.channels[0])], contacts + [s_nor]):
+        if p is None:
+            draw.poly(canvas, canvas.rect(n.x0, n.y1, n.x1, stack.pad.y1))
+        else:
+            draw.poly(canvas, canvas.rect(n.x0, n.y1, n.x1, gate_y))
+            draw.poly(canvas, canvas.rect(p.x0, gate_y, p.x1, p.y0))
+    clk1, d, dn, clk2, s_keeper, r_keeper, qn_nor, q_nor, r_nor = contacts
+
+    # VSS and VDDD terminals to their rails
+    for wire in (first.terminals[2], first.terminals[5], nor_q_n.terminals[1], *nor_qn_n.terminals[::2]):
+        draw.wire(canvas, 0, canvas.rect(wire.x0, vss_wire.cy, wire.x1, wire.cy))
+    for wire in (inverters_p.terminals[1], keepers_p.terminals[1], nor_q_p.terminals[0], nor_qn_p.terminals[2]):
+        draw.wire(canvas, 0, canvas.rect(wire.x0, wire.cy, wire.x1, vddd_wire.cy))
+
+    # drains joined across the contact line
+    _join(canvas, draw, measure, first.terminals[1], inverters_p.terminals[0], [clk1, d])
+    _join(canvas, draw, measure, first.terminals[3], inverters_p.terminals[2], [dn, clk2])
+    _join(canvas, draw, measure, first.terminals[4], keepers_p.terminals[0], [clk2, s_keeper])
+    s_strap = _join(canvas, draw, measure, first.terminals[6], keepers_p.terminals[2], [r_keeper])
+    _join(canvas, draw, measure, nor_q_n.terminals[2], nor_q_p.terminals[2], [qn_nor])
+
+    # tracks above the contact line
+    high_y = canvas.snap_up(max(gate_y + 2 * box_half + measure.metal_space,
+                                inverters_p.terminals[0].y0 + contact / 2, nor_qn_p.terminals[0].y0 + contact / 2))
+    top_y = canvas.snap_up(high_y + 2 * box_half + measure.metal_space)
+    if top_y + box_half + measure.metal_space > vddd.y0 + 1e-6:
+        raise ValueError("layout: the latch's top track runs into the VDDD rail")
+
+    # S from the keepers to the NOR of Q on the local wire, and back to the first pass device on the top track
+    draw.wire(canvas, 0, canvas.rect(s_strap.x0, gate_y - contact / 2, s_nor.wire.x1, gate_y + contact / 2))
+    s_pass = _strap(canvas, draw, measure, first.terminals[0], top_y + contact / 2, [clk1])
+    s_left = _drop(canvas, draw, measure, s_pass, top_y)
+    s_right = _drop(canvas, draw, measure, keepers_p.terminals[2], top_y)
+    _track(canvas, draw, measure, s_left.x0, s_right.x1, top_y)
+    _riser(canvas, draw, measure, s_keeper.cut.cx, gate_y, top_y)
+
+    # CLK on the low track
+    _riser(canvas, draw, measure, clk1.cut.cx, low_y, gate_y)
+    _riser(canvas, draw, measure, clk2.cut.cx, low_y, gate_y)
+    clk_track = _track(canvas, draw, measure, clk1.cut.cx - track_half, clk2.cut.cx + track_half, low_y)
+
+    # D, widened for its area
+    d_pad = draw.wire(canvas, 1, canvas.rect(d.cut.cx - measure.track_width, gate_y - box_half,
+                                             d.cut.cx + measure.track_width, gate_y + box_half))
+
+    # DN over D to the second inverter's gate
+    dn_drop = _drop(canvas, draw, measure, inverters_p.terminals[0], high_y)
+    _track(canvas, draw, measure, dn_drop.x0, dn.cut.cx + track_half, high_y)
+    _riser(canvas, draw, measure, dn.cut.cx, gate_y, high_y)
+
+    # R on the low track under the keepers and on the top track over the NORs
+    r_drop = _drop(canvas, draw, measure, first.terminals[4], low_y)
+    _track(canvas, draw, measure, r_drop.x0, riser_x + track_half, low_y)
+    _riser(canvas, draw, measure, r_keeper.cut.cx, low_y, gate_y)
+    _riser(canvas, draw, measure, riser_x, low_y, top_y)
+    _track(canvas, draw, measure, riser_x - track_half, r_nor.cut.cx + track_half, top_y)
+    _riser(canvas, draw, measure, r_nor.cut.cx, gate_y, top_y)
+
+    # Q on the low track
+    q_left = _drop(canvas, draw, measure, nor_q_n.terminals[0], low_y)
+    _drop(canvas, draw, measure, nor_q_n.terminals[2], low_y)
+    q_track = _track(canvas, draw, measure, q_left.x0, q_nor.cut.cx + track_half, low_y)
+    _riser(canvas, draw, measure, q_nor.cut.cx, low_y, gate_y)
+
+    # QN up from its NMOS drain, then over the NOR of Q on the high track
+    qn_low = _drop(canvas, draw, measure, nor_qn_n.terminals[1], low_y)
+    _riser(canvas, draw, measure, qn_low.cx, low_y, high_y)
+    _drop(canvas, draw, measure, nor_qn_p.terminals[0], high_y)
+    qn_track = _track(canvas, draw, measure, qn_nor.cut.cx - track_half, qn_low.x1, high_y)
+    _riser(canvas, draw, measure, qn_nor.cut.cx, gate_y, high_y)
+
+    # the row's well, reaching lower under the PMOS where the inverters need it
+    well = draw.row_well(canvas, 0, width, height)
+    well_y0 = p_y0 - measure.well_enclosure
+    if well_y0 < well.y0:
+        draw.well(canvas, canvas.rect(inverters_p.diffusion.x0 - measure.well_enclosure, well_y0,
+                                      nor_qn_p.diffusion.x1 + measure.well_enclosure, well.y0))
+
+    # implants along the row's edges, over the two bands and over the taps' columns
+    split_y = p_y0 - measure.implant_enclosure
+    n_edge, p_edge = draw.row_implants(canvas, 0, width, height)
+    draw.implant(canvas, "p", canvas.rect(0, n_edge.y1, p_column_x1, split_y))
+    draw.implant(canvas, "p", canvas.rect(0, split_y, n_column_x0, p_edge.y0))
+    draw.implant(canvas, "n", canvas.rect(p_column_x1, n_edge.y1, width, split_y))
+    draw.implant(canvas, "n", canvas.rect(n_column_x0, split_y, width, p_edge.y0))
+
+    # substrate tap at the left under VSS, well tap at the right under VDDD
+    ptap = canvas.rect(edge, n_edge.y1 + measure.implant_enclosure, tap_x1, split_y - measure.implant_enclosure)
+    ptap_wire = draw.tap(canvas, ptap, "y")
+    draw.wire(canvas, 0, canvas.rect(ptap_wire.x0, vss_wire.cy, ptap_wire.x1, ptap_wire.cy))
+    ntap_y0 = canvas.snap_up(max(well.y0 + measure.well_tap_enclosure, split_y + measure.implant_enclosure))
+    ntap = canvas.rect(ntap_x0, ntap_y0, ntap_x1, p_edge.y0 - measure.implant_enclosure)
+    ntap_wire = draw.tap(canvas, ntap, "y")
+    draw.wire(canvas, 0, canvas.rect(ntap_wire.x0, ntap_wire.cy, ntap_wire.x1, vddd_wire.cy))
+
+    for text, x, y in (("D", d_pad.cx, d_pad.cy), ("CLK", clk_track.cx, clk_track.cy), ("Q", q_track.cx, q_track.cy),
+                       ("QN", qn_track.cx, qn_track.cy), ("VDDD", width / 2, vddd.cy), ("VSS", width / 2, vss.cy)):
+        draw.pin(canvas, 1, text, x, y)
     return canvas

@@ -1,4 +1,4 @@
-"""SPICE subcircuits of the unit current source, the analog switch slice and the bias."""
+"""SPICE subcircuits of the unit current source, the analog switch slice, the bias and the latch."""
 
 
 def _um(value):
@@ -47,5 +47,41 @@ def bias(kit, sizes, name):
         device("Mmirror_out", "VB2", "PG", "VDDA", "VDDA", kit.PMOS, mirror["w"], mirror["l"]),
         device("Mtop", "VB2", "VB2", "MID", "VSS", kit.NMOS, top["w"], top["l"]),
         device("Mbottom", "MID", "MID", "VSS", "VSS", kit.NMOS, bottom["w"], bottom["l"]),
+        ".ends",
+    ])
+
+
+def inverter(name, output, gate, sizes, kit, supply="VDDD", n_role="latch_inverter_n", p_role="latch_inverter_p"):
+    n, p = sizes[n_role], sizes[p_role]
+    return [device(f"{name}n", output, gate, "VSS", "VSS", kit.NMOS, n["w"], n["l"]),
+            device(f"{name}p", output, gate, supply, supply, kit.PMOS, p["w"], p["l"])]
+
+
+def nor(name, output, first, second, sizes, kit, supply="VDDD"):
+    """Two NMOS in parallel and two PMOS in series, the one on the supply gated by first."""
+    n, p = sizes["latch_driver_n"], sizes["latch_driver_p"]
+    return [device(f"{name}na", output, first, "VSS", "VSS", kit.NMOS, n["w"], n["l"]),
+            device(f"{name}nb", output, second, "VSS", "VSS", kit.NMOS, n["w"], n["l"]),
+            device(f"{name}pa", f"{name}_mid", first, supply, supply, kit.PMOS, p["w"], p["l"]),
+            device(f"{name}pb", output, second, f"{name}_mid", supply, kit.PMOS, p["w"], p["l"])]
+
+
+def latch(kit, sizes, name):
+    """Transparent while CLK is high. X2 and X1b give D inverted and D again, and while CLK is high the pass
+    devices Ma1 and Ma2 write them into the bistable X3a-X3b, two long keepers, at S and R. The outputs are NORs,
+    Q of S and QN and QN of R and Q, so an output rises only once the other has fallen to the NOR's threshold,
+    which keeps the crossing of the switch gates low."""
+    ma = sizes["latch_pass"]
+    keepers = {"n_role": "latch_keeper_n", "p_role": "latch_keeper_p"}
+    return "\n".join([
+        f".subckt {name} D CLK Q QN VDDD VSS",
+        *inverter("Mx2", "DN", "D", sizes, kit),
+        *inverter("Mx1b", "DB", "DN", sizes, kit),
+        device("Ma1", "S", "CLK", "DN", "VSS", kit.NMOS, ma["w"], ma["l"]),
+        device("Ma2", "R", "CLK", "DB", "VSS", kit.NMOS, ma["w"], ma["l"]),
+        *inverter("Mx3a", "R", "S", sizes, kit, **keepers),
+        *inverter("Mx3b", "S", "R", sizes, kit, **keepers),
+        *nor("Mx4a", "Q", "S", "QN", sizes, kit),
+        *nor("Mx4b", "QN", "R", "Q", sizes, kit),
         ".ends",
     ])

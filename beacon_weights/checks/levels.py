@@ -1,0 +1,133 @@
+"""The logic row's levels on its schematic, at every corner of the limits file.
+
+The logic row has no layout yet, so signoff can't run its bench after extraction. We wrap the levels bench of
+beacon_weights.benches.levels in each corner's models, temperature and supply with the schematic netlists of
+the logic row and the latch and the kit's standard cells, run the corners in ngspice, and judge every code's Q
+and QN as the bench's post script does.
+"""
+
+import argparse
+import concurrent.futures
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from beacon_weights import spec as specs
+from beacon_weights.benches import levels as bench
+from beacon_weights.benches.models import library
+from beacon_weights.checks import models as model_check
+from beacon_weights.checks.models import CheckError, prepare
+
+# every settled Q and QN within this share of VDDD of its rail, as the latch bench asks of one latch
+RAIL_LIMIT_PCT = 3.0
+# the kit's standard cells, which the decoder places by name
+CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def deck(spec, corner, models, options, includes):
+    """The bench's deck with the corner's models, options, temperature and supply in front of its body."""
+    title, *body = bench.deck(spec, None).split("\n")
+    header = [title, models, f".option {options}", f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}",
+              *[f'.include "{path}"' for path in includes]]
+    return "\n".join(header + body)
+
+
+def run_apart(folder, ngspice):
+    """ngspice in folder with its output in ngspice.log and its messages in ngspice.err.
+
+    The bench prints its figures into the log and writes no raw file. ngspice writes its notes on gmin stepping
+    to stderr unbuffered, and in one file they would split the printed lines."""
+    with open(folder / "ngspice.log", "w") as log, open(folder / "ngspice.err", "w") as messages:
+        try:
+            done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, stdout=log, stderr=messages,
+                                  timeout=model_check.RUN_LIMIT)
+        except subprocess.TimeoutExpired:
+            raise CheckError(f"ngspice in {folder} ran past {model_check.RUN_LIMIT} s") from None
+    for name in ("ngspice.err", "ngspice.log"):
+        failed = next((line.strip() for line in (folder / name).read_text(errors="replace").splitlines()
+                       if model_check.FAILED_RUN.search(line)), None)
+        if failed:
+            raise CheckError(f"ngspice did not finish in {folder}: {failed}")
+    if done.returncode != 0:
+        raise CheckError(f"ngspice did not finish in {folder}: exit status {done.returncode}")
+
+
+def judge(corner, codes, spec):
+    """The corner's row: its worst rail error, its wrong outputs, and whether both hold."""
+    worst, wrong = bench.judge(codes, spec)
+    return {"corner": corner, "rail_error_pct": worst, "wrong_lines": wrong,
+            "holds": worst <= RAIL_LIMIT_PCT and wrong == 0}
+
+
+def check(spec_path, build="build", limits=None, settings=None, work=None):
+    """Rows of every corner and the seconds of each run; a CheckError stops it."""
+    spec, kit, corners, options, ngspice = model_check.inputs(spec_path, limits, settings)
+    work = Path(work or Path(build) / "check-levels")
+    cells = list(model_check.schematics(spec, kit, build, ("latch", "logic")).values())
+    root = os.environ["PDK_ROOT"]
+    cell_library = Path(root) / CELL_LIBRARY
+    if not cell_library.is_file():
+        raise CheckError(f"{cell_library} is missing")
+
+    folders = {}
+    for corner in corners:
+        try:
+            models = library(corner, root)
+        except ValueError as error:
+            raise CheckError(f"models at {corner['name']}: {error}") from None
+        folders[corner["name"]] = work / corner["name"]
+        prepare(folders[corner["name"]], deck(spec, corner, models, options, [cell_library, *cells]))
+
+    seconds, failures = {}, []
+
+    def run(name):
+        began = time.monotonic()
+        run_apart(folders[name], ngspice)
+        return time.monotonic() - began
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=model_check.PARALLEL) as pool:
+        futures = {pool.submit(run, name): name for name in folders}
+        for future in concurrent.futures.as_completed(futures):
+            try:
+                seconds[futures[future]] = future.result()
+            except CheckError as error:
+                failures.append(f"{futures[future]}: {error}")
+    if failures:
+        raise CheckError("; ".join(sorted(failures)))
+
+    rows = []
+    for name, folder in folders.items():
+        try:
+            codes = bench.read(folder / "ngspice.log", spec)
+        except bench.LevelsError as error:
+            raise CheckError(f"{name}: {error}") from None
+        rows.append(judge(name, codes, spec))
+    return rows, seconds
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="check-levels", description=__doc__.split("\n")[0])
+    parser.add_argument("spec", help="a spec file, such as specs/dac8_sky130.py")
+    parser.add_argument("--build", default="build", help="the build folder (default build)")
+    args = parser.parse_args(argv)
+    try:
+        rows, seconds = check(args.spec, args.build)
+    except (CheckError, specs.SpecError) as error:
+        print(f"check-levels: {error}", file=sys.stderr)
+        return 1
+    print("| Corner | Worst distance from the rail | Wrong outputs | Holds | ngspice |")
+    print("|---|---|---|---|---|")
+    for row in rows:
+        print(f"| {row['corner']} | {row['rail_error_pct']:.3g}% of VDDD (at most {RAIL_LIMIT_PCT:g}%) | {row['wrong_lines']} | "
+              f"{'yes' if row['holds'] else 'no'} | {seconds[row['corner']]:.0f} s |")
+    for row in rows:
+        if not row["holds"]:
+            print(f"check-levels: {row['corner']}: {row['wrong_lines']} outputs on the wrong side and a rail error of "
+                  f"{row['rail_error_pct']:.3g}% against {RAIL_LIMIT_PCT:g}%", file=sys.stderr)
+    return 0 if all(row["holds"] for row in rows) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
