@@ -416,6 +416,170 @@ The planted fault ``vb2_window_no_mismatch`` drops the dVB2 terms from the equat
 sizing's lower and upper sigmas are zero. Signoff applies it to a copy, and ``make check-window`` then fails
 with "flagged, lower edge moved" on the copies whose lower edges lie above the nominal one.
 
+Latch
+-----
+
+Each segment's switch pair is driven by a ``dac8_latch`` on VDDD. It is transparent while CLK is high and
+holds while CLK is low. Two input inverters, X2 and X1b, give D inverted and D again, and while CLK is high the
+NMOS pass devices Ma1 and Ma2 write them into a bistable of two long keepers, X3a and X3b, at the nodes S and R.
+The outputs are two NOR gates, Q of S and QN and QN of R and Q. An output therefore rises only after the other
+has fallen to the NOR's threshold, and the NOR's NMOS pull down faster than its series PMOS pull up, so Q and
+QN cross near VSS in both directions. The thesis sets the crossing of Figure 3.6 with its inverters X1a and
+X1b. With PMOS switches the crossing must lie at or below VpSW of (3.8), which is about 0.3 V at ss_cold and
+1.0 V at ff_hot. In a one-off schematic run, not kept in the repository, output inverters with a strong NMOS
+and a weak PMOS crossed at 0.94 V at tt and 1.24 V at ss_cold, because the output that falls waits for the
+bistable's slower side, so the NOR outputs took over that task.
+
+The sizing step 3.2 runs after the cascode. The input inverters take the smallest NMOS and a PMOS as strong by
+(3.7), so that tPLH = tPHL. The keepers follow the same rule at 1 um. Ma1 and Ma2 come from the two write cases
+of Figure 3.8, in which the input inverter's NMOS and the pass device pull a node below Vtn against the keeper's
+PMOS. An NMOS pass can't lift a node past VDD - |Vtp| at ff_hot, so both cases write low, S through X2 and R
+through X1b, and the step takes the larger of the two widths. With keepers as short as the input inverters
+no pass device met this at ff_hot, which is why the keepers are longer. The NOR's devices are the smallest on
+a small grid whose crossing, in a ramp model from the NOR's threshold, lies at half of VpSW or below at every
+corner and at both ends of VDDD.
+
+.. list-table:: Devices of dac8_latch, from the sizing at commit f8a6e83
+   :header-rows: 1
+
+   * - Devices
+     - NMOS W/L (um)
+     - PMOS W/L (um)
+   * - input inverters X2 and X1b
+     - 0.42/0.35
+     - 1.055/0.35
+   * - keepers X3a and X3b
+     - 0.42/1
+     - 0.915/1
+   * - pass devices Ma1 and Ma2
+     - 0.42/0.35
+     -
+   * - NORs X4a and X4b, two of each
+     - 0.42/0.35
+     - 0.42/0.35
+
+The latch bench drives one ``dac8_switch`` from the latch, with the MSB segment's 16 units and the block's own
+bias behind it and OUTP at its full-scale level. D moves while CLK is low, and each rising CLK edge turns the
+segment to OUTP and back. A second slice at the same bias, with both outputs at the lowest output level and
+both gates on one swept source, gives VpSW as the highest gate level at which it still passes 99% of its
+current. The bench runs at every corner with VDDD at the corner's supply and 0.36 V below VDDA, held inside
+VDDD's band, so at ss_cold both runs are at 1.62 V. The figures below are from the signoff run in CI on a clean
+clone of commit f8a6e83, on the extracted latch and switch.
+
+.. list-table:: Latch bench, extracted, crossing when the segment turns on and off
+   :header-rows: 1
+
+   * - Corner, VDDD
+     - Crossing
+     - VpSW, measured
+     - VpSW of (3.8)
+     - Sizing's crossing
+     - CLK to crossing
+   * - tt, 1.80 V
+     - 49, 61 mV
+     - 502 mV
+     - 605 mV
+     - 58 mV
+     - 1.12, 1.13 ns
+   * - tt, 1.62 V
+     - 34, 45 mV
+     - 502 mV
+     - 605 mV
+     - 47 mV
+     - 1.46, 1.46 ns
+   * - ss_cold, 1.62 V
+     - 14, 22 mV
+     - 189 mV
+     - 306 mV
+     - 33 mV
+     - 1.68, 1.76 ns
+   * - ff_hot, 1.98 V
+     - 124, 139 mV
+     - 873 mV
+     - 988 mV
+     - 78 mV
+     - 0.89, 0.90 ns
+   * - ff_hot, 1.62 V
+     - 82, 94 mV
+     - 873 mV
+     - 988 mV
+     - 62 mV
+     - 1.29, 1.30 ns
+
+Q and QN settle within 0.001% of their rails in every run, against the 3% of the level rows, and the delay rows
+allow 40 ns. The sizing's ramp model of the crossing lies within a factor of 2.3 of the extracted one, below it
+at ff_hot and above it at ss_cold. The measured VpSW lies 100 to 117 mV below (3.8), because it includes the on
+switch's own drop and the 1% shortfall, and the step's half of VpSW still lies below it at every corner.
+
+Logic row
+---------
+
+The logic row ``dac8_logic`` holds the decoder and the 19 latches on VDDD. The decoder is one description in
+``beacon_weights/netlist/logic.py``, a list of sky130_fd_sc_hd cells by name with their pin connections, from
+which both the SPICE subcircuit and the gate-level Verilog are written. The predecoder is six cells: h1 and l1
+are or2 gates, h2 and l2 buffers, and h3 and l3 and2 gates of D7 and D6 and of D5 and D4. Each unary line
+T[k] = h[i+1] | (h[i] & l[j]) is one a21o, and each binary bit passes through an a21o wired as a buffer, so every
+latch sees the same gate. A conb tie cell gives the constant inputs h0 = l0 = 1 and h4 = 0, so that no gate
+input sits on a rail. No kit cell is copied into the repository.
+
+.. list-table:: Ports of dac8_logic
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - D0 to D7
+     - input
+     - the code, on VDDD, which may change only while CLK is low
+   * - CLK
+     - input
+     - latches transparent while high
+   * - QT1 to QT15, QNT1 to QNT15
+     - output
+     - switch drive of the unary segments, Q high and QN low when the segment steers to OUTP
+   * - QB0 to QB3, QNB0 to QNB3
+     - output
+     - switch drive of the binary segments
+   * - VDDD, VSS
+     - supply
+     - logic supply and ground
+
+``views/dac8_sky130.v`` is the behavioural model, written by ``beacon_weights/views/verilog.py`` and held equal to
+the rebuilt one by signoff's rebuilt check. It gives the 15 thermometer lines and the four binary bits after
+latches that pass while CLK is high and hold while it is low, and the output current as a real number in uA.
+Its latch delay is a parameter of 1 ns, which is of the order of the latch bench's CLK to crossing delay.
+
+``make check-decoder`` runs the gate-level decoder with the kit's functional cell models against the model in
+Icarus over all 256 codes, with CLK high. It fails unless the thermometer lines are nested and rise by one at
+the start of each segment, and every line, bit and current equals the model's, and it fails on a missing tool,
+netlist or model, on a simulation that stops early or on an unreadable line. The planted fault
+``thermometer_swap`` swaps the lines of T[7] and T[8] in the description, and the check then reports them as not
+monotonic at codes 112 to 127. On the clean design Icarus took 0.1 s in CI at commit f8a6e83.
+
+``make check-levels`` runs the logic row's schematic with the kit's cell netlists at every corner, with CLK high
+and one operating point a code, and holds every Q and QN within 3% of VDDD of its rail and on the side that the
+decoder's description gives. Signoff can't run this bench yet, because the logic row has no layout to extract.
+
+.. list-table:: make check-levels in CI on a clean clone of commit f8a6e83
+   :header-rows: 1
+
+   * - Corner
+     - Largest distance from the rail
+     - Outputs on the wrong side
+     - ngspice
+   * - tt
+     - 3.7e-7% of VDDD
+     - 0
+     - 76 s
+   * - ss_cold
+     - 2.6e-7% of VDDD
+     - 0
+     - 98 s
+   * - ff_hot
+     - 1.5e-4% of VDDD
+     - 0
+     - 66 s
+
 Cells
 -----
 
@@ -479,6 +643,28 @@ Cells
      - supply
      - sources and bodies of the NMOS, and the p-taps
 
+.. list-table:: dac8_latch
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - D
+     - input
+     - the segment's line from the decoder, taken while CLK is high
+   * - CLK
+     - input
+     - transparent while high, holding while low
+   * - Q, QN
+     - output
+     - switch drive, Q high and QN low once D is high, each crossing near VSS
+   * - VDDD
+     - supply
+     - the PMOS's sources and nwell, and the top rail
+   * - VSS
+     - supply
+     - the NMOS's sources and bodies, and the bottom rail
+
 The cells are drawn on the primitives of the kit module (``beacon_weights/kits/sky130a_draw.py``), a device
 strip, a contact stack, a tap, a rail and a via, so the cell code names no layer or rule of the kit. The unit's channel runs along y, with a floating dummy poly line beyond each end and a p-tap column along its
 left side. Every unit carries its own tap, so no n-diffusion of the array will be more than a few um from a
@@ -495,11 +681,20 @@ top terminals in one line, and the PMOS mirror in an nwell under an n-tap. A p-t
 so that the far end of a long channel stays within latch-up distance of a tap. The copies' gates share the VB1
 rail, MID and each diode's tie run on the local interconnect, and PG and VB2 rise to the mirror on metal 2.
 
+The latch is one row of the kit's standard cells, 25 sites and 11.5 by 2.72 um, with the VSS rail along its
+foot and the VDDD rail along its top in metal 1, drawn like the kit's so that it abuts them in the logic row.
+The NMOS sit in a band along the foot and the PMOS under the nwell along the top, and each gate runs through
+both bands with its contact between them. One NMOS diffusion holds the pass devices, the input inverters and
+the keepers, and the two NORs follow, with a p-tap at the left end and an n-tap at the right. The one row fits
+only the smallest devices that the sizing gives today. The pass devices, the input inverters' NMOS and the
+keepers' NMOS share one width, and the tiler refuses a wider pass device or NOR NMOS, or a much wider inverter
+PMOS, rather than draw it, so a spec that asks for one needs a layout of two rows.
+
 Sign-off
 --------
 
-``signoff run signoff/dac8_sky130.toml``, run by ``.ci/run`` on a clean clone of commit 15ac2b1, ended in SIGNOFF
-OPEN, with drc, lvs, pex, lock and faults passing and every open row on the pending list. The figures below,
+``signoff run signoff/dac8_sky130.toml``, run by ``.ci/run`` on a clean clone of commit f8a6e83, ended in SIGNOFF
+OPEN, with drc, lvs, pex, lock, rebuilt and faults passing and every open row on the pending list. The figures below,
 and those of the bias bench above, are from that run.
 
 .. list-table::
@@ -509,18 +704,22 @@ and those of the bias bench above, are from that run.
      - dac8_unit
      - dac8_switch
      - dac8_bias
+     - dac8_latch
    * - bounding box
      - 2.79 x 11.23 um
      - 4.89 x 4.60 um
      - 10.73 x 16.89 um
+     - 11.50 x 3.20 um, rails included
    * - area
      - 31.33 um2
      - 22.49 um2
      - 181.18 um2
+     - 36.80 um2
    * - extracted wiring capacitance
      - 3.01 fF
      - 5.47 fF
      - 17.71 fF
+     - 11.64 fF
 
 The segment bench holds 16 units and one slice on their extracted netlists, with OUTP pulled to its full-scale
 level by a stand-in current of 239 x I_LSB. Its bias is the block's own: four reference units fed with
@@ -558,4 +757,5 @@ its own current density, and the bench measured 0.99 GOhm at ss_cold and 1.66 GO
 
 The planted fault ``cascode_short_l`` draws the cascode 0.1 um shorter in the layout only, and LVS refuses it
 ("XMcas is nfet_01v8 W=0.5 L=0.5 in the schematic and W=0.5 L=0.4 in the layout"). Signoff also plants
-``vb2_window_no_mismatch`` and finds the window check's flag message, as the section on the window check says.
+``vb2_window_no_mismatch`` and ``thermometer_swap`` and finds the window check's flag message and the decoder
+check's "not monotonic", as the sections on those checks say.

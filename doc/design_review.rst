@@ -93,6 +93,8 @@ or the row of ``signoff/pending`` that it waits on while its part is not built.
        ``tests/test_sizing.py`` holds both lengths. The ``off_switch_leakage`` row of the segment bench,
        whose Q sits at 1.62 V at every corner, measured 0.774 nA at ff_hot on the extracted slice in the signoff run of commit 61fce97. The dc
        and core sweeps with VDDD low wait on ``unbuilt/bench/dc_vddd_low`` and ``unbuilt/bench/mc_vddd_low``.
+       The latch bench runs at every corner with VDDD at its supply and 0.36 V below VDDA, and its crossing,
+       level and delay rows hold at both.
    * - C2 the unit array has no substrate taps inside it
      - not rated
      - The central units of an 8 x 32 grid lie more than 35 um from the ring's taps, against 15 um on SKY130
@@ -211,3 +213,8 @@ P5. This table gives each finding with what covers it now, or the row of ``signo
      - No reading gives the figure's DNL of 1.7 to 1.8e-3.
      - INL held to the figure, DNL within 10% of 1.8e-3.
      - ``tests/test_equations.py`` (1.907 to 1.910e-3).
+
+The review of the revised plan also held that the crossing rule at or below VpSW has margin, since at ss_cold
+the MSB segment kept its full current with both gates up to 0.34 V. The latch bench measures VpSW on a slice
+whose outputs both sit at the lowest output level, which is stricter, and finds 189 mV at ss_cold against 306 mV
+from (3.8). The latch crosses at 21 and 35 mV there on the schematic.
