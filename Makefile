@@ -6,7 +6,7 @@ PYTHON ?= build/venv/bin/python
 VENV_STAMP = build/venv/.installed
 SIGNOFF ?= signoff
 
-.PHONY: all build size netlist layout benches sweep test pytest signoff check-models check-window check-decoder check-levels views kit-table clean
+.PHONY: all build size netlist layout benches sweep test pytest signoff check-models check-window check-decoder check-levels mc views kit-table clean
 
 all: build
 
@@ -41,6 +41,12 @@ check-decoder: build
 
 check-levels: build
 	$(PYTHON) -m beacon_weights.checks.levels specs/$(DESIGN).py
+
+# a larger Monte Carlo of the analog core than the signoff rows' 40 samples
+SAMPLES ?= 400
+SEED ?= 7
+mc: build
+	$(SIGNOFF) sim signoff/$(DESIGN).toml mc --schematic --samples $(SAMPLES) --seed $(SEED) --out build/signoff/mc
 
 # the committed views, rewritten from the spec
 views: $(VENV_STAMP)

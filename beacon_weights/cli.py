@@ -34,9 +34,11 @@ def netlist(args):
     from beacon_weights.cells import CELLS
     spec = specs.load(args.spec)
     sizes = _sizing(spec, args.build)["devices"]
-    from beacon_weights.netlist import logic
+    from beacon_weights.netlist import block, logic
     folder = _build_folder(spec, args.build) / "spice"
-    for path in netlister.write(kits.load(spec.kit), sizes, spec.name, folder, CELLS) + logic.write(spec, folder):
+    kit = kits.load(spec.kit)
+    for path in netlister.write(kit, sizes, spec.name, folder, CELLS) + logic.write(spec, folder) + \
+            block.write(spec, kit, sizes, folder):
         print(f"wrote {path}")
     verilog = _build_folder(spec, args.build) / "verilog"
     for path in (logic.write_verilog(spec, verilog), logic.write_logic_verilog(spec, verilog)):

@@ -120,8 +120,9 @@ def test_one_new_row_gives_one_netlist_and_one_layout(tmp_path, monkeypatch):
         assert cli.main([command, "specs/dac8_sky130.py", "--build", str(build)]) == 0
 
     names = [cell_name("dac8_sky130", row.part) for row in CELLS] + ["dac8_probe"]
-    # the logic row is a netlist of kit cells and latches, with no layout of its own yet
-    assert sorted(path.stem for path in (build / "sky130" / "spice").iterdir()) == sorted(names + ["dac8_logic"])
+    # the logic row, the array, the core and the top are netlists with no layout of their own yet
+    assert sorted(path.stem for path in (build / "sky130" / "spice").iterdir()) == sorted(names + ["dac8_logic", "dac8_array", "dac8_core",
+                                                                                          "dac8_sky130"])
     assert sorted(path.stem for path in (build / "sky130" / "gds").iterdir()) == sorted(names)
     assert ".subckt dac8_probe A VSS" in (build / "sky130" / "spice" / "dac8_probe.spice").read_text()
     drawn, cell = read(build / "sky130" / "gds" / "dac8_probe.gds")

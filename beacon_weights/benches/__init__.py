@@ -1,8 +1,9 @@
 """Writers of the plain ngspice decks that signoff runs."""
 
-from beacon_weights.benches import bias, latch, segment
+from beacon_weights.benches import bias, dc, latch, mc, segment
 
-DECKS = {"segment.sp": segment.deck, "bias.sp": bias.deck, "latch.sp": latch.deck}
+DECKS = {"segment.sp": segment.deck, "bias.sp": bias.deck, "latch.sp": latch.deck, "dc.sp": dc.deck,
+         "dc_skew.sp": lambda spec, result: dc.deck(spec, result, spec.supply_skew), "mc.sp": mc.deck}
 
 
 def write(spec, kit, result, folder):

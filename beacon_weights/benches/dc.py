@@ -1,0 +1,160 @@
+"""The dc bench of the whole block, and the post script that takes its transfer curve.
+
+The deck holds CLK high, so the latches are transparent, and sweeps a code source over every code with D0 to D7
+following it through behavioural sources of the bench. It writes OUTP and OUTN of the sweep to a raw file, and
+then solves each segment's carry codes again by op and prints their outputs. The post script reads both and
+prints the worst DNL and INL of OUTN - OUTP against its end points and the full-scale current, and fails where a
+re-solved code differs from the sweep by more than RESOLVE_LSB.
+"""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from beacon_weights import spec as specs
+from beacon_weights.results import CheckError, read_vectors
+from beacon_weights.netlist.block import top_ports
+
+RAW = "dc.raw"
+# a re-solved code may differ from the sweep by this share of an LSB
+RESOLVE_LSB = 0.05
+SOLVED = re.compile(r"^\s*solved_(\d+)\s*=\s*(\S+)\s*$", re.M)
+
+
+def resolved_codes(spec):
+    """The codes on both sides of each unary segment's carry, mid-scale among them."""
+    step = spec.segment_units
+    return sorted({code for k in range(1, spec.unary_segments + 1) for code in (k * step - 1, k * step)})
+
+
+def deck(spec, result, vddd_drop=0.0):
+    """The bench, with VDDD vddd_drop below VDDA and held inside its band."""
+    bits = []
+    for bit in range(spec.resolution):
+        low, high = 2 ** bit, 2 ** (bit + 1)
+        bits.append(f"Bd{bit} d{bit} 0 V={{vddd}}*(floor((v(code)+0.5)/{low}) - 2*floor((v(code)+0.5)/{high}))")
+    ports = {"CLK": "vddd", "IREF": "iref", "OUTP": "outp", "OUTN": "outn", "VDDA": "vdda", "VDDD": "vddd", "VSS": "0"}
+    nets = [ports.get(port, port.lower()) for port in top_ports(spec)]
+    control = [".control", "set filetype=ascii", f"dc vcode 0 {spec.codes - 1} 1", f"write {RAW} v(outp) v(outn) v(code)"]
+    for code in resolved_codes(spec):
+        control += [f"alter vcode dc = {code}", "op", f"let solved_{code} = v(outn) - v(outp)", f"print solved_{code}"]
+    control += [".endc", ".end"]
+    return "\n".join([
+        f"{spec.name} dc: every code of the whole block, CLK high" + (f", VDDD {vddd_drop:g} V below VDDA" if vddd_drop else ""),
+        f".param iref={result['bias']['iref']:g} rload={spec.r_load:g} vddd_low={spec.supply_low:g} drop={vddd_drop:g}",
+        ".param vddd={max(vdd - drop, vddd_low)}",
+        "",
+        "* supplies, the reference current and the loads",
+        "Vvdda vdda 0 {vdd}",
+        "Vvddd vddd 0 {vddd}",
+        "Iref vdda iref {iref}",
+        "Rloadp vdda outp {rload}",
+        "Rloadn vdda outn {rload}",
+        "",
+        "* the code, and D0 to D7 from its bits at VDDD",
+        "Vcode code 0 0",
+        *bits,
+        "",
+        f"Xblock {' '.join(nets)} {spec.name}",
+        "",
+        *control,
+    ]) + "\n"
+
+
+# transfer curve
+
+def transfer(codes, difference, count):
+    """OUTN - OUTP at every code from 0 to count - 1, which the sweep must give once each and in order."""
+    codes, difference = np.asarray(codes, dtype=float), np.asarray(difference, dtype=float)
+    if codes.size != count or not np.allclose(codes, np.arange(count), atol=1e-6):
+        raise CheckError(f"the sweep gives {codes.size} codes, not the {count} codes from 0 to {count - 1} in order")
+    if not np.all(np.isfinite(difference)):
+        raise CheckError("OUTN - OUTP is not a number throughout the sweep")
+    return difference
+
+
+def linearity(difference):
+    """(worst |DNL|, worst |INL|, LSB in volts) against the end points."""
+    difference = np.asarray(difference, dtype=float)
+    lsb = (difference[-1] - difference[0]) / (difference.size - 1)
+    if not lsb > 0:
+        raise CheckError(f"OUTN - OUTP falls from code 0 to full scale ({difference[0] * 1e3:.3f} to "
+                         f"{difference[-1] * 1e3:.3f} mV), so the output sense is reversed")
+    dnl = np.diff(difference) / lsb - 1
+    inl = (difference - difference[0]) / lsb - np.arange(difference.size)
+    return float(np.max(np.abs(dnl))), float(np.max(np.abs(inl))), float(lsb)
+
+
+def full_scale(difference, r_load):
+    """The current of every segment together, A: OUTN - OUTP moves by twice it across each load."""
+    return float((difference[-1] - difference[0]) / (2 * r_load))
+
+
+def resolve_problems(difference, solved, lsb):
+    """A message for each re-solved code whose operating point differs from the sweep by more than RESOLVE_LSB."""
+    found = []
+    for code, value in sorted(solved.items()):
+        gap = abs(value - difference[code]) / lsb
+        if gap > RESOLVE_LSB:
+            found.append(f"code {code}: op gives {value * 1e3:.4f} mV and the sweep {difference[code] * 1e3:.4f} mV, "
+                         f"{gap:.3f} LSB apart against {RESOLVE_LSB:g}")
+    return found
+
+
+def read_solved(log_path, codes):
+    """{code: OUTN - OUTP} of the op re-solves that the run printed, each of codes exactly once."""
+    path = Path(log_path)
+    if not path.is_file():
+        raise CheckError(f"{path} is missing")
+    found = {}
+    for code, word in SOLVED.findall(path.read_text(errors="replace")):
+        code = int(code)
+        if code in found:
+            raise CheckError(f"{path} prints solved_{code} twice")
+        try:
+            found[code] = float(word)
+        except ValueError:
+            raise CheckError(f"{path}: solved_{code} = {word} is not a number") from None
+    missing = sorted(set(codes) - set(found))
+    if missing:
+        raise CheckError(f"{path} has no re-solve of code{'s' * (len(missing) > 1)} {', '.join(map(str, missing))}")
+    return found
+
+
+def measure(spec, folder):
+    """(dnl_max, inl_max, full-scale current in A) of a run's folder; a CheckError on any problem."""
+    folder = Path(folder)
+    wave = read_vectors(folder / RAW, ["v(code)", "v(outp)", "v(outn)"], flags=("real",))
+    difference = transfer(wave["v(code)"], wave["v(outn)"] - wave["v(outp)"], spec.codes)
+    dnl, inl, lsb = linearity(difference)
+    problems = resolve_problems(difference, read_solved(folder / "run.log", resolved_codes(spec)), lsb)
+    if problems:
+        raise CheckError("; ".join(problems))
+    return dnl, inl, full_scale(difference, spec.r_load)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="DNL, INL and full scale of a dc run of the whole block")
+    parser.add_argument("spec", help="the design's spec file")
+    parser.add_argument("--folder", help="the run's folder (default $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    folder = args.folder or os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise CheckError("no run folder: give --folder, or run under signoff")
+        dnl, inl, current = measure(specs.load(args.spec), folder)
+    except (CheckError, specs.SpecError, ValueError) as error:
+        print(f"dc: {error}", file=sys.stderr)
+        return 1
+    print(f"dnl_max = {dnl:.6g}")
+    print(f"inl_max = {inl:.6g}")
+    print(f"full_scale_ua = {current * 1e6:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,111 @@
+"""The mc bench of the analog core with mismatch, and the post script that takes each sample's transfer curve.
+
+The deck drives the 38 switch gates of dac8_core from a code source through behavioural sources of the bench,
+at VSS or VDDD, and sweeps the code over every code. Signoff runs it once a sample, each with its own seed. The
+post script reads the sweep, prints linear_ok as 1 when DNL and INL keep the spec's limits and 0 otherwise, the
+worst DNL and INL, and the static SFDR of a coherent sine passed through the curve.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from beacon_weights import spec as specs
+from beacon_weights.benches import dc
+from beacon_weights.results import CheckError, read_vectors
+from beacon_weights.netlist.block import core_ports, lines_of
+from beacon_weights.spec import cell_name
+
+RAW = "mc.raw"
+# the static SFDR's sine: a prime bin of a record of SINE_POINTS codes, at full scale
+SINE_POINTS = 4096
+SINE_BIN = 401
+
+
+def deck(spec, result):
+    step = spec.segment_units
+    gates = []
+    for segment, _, q, qn in lines_of(spec):
+        if segment.startswith("U"):
+            on = f"u(floor((v(code)+0.5)/{step}) - {int(segment[1:]) - 0.5:g})"
+        else:
+            bit = int(segment[1:])
+            on = f"(floor((v(code)+0.5)/{2 ** bit}) - 2*floor((v(code)+0.5)/{2 ** (bit + 1)}))"
+        # QN low steers the segment's current into OUTP
+        gates += [f"B{q.lower()} {q.lower()} 0 V={{vddd}}*{on}", f"B{qn.lower()} {qn.lower()} 0 V={{vddd}}*(1 - {on})"]
+    ports = {"IREF": "iref", "OUTP": "outp", "OUTN": "outn", "VDDA": "vdda", "VSS": "0"}
+    nets = [ports.get(port, port.lower()) for port in core_ports(spec)]
+    return "\n".join([
+        f"{spec.name} mc: every code of the analog core with mismatch, switch gates from the code",
+        f".param iref={result['bias']['iref']:g} rload={spec.r_load:g}",
+        ".param vddd={vdd}",
+        "",
+        "* supplies, the reference current and the loads",
+        "Vvdda vdda 0 {vdd}",
+        "Iref vdda iref {iref}",
+        "Rloadp vdda outp {rload}",
+        "Rloadn vdda outn {rload}",
+        "",
+        "* the code and the switch gates at VSS or VDDD",
+        "Vcode code 0 0",
+        *gates,
+        "",
+        f"Xcore {' '.join(nets)} {cell_name(spec.name, 'core')}",
+        "",
+        ".control",
+        "set filetype=ascii",
+        f"dc vcode 0 {spec.codes - 1} 1",
+        f"write {RAW} v(outp) v(outn) v(code)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def static_sfdr(difference, points=SINE_POINTS, tone_bin=SINE_BIN):
+    """dB between a full-scale coherent sine passed through the transfer curve and its largest spur up to half the
+    record's rate."""
+    difference = np.asarray(difference, dtype=float)
+    top = difference.size - 1
+    if np.gcd(points, tone_bin) != 1 or not 0 < tone_bin < points // 2:
+        raise CheckError(f"bin {tone_bin} of {points} points is not coherent")
+    codes = np.rint(top / 2 * (1 + np.sin(2 * np.pi * tone_bin * np.arange(points) / points))).astype(int)
+    spectrum = np.abs(np.fft.rfft(difference[codes] - np.mean(difference[codes]))) ** 2
+    tone = spectrum[tone_bin]
+    spurs = np.delete(spectrum[1:], tone_bin - 1)
+    return float(10 * np.log10(tone / np.max(spurs)))
+
+
+def measure(spec, folder):
+    """(linear_ok, dnl_max, inl_max, sfdr_static_db) of one sample's folder; a CheckError on any problem."""
+    wave = read_vectors(Path(folder) / RAW, ["v(code)", "v(outp)", "v(outn)"], flags=("real",))
+    difference = dc.transfer(wave["v(code)"], wave["v(outn)"] - wave["v(outp)"], spec.codes)
+    dnl, inl, _ = dc.linearity(difference)
+    linear = int(dnl <= spec.dnl_limit and inl <= spec.inl_limit)
+    return linear, dnl, inl, static_sfdr(difference)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="linearity and static SFDR of one mc sample of the analog core")
+    parser.add_argument("spec", help="the design's spec file")
+    parser.add_argument("--folder", help="the run's folder (default $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    folder = args.folder or os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise CheckError("no run folder: give --folder, or run under signoff")
+        linear, dnl, inl, sfdr = measure(specs.load(args.spec), folder)
+    except (CheckError, specs.SpecError, ValueError) as error:
+        print(f"mc: {error}", file=sys.stderr)
+        return 1
+    print(f"linear_ok = {linear}")
+    print(f"dnl_max = {dnl:.6g}")
+    print(f"inl_max = {inl:.6g}")
+    print(f"sfdr_static_db = {sfdr:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,51 @@
+"""What ngspice wrote, read strictly, and the error that an input which can't be used raises."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+
+class CheckError(Exception):
+    """An input or run that the check can't use, which fails it."""
+
+
+def read_vectors(path, vectors, flags=("real",)):
+    """The named vectors of an ngspice ASCII raw file with one plot whose flags are among flags; complex values give
+    their magnitude."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path} is missing")
+    text = path.read_text(errors="replace")
+    head, values = text.split("Values:", 1) if "Values:" in text else (text, None)
+    fields = dict(re.findall(r"^(Flags|No\. Variables|No\. Points):\s*(\S+)", head, re.M))
+    if values is None or "\nVariables:" not in head or len(fields) < 3:
+        raise CheckError(f"{path} is not an ASCII raw file with a header and values")
+    if fields["Flags"] not in flags:
+        raise CheckError(f"{path} holds {fields['Flags']} values, not {' or '.join(flags)} ones")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except ValueError:
+        raise CheckError(f"{path}: garbled variable or point count") from None
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", head.split("\nVariables:", 1)[1], re.M)
+    if len(names) != count:
+        raise CheckError(f"{path} lists {len(names)} variables against its count of {count}")
+    words = values.split()
+    if len(words) != points * (count + 1):
+        raise CheckError(f"{path} holds {len(words)} values, not {points} points of {count} variables")
+    try:
+        rows = [words[index * (count + 1) + 1:(index + 1) * (count + 1)] for index in range(points)]
+        if fields["Flags"] == "complex":
+            table = np.array([[abs(complex(*map(float, word.split(",")))) for word in row] for row in rows])
+        else:
+            table = np.array(rows, dtype=float)
+    except (ValueError, TypeError):
+        raise CheckError(f"{path} holds a value that is not a number") from None
+    table = table.reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise CheckError(f"{path} holds a value that is not finite")
+    columns = {name.lower(): table[:, index] for index, name in enumerate(names)}
+    missing = [vector for vector in vectors if vector.lower() not in columns]
+    if missing:
+        raise CheckError(f"{path} has no vector {', '.join(missing)}")
+    return {vector: columns[vector.lower()] for vector in vectors}

@@ -1,0 +1,131 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from beacon_weights import spec as specs
+from beacon_weights.benches import dc
+from beacon_weights.checks.models import CheckError
+from beacon_weights.kits import sky130a
+from beacon_weights.netlist import block
+
+SIZES = json.loads(Path("tests/cases/cell_sizes.json").read_text())
+
+LSB = 2e-3
+
+
+@pytest.fixture(scope="module")
+def proof():
+    return specs.load("specs/dac8_sky130.py")
+
+
+def ideal(codes=256):
+    return LSB * (np.arange(codes) - (codes - 1) / 2)
+
+
+def test_ideal_curve_has_no_error():
+    dnl, inl, lsb = dc.linearity(ideal())
+    assert dnl == pytest.approx(0, abs=1e-9) and inl == pytest.approx(0, abs=1e-9) and lsb == pytest.approx(LSB)
+
+
+@pytest.mark.parametrize("code", [1, 128, 255])
+def test_one_wide_step_known_by_hand_first_middle_and_last(code):
+    curve = ideal()
+    curve[code:] += 0.6 * LSB
+    # the end points move by 0.6 LSB over 255 steps, so every step is 0.6/255 LSB narrower against the new LSB
+    end_lsb = (255 + 0.6) / 255
+    dnl, inl, _ = dc.linearity(curve)
+    assert dnl == pytest.approx((1.6 / end_lsb) - 1)
+    # INL is largest just below or at the wide step: 0.6 * code / 255 below it, or 0.6 * (255 - code) / 255 from it
+    assert inl == pytest.approx(max(code - 1, 255 - code) * 0.6 / 255 / end_lsb, rel=1e-9)
+
+
+def test_reversed_sense_fails():
+    with pytest.raises(CheckError, match="output sense is reversed"):
+        dc.linearity(-ideal())
+
+
+def test_full_scale_is_half_the_swing_over_the_load():
+    current = dc.full_scale(ideal(), 10e3)
+    assert current == pytest.approx(255 * LSB / 2 / 10e3)
+
+
+@pytest.mark.parametrize("codes, difference, message", [
+    (np.arange(255), ideal(255), "gives 255 codes"),
+    (np.append(np.arange(255), 254.0), ideal(), "in order"),
+    (np.arange(256), np.where(np.arange(256) == 7, np.nan, ideal()), "not a number"),
+])
+def test_missing_code_or_garbled_curve_fails(codes, difference, message):
+    with pytest.raises(CheckError, match=message):
+        dc.transfer(codes, difference, 256)
+
+
+@pytest.mark.parametrize("gap, fails", [(0.049, False), (0.051, True)])
+def test_resolve_just_past_its_limit(gap, fails):
+    curve = ideal()
+    found = dc.resolve_problems(curve, {127: curve[127] + gap * LSB, 128: curve[128] - gap * LSB / 2}, LSB)
+    assert bool(found) is fails
+    if fails:
+        assert found[0].startswith("code 127:")
+
+
+def test_resolved_codes_are_both_sides_of_each_carry(proof):
+    codes = dc.resolved_codes(proof)
+    assert len(codes) == 30 and 127 in codes and 128 in codes and codes[0] == 15 and codes[-1] == 240
+
+
+def test_solved_lines_are_read_strictly(proof, tmp_path):
+    log = tmp_path / "run.log"
+    codes = dc.resolved_codes(proof)
+    log.write_text("".join(f"solved_{code} = {code * 1e-3:.6e}\n" for code in codes))
+    assert dc.read_solved(log, codes)[128] == pytest.approx(0.128)
+    log.write_text("".join(f"solved_{code} = {code * 1e-3:.6e}\n" for code in codes[1:]))
+    with pytest.raises(CheckError, match="no re-solve of code 15"):
+        dc.read_solved(log, codes)
+    log.write_text("solved_15 = 1e-3\nsolved_15 = 1e-3\n")
+    with pytest.raises(CheckError, match="twice"):
+        dc.read_solved(log, codes)
+    log.write_text("solved_15 = one\n")
+    with pytest.raises(CheckError, match="not a number"):
+        dc.read_solved(log, codes)
+    with pytest.raises(CheckError, match="is missing"):
+        dc.read_solved(tmp_path / "none.log", codes)
+
+
+def test_raw_file_without_its_vector_fails(proof, tmp_path):
+    (tmp_path / dc.RAW).write_text("Title: x\nDate: x\nPlotname: DC\nFlags: real\nNo. Variables: 2\nNo. Points: 1\n"
+                                   "Variables:\n\t0\tv(code)\tvoltage\n\t1\tv(outp)\tvoltage\nValues:\n0\t0\n\t1.8\n")
+    with pytest.raises(CheckError):
+        dc.measure(proof, tmp_path)
+
+
+def test_deck_drives_every_bit_and_the_block_once(proof):
+    text = dc.deck(proof, {"bias": {"iref": 4e-7}})
+    assert text.count("\nBd") == 8 and ".dc" not in text and "dc vcode 0 255 1" in text
+    assert sum(line.startswith("Xblock ") for line in text.splitlines()) == 1
+    assert text.count("print solved_") == 30 and "drop=0" in text
+    assert "drop=0.36" in dc.deck(proof, {"bias": {"iref": 4e-7}}, 0.36)
+
+
+def test_block_netlists_join_every_segment(proof):
+    array = block.array_spice(proof, sky130a, SIZES)
+    units = [line for line in array.splitlines() if line.startswith("Xsite")]
+    assert len(units) == 256 + 84
+    for segment, line, _, _ in block.lines_of(proof):
+        expected = proof.segment_units if segment.startswith("U") else 2 ** int(segment[1:])
+        assert sum(unit.split()[1] == line for unit in units) == expected
+    assert sum(unit.split()[1:3] == ["VB1", "VB1"] for unit in units) == 4
+    core = block.core_spice(proof)
+    assert core.count("dac8_switch") == 19 and "Xbias IREF VB2 VDDA VSS dac8_bias" in core
+    top = block.top_spice(proof)
+    assert top.splitlines()[0] == f".subckt dac8_sky130 {' '.join(block.top_ports(proof))}"
+
+
+def test_site_of_another_width_takes_the_kit_device(proof, monkeypatch):
+    from beacon_weights import array
+    sites = [array.Site(site.row, site.column, site.role, 1.1 if site.role == "U15" else 1.0) for site in array.sites(proof)]
+    monkeypatch.setattr(array, "sites", lambda spec: sites)
+    text = block.array_spice(proof, sky130a, SIZES)
+    wide = [line for line in text.splitlines() if line.startswith("Xsite") and sky130a.NMOS in line]
+    assert len(wide) == 16 and all("W=1.65 L=12" in line and line.split()[1] == "N2U15" for line in wide)
