@@ -580,6 +580,132 @@ decoder's description gives. Signoff can't run this bench yet, because the logic
      - 0
      - 66 s
 
+The block
+---------
+
+The block joins the analog core on VDDA and the logic row on VDDD at the 38 switch-gate nets. The core holds the
+unit array, one ``dac8_switch`` a segment and ``dac8_bias``, and IREF enters at the drain of the four reference
+units, which is VB1. ``beacon_weights/array.py`` is the one description of the array, which the netlister reads
+now and the tiler will read when the array is drawn. The grid holds one site a code, 8 rows of 32. Each unary
+segment takes four sites in each quadrant, mirrored about both centre lines, and the binary segments and the
+spare sit at the inner corners of the quadrants. A ring of 84 dummy units surrounds the grid, with the four
+reference units in the middle of its bottom side. Until the switching order is computed, the unary segments
+take their sites in a plain scan outward from the centre, so that U1 lies nearest to it and U15 at the corners.
+
+.. list-table:: Ports of dac8_sky130
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - D0 to D7
+     - input
+     - offset-binary code, D7 the MSB, which may change only while CLK is low
+   * - CLK
+     - input
+     - the output follows the code from the rising edge
+   * - IREF
+     - input
+     - 400 nA sunk into the reference units
+   * - OUTP, OUTN
+     - output
+     - current outputs into loads returned to VDDA, OUTN - OUTP rising with the code
+   * - VDDA
+     - supply
+     - array, slices and bias
+   * - VDDD
+     - supply
+     - logic row, no more than 0.36 V below VDDA
+   * - VSS
+     - supply
+     - ground
+
+The netlister writes ``dac8_array``, ``dac8_core`` and ``dac8_sky130`` beside the cells, each unit a repeated
+instance. Signoff lists them and the logic row with no layout yet, so it only notes their layouts and holds
+each of their rows to the schematic. The rows' own pending entries stay until the block is drawn.
+
+The dc bench holds CLK high and sweeps a code source over all 256 codes, with D0 to D7 following it through
+behavioural sources of the bench, and then solves the 30 codes on either side of each unary carry again by
+``op``. Its post script fails when a re-solved code differs from the sweep by more than 0.05 LSB, and when OUTN -
+OUTP does not rise from code 0 to full scale. DNL and INL are taken on OUTN - OUTP against its end points.
+
+.. list-table:: dc bench on the schematic of the whole block, from signoff in CI on a clean clone of commit 470dd9e
+   :header-rows: 1
+
+   * - Corner
+     - DNL
+     - INL
+     - Full scale
+   * - tt
+     - 0.048 LSB
+     - 0.045 LSB
+     - 25.30 uA
+   * - ss_cold
+     - 0.051 LSB
+     - 0.047 LSB
+     - 25.25 uA
+   * - ff_hot
+     - 0.049 LSB
+     - 0.046 LSB
+     - 25.32 uA
+   * - ff_hot, VDDD 0.36 V below VDDA
+     - 0.050 LSB
+     - 0.063 LSB
+     - 25.29 uA
+
+The rows dnl_nominal, inl_rout_share and full_scale hold there at every corner, with 0.5 LSB, 0.5 LSB and 22.95
+to 28.05 uA. The skew case is the pair of rows dnl_vddd_low and inl_vddd_low, on the same limits at ff_hot. They
+are stretch rows, which signoff prints and which gate nothing, because a new row can't wait on the pending list
+until the block is drawn.
+
+The mc bench runs the analog core alone, with its 38 switch gates driven from the code at VSS or VDDD by
+behavioural sources of the bench, so that the logic, which only delivers rail levels, stays out of the 120
+samples. Its post script prints linear_ok, 1 when a sample keeps DNL at 0.5 LSB and INL at 1 LSB and 0
+otherwise, the worst DNL and INL and the static SFDR of a full-scale sine of 4,096 codes at bin 401 through the
+sample's curve. A sample whose sweep does not finish fails its run.
+
+.. list-table:: mc bench on the schematic of the analog core, 40 samples a corner, from signoff in CI on a clean clone of commit 470dd9e
+   :header-rows: 1
+
+   * - Corner
+     - Samples that hold
+     - Worst DNL
+     - Worst INL
+     - Static SFDR, lowest to highest
+   * - tt
+     - 40 of 40
+     - 0.372 LSB
+     - 0.427 LSB
+     - 59.9 to 67.6 dB
+   * - ss_cold
+     - 40 of 40
+     - 0.426 LSB
+     - 0.489 LSB
+     - 58.7 to 67.7 dB
+   * - ff_hot
+     - 40 of 40
+     - 0.318 LSB
+     - 0.354 LSB
+     - 61.8 to 67.6 dB
+
+The skew case runs the same 40 samples at ff_hot with the switch gates' high level 0.36 V below VDDA, as the
+stretch row linearity_vddd_low. In ``signoff sim`` on the schematic before commit all 40 held, with a worst
+DNL of 0.317 LSB and a worst INL of 0.322 LSB.
+
+We compared the samples once with the sizing's expressions, in a one-off script, not kept in the repository,
+over the samples' raw files of a signoff run of the same tree before it was committed, whose figures equal
+those of CI. The unit sigma that the samples give, four times
+the spread of each unary segment's current over its mean, is 1.79, 2.07 and 1.46% at tt, ss_cold and ff_hot.
+At those sigmas (2.21) gives the INL at mid-scale a sigma of 0.143, 0.165 and 0.117 LSB, and the samples give
+0.136, 0.157 and 0.111 LSB. (2.22) gives the DNL at mid-scale 0.099, 0.115 and 0.082 LSB, and the samples give
+0.122, 0.141 and 0.100 LSB, 1.22 times more. The sizing's behavioural Monte Carlo passes 97.7% of arrays at its
+design sigma of 2.93%, and every sample passes at the lower sigmas that the combined library gives. The 120
+samples took about 5 minutes on two cores in that run, beside the dc runs.
+
+The planted fault ``msb_unit_widened`` draws every unit of U15 10% wide in the array's description. Signoff
+finds it in dnl_nominal on the schematic, with a DNL of 1.79 to 1.98 LSB over the three corners (CI at commit
+470dd9e).
+
 Cells
 -----
 
@@ -759,3 +885,27 @@ The planted fault ``cascode_short_l`` draws the cascode 0.1 um shorter in the la
 ("XMcas is nfet_01v8 W=0.5 L=0.5 in the schematic and W=0.5 L=0.4 in the layout"). Signoff also plants
 ``vb2_window_no_mismatch`` and ``thermometer_swap`` and finds the window check's flag message and the decoder
 check's "not monotonic", as the sections on those checks say.
+
+``.ci/run`` on a clean clone of commit 470dd9e, with an empty HOME, took 17.4 minutes on this machine, where
+nproc gives 8 cores, and 76 minutes of CPU time. Two cores would need at least 38 minutes for the same work,
+which the 60-minute limit holds. We have not run it on two cores.
+
+.. list-table:: CI stages at commit 470dd9e, on 8 cores
+   :header-rows: 1
+
+   * - Stage
+     - Time
+   * - install, Python environment and build
+     - 28 s
+   * - pytest
+     - 44 s
+   * - make check-models
+     - 24 s
+   * - make check-window
+     - 63 s
+   * - make check-decoder
+     - 1 s
+   * - make check-levels
+     - 91 s
+   * - signoff, of which 571 s spec and 221 s faults
+     - 792 s

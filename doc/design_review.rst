@@ -29,8 +29,9 @@ or the row of ``signoff/pending`` that it waits on while its part is not built.
      - With reltol 1e-3 a clean array read DNL 1.0 LSB at ss_cold.
      - reltol = 1e-6 and vntol = 1e-9 for every bench, and ``op`` re-solves of the carries in the dc
        post-processing.
-     - The options are in ``[spice]`` of ``signoff/dac8_sky130.toml`` and apply to the segment bench. The
-       re-solves wait on ``unbuilt/bench/dc``.
+     - The options are in ``[spice]`` of ``signoff/dac8_sky130.toml`` and apply to every bench. The dc bench
+       solves the 30 codes on either side of each unary carry again by ``op``, and its post script fails above
+       0.05 LSB of difference (``tests/test_dc_bench.py``, a case on either side of the limit).
    * - R3 the window check's edge rule finds no edge
      - high
      - The MSB segment's current rises with VB2 all the way to 2.6 V, so an edge set below a plateau flags
@@ -52,7 +53,8 @@ or the row of ``signoff/pending`` that it waits on while its part is not built.
      - high
      - 120 runs of 59 s on the whole block.
      - The Monte Carlo runs on the extracted analog core, and CI prints the time of every stage.
-     - ``.ci/run`` prints the stage times. The core bench waits on ``unbuilt/bench/mc``.
+     - ``.ci/run`` prints the stage times. The mc bench runs on the analog core with its switch gates driven by
+       the bench, on the schematic until the core is drawn, and the whole block keeps the nominal dc sweep.
    * - R6 the window check's flag limit does not match its guard
      - medium
      - A guard of 1.645 sigma flags 19% of clean samples.
@@ -76,7 +78,8 @@ or the row of ``signoff/pending`` that it waits on while its part is not built.
      - With Msw_p driven by Q, OUTN - OUTP falls with the code.
      - Msw_p takes QN and Msw_n takes Q.
      - ``tests/test_netlist.py`` holds the drive, and the segment bench measures the current into OUTP with
-       QN low. The sign of OUTN - OUTP at full scale waits on ``unbuilt/bench/dc``.
+       QN low. The dc bench's post script fails unless OUTN - OUTP rises from code 0 to full scale
+       (``tests/test_dc_bench.py``).
    * - R10 the planted DNL fault aimed at a row outside the lock
      - low
      - The draft locked file held 6 rows.
@@ -92,7 +95,9 @@ or the row of ``signoff/pending`` that it waits on while its part is not built.
      - The sizing now draws the switches at L 0.5 um (0.77 nA in the kit table, 0.15 LSB for 19 slices), and
        ``tests/test_sizing.py`` holds both lengths. The ``off_switch_leakage`` row of the segment bench,
        whose Q sits at 1.62 V at every corner, measured 0.774 nA at ff_hot on the extracted slice in the signoff run of commit 61fce97. The dc
-       and core sweeps with VDDD low wait on ``unbuilt/bench/dc_vddd_low`` and ``unbuilt/bench/mc_vddd_low``.
+       bench runs at ff_hot with VDDD 0.36 V below VDDA as the stretch rows dnl_vddd_low and inl_vddd_low, which
+       gate nothing until the block is drawn (``unbuilt/bench/dc_vddd_low``). The core sweep with its off gates
+       low waits on ``unbuilt/bench/mc_vddd_low``.
        The latch bench runs at every corner with VDDD at its supply and 0.36 V below VDDA, and its crossing,
        level and delay rows hold at both.
    * - C2 the unit array has no substrate taps inside it

@@ -271,7 +271,8 @@ def test_segment_deck_takes_both_biases_from_the_cells(proof, result):
 
 def test_writer_writes_both_benches(proof, result, tmp_path):
     paths = benches.write(proof, sky130a, result, tmp_path / "benches")
-    assert [path.name for path in paths] == ["segment.sp", "bias.sp", "latch.sp", "dc.sp", "dc_skew.sp", "mc.sp"]
+    assert [path.name for path in paths] == ["segment.sp", "bias.sp", "latch.sp", "dc.sp", "dc_skew.sp", "mc.sp",
+                                             "mc_skew.sp"]
     assert paths[1].read_text() == bench.deck(proof, result)
 
 

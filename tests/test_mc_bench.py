@@ -63,3 +63,9 @@ def test_deck_drives_every_gate_from_the_code(proof):
     assert "Bqt15 qt15 0 V={vddd}*u(floor((v(code)+0.5)/16) - 14.5)" in text
     assert "Bqnt15 qnt15 0 V={vddd}*(1 - u(floor((v(code)+0.5)/16) - 14.5))" in text
     assert sum(line.startswith("Xcore ") for line in text.splitlines()) == 1
+
+
+def test_skewed_deck_lowers_the_gates_high_level(proof):
+    text = mc.deck(proof, {"bias": {"iref": 4e-7}}, 0.36)
+    assert "drop=0.36" in text and ".param vddd={vdd - drop}" in text
+    assert mc.deck(proof, {"bias": {"iref": 4e-7}}).splitlines()[1].endswith("drop=0")

@@ -3,7 +3,8 @@
 from beacon_weights.benches import bias, dc, latch, mc, segment
 
 DECKS = {"segment.sp": segment.deck, "bias.sp": bias.deck, "latch.sp": latch.deck, "dc.sp": dc.deck,
-         "dc_skew.sp": lambda spec, result: dc.deck(spec, result, spec.supply_skew), "mc.sp": mc.deck}
+         "dc_skew.sp": lambda spec, result: dc.deck(spec, result, spec.supply_skew), "mc.sp": mc.deck,
+         "mc_skew.sp": lambda spec, result: mc.deck(spec, result, spec.supply_skew)}
 
 
 def write(spec, kit, result, folder):

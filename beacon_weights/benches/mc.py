@@ -25,7 +25,8 @@ SINE_POINTS = 4096
 SINE_BIN = 401
 
 
-def deck(spec, result):
+def deck(spec, result, gate_drop=0.0):
+    """The bench, with the switch gates' high level gate_drop below VDDA."""
     step = spec.segment_units
     gates = []
     for segment, _, q, qn in lines_of(spec):
@@ -39,9 +40,10 @@ def deck(spec, result):
     ports = {"IREF": "iref", "OUTP": "outp", "OUTN": "outn", "VDDA": "vdda", "VSS": "0"}
     nets = [ports.get(port, port.lower()) for port in core_ports(spec)]
     return "\n".join([
-        f"{spec.name} mc: every code of the analog core with mismatch, switch gates from the code",
-        f".param iref={result['bias']['iref']:g} rload={spec.r_load:g}",
-        ".param vddd={vdd}",
+        f"{spec.name} mc: every code of the analog core with mismatch, switch gates from the code"
+        + (f", their high level {gate_drop:g} V below VDDA" if gate_drop else ""),
+        f".param iref={result['bias']['iref']:g} rload={spec.r_load:g} drop={gate_drop:g}",
+        ".param vddd={vdd - drop}",
         "",
         "* supplies, the reference current and the loads",
         "Vvdda vdda 0 {vdd}",
