@@ -22,8 +22,9 @@ or the row of ``signoff/pending`` that it waits on while its part is not built.
      - Switches and dummies at L of at least 0.35 um, the off current at the hot corner in the kit table, and a
        leakage bound in the sizing beside the output-resistance share.
      - The sizing's switch step and invariant 4 (``tests/test_sizing.py``, including the minimum-length case of R1),
-       and the ``off_switch_leakage`` row of the segment bench at all three corners. The whole-core case
-       waits on ``unbuilt/bench/mc``.
+       and the ``off_switch_leakage`` row of the segment bench at all three corners. On the schematic of the whole
+       block the dc bench gives an INL of 0.046 LSB at ff_hot, and the mc bench 40 of 40 samples there (CI at
+       commit 470dd9e).
    * - R2 the ``.dc`` code sweep keeps the previous code's solution
      - high
      - With reltol 1e-3 a clean array read DNL 1.0 LSB at ss_cold.
@@ -96,8 +97,9 @@ or the row of ``signoff/pending`` that it waits on while its part is not built.
        ``tests/test_sizing.py`` holds both lengths. The ``off_switch_leakage`` row of the segment bench,
        whose Q sits at 1.62 V at every corner, measured 0.774 nA at ff_hot on the extracted slice in the signoff run of commit 61fce97. The dc
        bench runs at ff_hot with VDDD 0.36 V below VDDA as the stretch rows dnl_vddd_low and inl_vddd_low, which
-       gate nothing until the block is drawn (``unbuilt/bench/dc_vddd_low``). The core sweep with its off gates
-       low waits on ``unbuilt/bench/mc_vddd_low``.
+       gate nothing until the block is drawn (``unbuilt/bench/dc_vddd_low``). The mc bench runs at ff_hot with
+       the switch gates' high level 0.36 V below VDDA as the stretch row linearity_vddd_low
+       (``unbuilt/bench/mc_vddd_low``).
        The latch bench runs at every corner with VDDD at its supply and 0.36 V below VDDA, and its crossing,
        level and delay rows hold at both.
    * - C2 the unit array has no substrate taps inside it
@@ -131,14 +133,17 @@ P5. This table gives each finding with what covers it now, or the row of ``signo
      - (2.17) without its V_DD G_LSB X current, and the end-point INL of the differential output computed
        beside (3.4).
      - ``tests/test_equations.py`` at the figure's numbers (0.2434 LSB). Step 3.1.5 prints both figures, and
-       ``tests/test_sizing.py`` holds its R_LSB to a hand calculation. The comparison with a measured INL waits
-       on ``unbuilt/bench/dc``.
+       ``tests/test_sizing.py`` holds its R_LSB to a hand calculation. The dc bench measures an end-point INL of
+       0.045 to 0.047 LSB without mismatch on the schematic of the whole block (CI at commit 470dd9e), within the
+       0.165 LSB that the sizing gives output resistance and leakage together.
    * - E2 (2.23) mixes dB and a bare logarithm
      - medium
      - 34.6 dB at sigma 2.5% and N = 8.
      - -10 log10(sigma^2).
-     - ``tests/test_equations.py`` (63.5 dB). The comparison with the sfdr_mismatch row waits on
-       ``unbuilt/bench/mc``.
+     - ``tests/test_equations.py`` (63.5 dB). At the unit sigmas that the mc samples give, 1.79, 2.07 and 1.46%
+       at tt, ss_cold and ff_hot, (2.23) gives 66.4, 65.1 and 68.2 dB, and the sfdr_mismatch row reads 59.9 to
+       67.6, 58.7 to 67.7 and 61.8 to 67.6 dB over the samples (CI at commit 470dd9e), so (2.23) lies near the
+       best samples and above the worst by 6 to 7 dB.
    * - E3 (2.37) as read cannot show what Section 2.8.3 describes
      - medium
      - The charge term never overshot and settled faster as gamma2 grew.
