@@ -692,6 +692,12 @@ The skew case runs the same 40 samples at ff_hot with the switch gates' high lev
 stretch row linearity_vddd_low. In ``signoff sim`` on the schematic before commit all 40 held, with a worst
 DNL of 0.317 LSB and a worst INL of 0.322 LSB.
 
+``make mc SAMPLES=400 SEED=7`` runs 400 samples a corner through ``signoff sim``. One run on the schematic of
+commit 59de756 was stopped after 705 samples for want of time. At tt all 400 held, with a worst DNL of 0.445 LSB
+and INL of 0.479 LSB and a spread of the worst DNL and INL of 0.056 and 0.072 LSB. At ss_cold 304 of the first
+305 held, with a worst DNL of 0.510 LSB and INL of 0.555 LSB and spreads of 0.066 and 0.085 LSB. ff_hot had not
+started.
+
 We compared the samples once with the sizing's expressions, in a one-off script, not kept in the repository,
 over the samples' raw files of a signoff run of the same tree before it was committed, whose figures equal
 those of CI. The unit sigma that the samples give, four times
