@@ -508,31 +508,30 @@ def latch(spec, kit, earlier):
     # keeper PMOS that holds it high, case A on node S with X2 and case B on node R with X1b, and the node must
     # fall below Vtn. An NMOS pass can't lift a node past VDD - |Vtp| at ff, so neither case writes high. With
     # keepers as short as the input inverters no Ma brings the node down to Vtn at ff, so the keepers are longer.
+    # X2 and X1b are the same inverter and the keepers the same device, so one search serves both cases.
     iterations = 0
-    cases = {}
-    for case in ("A", "B"):
-        width = narrow
-        while True:
-            iterations += 1
-            worst = 0.0
-            for corner in corners:
-                process, celsius = corner["process"], corner["temp"]
-                vt_n = nmos.ekv(length, process)["vt"]
-                for vddd in _latch_supplies(spec, corner):
-                    ratio = FORMS["write_ratio"](
-                        k_n=transconductance_factor(nmos, length, process, celsius),
-                        k_p=transconductance_factor(pmos, keeper["l"], process, celsius),
-                        WL_a=width / length, WL_n=inverter["wn"] / length, WL_p=keeper["wp"] / keeper["l"],
-                        V_DD=vddd, Vt_n=vt_n, Vt_p=pmos.ekv(keeper["l"], process)["vt"], V_y=vt_n)
-                    worst = max(worst, ratio)
-            if worst < 1:
-                break
-            if width >= LATCH_PASS_MAX_W:
-                raise SizingError("3.2", "the input inverter's NMOS and Ma take more than the keeper's PMOS gives at Vtn",
-                                  f"ratio {worst:.2f} with Ma at {width:g}/{length:g} in case {case}")
-            width = round(width + grid * round(narrow / 2 / grid), 3)
-        cases[case] = {"w": width, "ratio": worst}
-    pass_w = max(case["w"] for case in cases.values())
+    width = narrow
+    while True:
+        iterations += 1
+        worst = 0.0
+        for corner in corners:
+            process, celsius = corner["process"], corner["temp"]
+            vt_n = nmos.ekv(length, process)["vt"]
+            for vddd in _latch_supplies(spec, corner):
+                ratio = FORMS["write_ratio"](
+                    k_n=transconductance_factor(nmos, length, process, celsius),
+                    k_p=transconductance_factor(pmos, keeper["l"], process, celsius),
+                    WL_a=width / length, WL_n=inverter["wn"] / length, WL_p=keeper["wp"] / keeper["l"],
+                    V_DD=vddd, Vt_n=vt_n, Vt_p=pmos.ekv(keeper["l"], process)["vt"], V_y=vt_n)
+                worst = max(worst, ratio)
+        if worst < 1:
+            break
+        if width >= LATCH_PASS_MAX_W:
+            raise SizingError("3.2", "the input inverter's NMOS and Ma take more than the keeper's PMOS gives at Vtn",
+                              f"ratio {worst:.2f} with Ma at {width:g}/{length:g} in cases A and B")
+        width = round(width + grid * round(narrow / 2 / grid), 3)
+    cases = {case: {"w": width, "ratio": worst} for case in ("A", "B")}
+    pass_w = width
 
     # output drivers, smallest area first
     candidates = sorted(((wn, lp) for wn in kit.kit.LATCH_DRIVER_N_WIDTHS for lp in kit.kit.LATCH_DRIVER_P_LENGTHS),

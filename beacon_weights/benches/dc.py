@@ -137,8 +137,10 @@ def measure(spec, folder):
     return dnl, inl, full_scale(difference, spec.r_load)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="DNL, INL and full scale of a dc run of the whole block")
+def post(name, about, figures, argv=None):
+    """The command line of a post script: a spec file and a run's folder in, figures(spec, folder) printed as
+    "name = value" lines out, and a message and exit status 1 on any problem."""
+    parser = argparse.ArgumentParser(description=about)
     parser.add_argument("spec", help="the design's spec file")
     parser.add_argument("--folder", help="the run's folder (default $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
@@ -146,14 +148,22 @@ def main(argv=None):
     try:
         if not folder:
             raise CheckError("no run folder: give --folder, or run under signoff")
-        dnl, inl, current = measure(specs.load(args.spec), folder)
+        printed = figures(specs.load(args.spec), folder)
     except (CheckError, specs.SpecError, ValueError) as error:
-        print(f"dc: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
-    print(f"dnl_max = {dnl:.6g}")
-    print(f"inl_max = {inl:.6g}")
-    print(f"full_scale_ua = {current * 1e6:.6g}")
+    for label, value in printed.items():
+        print(f"{label} = {value}")
     return 0
+
+
+def figures(spec, folder):
+    dnl, inl, current = measure(spec, folder)
+    return {"dnl_max": f"{dnl:.6g}", "inl_max": f"{inl:.6g}", "full_scale_ua": f"{current * 1e6:.6g}"}
+
+
+def main(argv=None):
+    return post("dc", "DNL, INL and full scale of a dc run of the whole block", figures, argv)
 
 
 if __name__ == "__main__":

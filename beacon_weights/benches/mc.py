@@ -6,14 +6,11 @@ post script reads the sweep, prints linear_ok as 1 when DNL and INL keep the spe
 worst DNL and INL, and the static SFDR of a coherent sine passed through the curve.
 """
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from beacon_weights import spec as specs
 from beacon_weights.benches import dc
 from beacon_weights.results import CheckError, read_vectors
 from beacon_weights.netlist.block import core_ports, lines_of
@@ -89,24 +86,13 @@ def measure(spec, folder):
     return linear, dnl, inl, static_sfdr(difference)
 
 
+def figures(spec, folder):
+    linear, dnl, inl, sfdr = measure(spec, folder)
+    return {"linear_ok": f"{linear}", "dnl_max": f"{dnl:.6g}", "inl_max": f"{inl:.6g}", "sfdr_static_db": f"{sfdr:.6g}"}
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="linearity and static SFDR of one mc sample of the analog core")
-    parser.add_argument("spec", help="the design's spec file")
-    parser.add_argument("--folder", help="the run's folder (default $SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    folder = args.folder or os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise CheckError("no run folder: give --folder, or run under signoff")
-        linear, dnl, inl, sfdr = measure(specs.load(args.spec), folder)
-    except (CheckError, specs.SpecError, ValueError) as error:
-        print(f"mc: {error}", file=sys.stderr)
-        return 1
-    print(f"linear_ok = {linear}")
-    print(f"dnl_max = {dnl:.6g}")
-    print(f"inl_max = {inl:.6g}")
-    print(f"sfdr_static_db = {sfdr:.6g}")
-    return 0
+    return dc.post("mc", "linearity and static SFDR of one mc sample of the analog core", figures, argv)
 
 
 if __name__ == "__main__":

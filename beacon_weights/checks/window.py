@@ -26,7 +26,7 @@ from beacon_weights.knee import CURRENT_SHORTFALL, KneeError, shortfalls
 from beacon_weights.benches import models as model_decks, window as decks
 from beacon_weights.checks import models as model_check
 from beacon_weights.checks.models import CheckError, RATIO_LIMITS, prepare, ratio_holds, read_vectors
-from beacon_weights.sizing import LIMITS
+from beacon_weights.sizing import LIMITS, UNIT_SCALES
 
 SAMPLES = 40
 # more flagged samples than this fails a corner
@@ -295,10 +295,9 @@ def segment_rows(settings):
     current, rout = entries.get(SEGMENT_ROWS["current"]), entries.get(SEGMENT_ROWS["rout"])
     if current is None or rout is None:
         raise CheckError(f"{settings} has no [[spec]] {SEGMENT_ROWS['current']} and {SEGMENT_ROWS['rout']}")
-    scales = {"uA": 1e-6, "nA": 1e-9, "A": 1.0, "MOhm": 1e6, "GOhm": 1e9, "kOhm": 1e3, "Ohm": 1.0}
     try:
-        low, high = (current[key] * scales[current["unit"]] for key in ("min", "max"))
-        least = rout["min"] * scales[rout["unit"]]
+        low, high = (current[key] * UNIT_SCALES[current["unit"]] for key in ("min", "max"))
+        least = rout["min"] * UNIT_SCALES[rout["unit"]]
     except (KeyError, TypeError) as error:
         raise CheckError(f"{settings}: the segment rows need min, max and a unit ({type(error).__name__}: {error})") from None
     return low, high, least
