@@ -227,4 +227,4 @@ P5. This table gives each finding with what covers it now, or the row of ``signo
 The review of the revised plan also held that the crossing rule at or below VpSW has margin, since at ss_cold
 the MSB segment kept its full current with both gates up to 0.34 V. The latch bench measures VpSW on a slice
 whose outputs both sit at the lowest output level, which is stricter, and finds 189 mV at ss_cold against 306 mV
-from (3.8). The latch crosses at 21 and 35 mV there on the schematic.
+from (3.8). The extracted latch crosses at 14 and 22 mV there, in the signoff run in CI at commit f8a6e83.
