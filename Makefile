@@ -6,7 +6,7 @@ PYTHON ?= build/venv/bin/python
 VENV_STAMP = build/venv/.installed
 SIGNOFF ?= signoff
 
-.PHONY: all build size netlist layout benches sweep test pytest signoff check-models check-window check-decoder check-levels mc views kit-table clean
+.PHONY: all build size netlist layout benches sweep test pytest signoff check-models check-window check-decoder check-levels mc compare views kit-table clean
 
 all: build
 
@@ -47,6 +47,12 @@ SAMPLES ?= 400
 SEED ?= 7
 mc: build
 	$(SIGNOFF) sim signoff/$(DESIGN).toml mc --schematic --samples $(SAMPLES) --seed $(SEED) --out build/signoff/mc
+
+# second figures for the benches, from a signoff run's folders
+RUN ?= build/signoff/$(DESIGN)
+PARTS ?= sfdr,supply,glitch,noise,mc
+compare: $(VENV_STAMP)
+	$(PYTHON) -m beacon_weights.benches.compare specs/$(DESIGN).py --run $(RUN) --parts $(PARTS)
 
 # the committed views, rewritten from the spec
 views: $(VENV_STAMP)

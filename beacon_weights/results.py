@@ -27,7 +27,8 @@ def read_vectors(path, vectors, flags=("real",)):
         count, points = int(fields["No. Variables"]), int(fields["No. Points"])
     except ValueError:
         raise CheckError(f"{path}: garbled variable or point count") from None
-    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", head.split("\nVariables:", 1)[1], re.M)
+    # a variable's line may end in attributes such as grid=3
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+(?:\s+\S+=\S+)*\s*$", head.split("\nVariables:", 1)[1], re.M)
     if len(names) != count:
         raise CheckError(f"{path} lists {len(names)} variables against its count of {count}")
     words = values.split()

@@ -692,25 +692,226 @@ The skew case runs the same 40 samples at ff_hot with the switch gates' high lev
 stretch row linearity_vddd_low. In ``signoff sim`` on the schematic before commit all 40 held, with a worst
 DNL of 0.317 LSB and a worst INL of 0.322 LSB.
 
-``make mc SAMPLES=400 SEED=7`` runs 400 samples a corner through ``signoff sim``. One run on the schematic of
-commit 59de756 was stopped after 705 samples for want of time. At tt all 400 held, with a worst DNL of 0.445 LSB
-and INL of 0.479 LSB and a spread of the worst DNL and INL of 0.056 and 0.072 LSB. At ss_cold 304 of the first
-305 held, with a worst DNL of 0.510 LSB and INL of 0.555 LSB and spreads of 0.066 and 0.085 LSB. ff_hot had not
-started.
+``make mc SAMPLES=400 SEED=7`` runs 400 samples a corner through ``signoff sim``. We ran it once on the schematic
+of commit a36313d, which took 54 minutes and 356 CPU minutes on 8 cores shared with other simulations.
 
-We compared the samples once with the sizing's expressions, in a one-off script, not kept in the repository,
-over the samples' raw files of a signoff run of the same tree before it was committed, whose figures equal
-those of CI. The unit sigma that the samples give, four times
-the spread of each unary segment's current over its mean, is 1.79, 2.07 and 1.46% at tt, ss_cold and ff_hot.
-At those sigmas (2.21) gives the INL at mid-scale a sigma of 0.143, 0.165 and 0.117 LSB, and the samples give
-0.136, 0.157 and 0.111 LSB. (2.22) gives the DNL at mid-scale 0.099, 0.115 and 0.082 LSB, and the samples give
-0.122, 0.141 and 0.100 LSB, 1.22 times more. The sizing's behavioural Monte Carlo passes 97.7% of arrays at its
-design sigma of 2.93%, and every sample passes at the lower sigmas that the combined library gives. The 120
-samples took about 5 minutes on two cores in that run, beside the dc runs.
+.. list-table:: make mc SAMPLES=400 SEED=7 on the schematic of the analog core, commit a36313d
+   :header-rows: 1
+
+   * - Corner
+     - Samples that hold
+     - Worst DNL, highest and sigma
+     - Worst INL, highest and sigma
+     - Static SFDR, lowest
+     - Time a sample
+   * - tt
+     - 400 of 400
+     - 0.445 and 0.056 LSB
+     - 0.479 and 0.072 LSB
+     - 56.7 dB
+     - 6.6 s
+   * - ss_cold
+     - 399 of 400
+     - 0.510 and 0.064 LSB
+     - 0.555 and 0.084 LSB
+     - 55.4 dB
+     - 44.2 s
+   * - ff_hot
+     - 400 of 400
+     - 0.375 and 0.048 LSB
+     - 0.388 and 0.059 LSB
+     - 58.4 dB
+     - 8.2 s
+
+The sample that fails at ss_cold has a DNL of 0.510 LSB. A sample at ss_cold takes five times as long as one at
+the other corners, because ngspice falls back to gmin stepping at about half of its 256 codes there (49,571 times
+in the 400 samples, against 138 at tt and 447 at ff_hot). Raising itl2, adding rshunt or changing gmin did not
+stop it. Fixed gmin steps (gminsteps=10) in place of the dynamic stepping gave codes up to 1.1 LSB apart on one
+sample, so the solution of the core's sweep at ss_cold depends on the solver's path. The dc bench re-solves its
+carry codes and holds them to 0.05 LSB, but the mc bench does not yet, and this stays open.
+
+``beacon_weights/benches/compare.py`` (``make compare``) compares the samples with the sizing's expressions. The
+unit sigma is four times the spread of the unary segments' currents over their mean, pooled over the samples, and
+the sigmas of INL and DNL are taken at mid-scale. The table comes from the 400-sample run above.
+
+.. list-table:: mc samples against (2.21), (2.22) and the behavioural Monte Carlo, make mc at commit a36313d
+   :header-rows: 1
+
+   * - Corner
+     - Unit sigma
+     - INL sigma, simulated and (2.21)
+     - DNL sigma, simulated and (2.22)
+     - Yield, simulated and behavioural
+   * - tt
+     - 1.76%
+     - 0.143 and 0.141 LSB
+     - 0.098 and 0.098 LSB
+     - 100% and 100%
+   * - ss_cold
+     - 2.04%
+     - 0.165 and 0.163 LSB
+     - 0.113 and 0.114 LSB
+     - 99.75% and 100%
+   * - ff_hot
+     - 1.45%
+     - 0.117 and 0.115 LSB
+     - 0.080 and 0.080 LSB
+     - 100% and 100%
+
+The expressions hold to 2%. The behavioural Monte Carlo passes 97.7% of arrays at the sizing's design sigma of
+2.93%, so the design keeps its margin at the combined library's lower sigma.
 
 The planted fault ``msb_unit_widened`` draws every unit of U15 10% wide in the array's description. Signoff
 finds it in dnl_nominal on the schematic, with a DNL of 1.79 to 1.98 LSB over the three corners (CI at commit
 470dd9e).
+
+Dynamic benches
+---------------
+
+The step, fft, glitch and noise benches run the whole block on its schematic, with 10 kOhm and 1 pF on each
+output returned to VDDA and IREF fed from a source of its own. CLK starts high, so the operating point sets every
+latch on the first code. Each later code reaches D halfway through CLK's low phase, and the output follows it at
+the next rising edge, from which every time is measured at VDDD/2.
+
+.. list-table:: Dynamic benches
+   :header-rows: 1
+
+   * - Bench
+     - Stimulus
+     - Longest time step
+     - Prints
+   * - step
+     - code 0 to 255 and back
+     - output pole / 5, 2.0 ns
+     - settle_rise_ns, settle_fall_ns, settling_model_ratio
+   * - fft
+     - 128 updates of a full-scale sine at bin 27, led by its last code
+     - output pole, 10.0 ns, with trtol 70
+     - sfdr_db, idd_ua
+   * - glitch
+     - code 127 to 128 and back
+     - output pole / 20, 0.5 ns
+     - glitch_area_pvs, feedthrough_residue_mv
+   * - noise
+     - ``.noise`` at code 128 with CLK high
+     - none
+     - q_to_thermal
+   * - noise_unit
+     - ``.noise`` of one unit at VB1
+     - none
+     - unit_noise_pa
+
+A step settles when OUTN - OUTP enters half an LSB of its final value for the last time in its update, the final
+value being the mean over the update's last eighth. The model ratio divides the slower of the two steps by the
+three-pole time that the sizing wrote for the corner. The fft post script samples OUTN - OUTP at the middle of
+each eighth of an update and searches spurs from the first bin to Fs/2. It fails when the bins beside the tone
+lie less than 40 dB below it, which a record that is not coherent does. Bin 27 is the first odd bin above Fs/5,
+and an ideal staircase reads 58.2 dB there. The supply current is the average from VDDA, VDDD and IREF's source
+over the 128 updates. The glitch area is the area of OUTN - OUTP's departure from a single-pole step of the
+corner's output pole between the settled values, and the residue is the peak of that departure, each the larger
+of the two edges. The noise ratio is (2.35) over the simulated density of OUTN - OUTP at Fs/2.
+
+.. list-table:: Dynamic benches on the schematic of the whole block, from signoff sim on the tree committed with this section
+   :header-rows: 1
+
+   * - Corner
+     - Settling, rise and fall
+     - Model ratio
+     - SFDR
+     - Supply current
+     - Glitch area and residue
+     - Noise ratio
+   * - tt
+     - 66.8 and 66.8 ns
+     - 1.014
+     - 57.99 dB
+     - 26.37 uA
+     - 37.7 pVs, 3.42 mV
+     - 373
+   * - ss_cold
+     - 67.6 and 67.7 ns
+     - 1.026
+     - 57.97 dB
+     - 26.23 uA
+     - 33.4 pVs, 2.95 mV
+     - 446
+   * - ff_hot
+     - 66.6 and 66.6 ns
+     - 1.010
+     - 57.98 dB
+     - 26.54 uA
+     - 44.6 pVs, 4.06 mV
+     - 323
+
+Every locked row holds on the schematic with margin: settling is a sixth of its 400 ns, SFDR 10 dB above its
+48 dB, the supply current 5.5 uA below its 32 uA and the noise ratio 32 times its 10.
+
+The glitch is a differential overshoot of about 1.7 mV above the new level 2 ns after the edge, which then decays
+with the output pole. The outputs dip together by about 5 mV at 1 ns, while the unary slice and the four binary
+slices cross over.
+
+``make compare`` puts each kind of figure beside a second one. The table below comes from the same runs, with the
+dc bench rerun to write its supply currents.
+
+.. list-table:: Second figures, make compare on the runs above
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - SFDR, fft bench
+     - 57.99 dB
+     - 57.97 dB
+     - 57.98 dB
+   * - SFDR, dc bench's static curve at the fft bench's codes, held 8 points an update
+     - 57.99 dB
+     - 57.98 dB
+     - 57.99 dB
+   * - Supply current, fft bench
+     - 26.37 uA
+     - 26.23 uA
+     - 26.54 uA
+   * - Supply current, dc bench's currents at the record's codes plus C V f
+     - 26.30 uA
+     - 26.20 uA
+     - 26.39 uA
+   * - VDDD alone, fft bench over dc bench plus C V f
+     - 1.18
+     - 1.10
+     - 1.32
+   * - Glitch area over the feedthrough model without dummies, 5 slices
+     - 0.24
+     - 0.33
+     - 0.20
+   * - Noise density, block over 255 lone units and the loads
+     - 0.991
+     - 0.994
+     - 0.984
+   * - Noise density, block over (2.36)
+     - 2.16
+     - 1.98
+     - 2.20
+
+The fft bench's SFDR is that of its own codes through the static curve, so the latches, the glitch and the
+settling cost nothing at this rate, and quantisation sets the figure. (2.18) gives 120.2 dB for the output
+resistance alone, far above both. C V f counts the gate capacitance of each latch node, switch and dummy that
+rises when a slice moves, 26.5 fF a move, with 8.3 moves an update on this record. It leaves out the kit cells
+and the latch's own crowbar current, which is why the measured VDDD current lies 10 to 32% above it.
+
+The feedthrough model is not a tight second figure for the glitch. It gives each moving slice the full
+feedthrough step with no dummy, and the glitch area is 0.20 to 0.33 of it.
+
+The noise of the block is that of 255 lone units and the two loads to within 1.6%, so the bench adds nothing of
+its own. (2.36) gives half that density, because the unit's drain noise in the kit's model, 0.240 pA/rtHz at tt,
+is 2.9 times (8/3) kT gm at the unit's gm/ID. The sizing's quantisation-over-thermal ratio (invariant 3) is
+therefore 2.2 times too high, and the row still holds with a ratio of 323.
+
+The fft bench's step follows the output pole, as the design review's R5 asks. On 16 updates at tt a 10 ns step
+with trtol 70 moved the sampled output by at most 0.025 LSB against a 2 ns step at the default bound, in a third
+of the time. A whole record at tt with the default bound and a 10 ns step stopped after 27 minutes of CPU with
+"Timestep too small" at 125.5 us. With trtol 70 a record takes 12.6 to 16.0 minutes at each corner on one core
+of a machine that was running other simulations.
 
 Cells
 -----
@@ -892,26 +1093,44 @@ The planted fault ``cascode_short_l`` draws the cascode 0.1 um shorter in the la
 ``vb2_window_no_mismatch`` and ``thermometer_swap`` and finds the window check's flag message and the decoder
 check's "not monotonic", as the sections on those checks say.
 
-``.ci/run`` on a clean clone of commit 470dd9e, with an empty HOME, took 17.4 minutes on this machine, where
-nproc gives 8 cores, and 76 minutes of CPU time. Two cores would need at least 38 minutes for the same work,
-which the 60-minute limit holds. We have not run it on two cores.
+We ran ``.ci/run`` on a clean clone of commit a36313d, with an empty HOME, twice on this machine, where nproc
+gives 8 cores. The second run was held to two cores with ``taskset -c 0,1``, under which signoff also uses two.
 
-.. list-table:: CI stages at commit 470dd9e, on 8 cores
+.. list-table:: CI stages at commit a36313d
    :header-rows: 1
 
    * - Stage
-     - Time
+     - 8 cores
+     - 2 cores
    * - install, Python environment and build
-     - 28 s
+     - 27 s
+     - 26 s
    * - pytest
-     - 44 s
+     - 42 s
+     - 42 s
    * - make check-models
-     - 24 s
+     - 27 s
+     - 42 s
    * - make check-window
-     - 63 s
+     - 60 s
+     - 136 s
    * - make check-decoder
-     - 1 s
+     - 2 s
+     - 3 s
    * - make check-levels
-     - 91 s
-   * - signoff, of which 571 s spec and 221 s faults
-     - 792 s
+     - 95 s
+     - 170 s
+   * - signoff
+     - 683 s
+     - 2,753 s, of which 1,965 s spec and 787 s faults
+   * - total
+     - 15.6 min
+     - 52.9 min, 96 minutes of CPU
+
+The two-core run leaves 7 minutes of the 60-minute limit. The largest single part is the mc bench at ss_cold,
+where each sample takes about 44 s against 7 s at the other corners (see The block).
+
+The dynamic benches add about 58 minutes of CPU at the three corners, measured one run at a time in ``signoff
+sim``: the fft bench 13 to 16 minutes a corner, the step bench about 2 and the glitch bench about 3. On two
+cores that is about 29 minutes more, so the tree with the dynamic benches does not fit the 60-minute limit on
+two cores. The closing run of this tree is recorded with the CI time by stage.

@@ -32,7 +32,9 @@ or the row of ``signoff/pending`` that it waits on while its part is not built.
        post-processing.
      - The options are in ``[spice]`` of ``signoff/dac8_sky130.toml`` and apply to every bench. The dc bench
        solves the 30 codes on either side of each unary carry again by ``op``, and its post script fails above
-       0.05 LSB of difference (``tests/test_dc_bench.py``, a case on either side of the limit).
+       0.05 LSB of difference (``tests/test_dc_bench.py``, a case on either side of the limit). The mc bench
+       has no such re-solve yet (``unbuilt/bench/mc-resolve``). On one sample at ss_cold, fixed gmin steps in
+       place of ngspice's dynamic stepping moved its codes by up to 1.1 LSB.
    * - R3 the window check's edge rule finds no edge
      - high
      - The MSB segment's current rises with VB2 all the way to 2.6 V, so an edge set below a plateau flags
@@ -55,7 +57,11 @@ or the row of ``signoff/pending`` that it waits on while its part is not built.
      - 120 runs of 59 s on the whole block.
      - The Monte Carlo runs on the extracted analog core, and CI prints the time of every stage.
      - ``.ci/run`` prints the stage times. The mc bench runs on the analog core with its switch gates driven by
-       the bench, on the schematic until the core is drawn, and the whole block keeps the nominal dc sweep.
+       the bench, on the schematic until the core is drawn, and the whole block keeps the nominal dc sweep. The fft
+       bench's longest step is the output pole's time constant, with trtol 70, and a record takes 13 to 16 minutes
+       of one core at each corner (design document, Dynamic benches). The mc samples at ss_cold take 44 s each,
+       because the sweep falls back to gmin stepping at about half its codes, which the bias cell sets off. The
+       CI time on two cores is in the design document's sign-off section.
    * - R6 the window check's flag limit does not match its guard
      - medium
      - A guard of 1.645 sigma flags 19% of clean samples.
@@ -66,14 +72,15 @@ or the row of ``signoff/pending`` that it waits on while its part is not built.
      - medium
      - The first image at Fs - f0 reads as a spur of the tone.
      - Spurs are searched from the first bin to Fs/2.
-     - ``unbuilt/bench/fft``.
+     - The fft bench's post script searches bins 1 to 64 of its 128 updates, and ``tests/test_dynamic_benches.py``
+       holds a larger spur at bin 65 that must not count, and a spur below and above the tone.
    * - R8 the feedthrough model was compared with a cancelled residue
      - low
      - With the half-area dummies the residue is 0.38 to 0.82 of the estimate.
      - The model check runs one slice toggled with no segment current and its dummy gates held still.
      - ``make check-models``, which toggles one slice with its segment current flowing (see E7) and its dummy
        gates held still, beside a reference that steers the same current through ideal bench switches. The glitch
-       bench, which prints the residue without a ratio, waits on ``unbuilt/bench/glitch``.
+       bench prints the residue without a ratio, 2.95 to 4.06 mV over the corners on the schematic.
    * - R9 the PMOS switch drive gave the opposite output sense
      - low
      - With Msw_p driven by Q, OUTN - OUTP falls with the code.
@@ -217,7 +224,9 @@ P5. This table gives each finding with what covers it now, or the row of ``signo
      - medium
      - An ideal staircase already reads 54.2 to 59.4 dB against the 48 dB row.
      - The dynamic benches on the schematic top before the layout.
-     - ``unbuilt/bench/step``, ``unbuilt/bench/fft``, ``unbuilt/bench/glitch`` and ``unbuilt/bench/noise``.
+     - The step, fft, glitch and noise benches of the design document's Dynamic benches, at every corner on the
+       schematic of the whole block. Settling takes 67.7 ns at worst, SFDR is 57.97 dB at worst and equal to that
+       of the static curve at the same codes, and the supply current is 26.54 uA at worst.
    * - P5 the Figure 2.12 test cannot pass as first written
      - low
      - No reading gives the figure's DNL of 1.7 to 1.8e-3.

@@ -269,10 +269,11 @@ def test_segment_deck_takes_both_biases_from_the_cells(proof, result):
     assert "Xslice n2 vb2 q qn slice_outp slice_outn vdda vss dac8_switch" in lines
 
 
-def test_writer_writes_both_benches(proof, result, tmp_path):
+def test_writer_writes_every_bench(proof, result, tmp_path):
     paths = benches.write(proof, sky130a, result, tmp_path / "benches")
     assert [path.name for path in paths] == ["segment.sp", "bias.sp", "latch.sp", "dc.sp", "dc_skew.sp", "mc.sp",
-                                             "mc_skew.sp"]
+                                             "mc_skew.sp", "step.sp", "fft.sp", "glitch.sp", "noise.sp",
+                                             "noise_unit.sp"]
     assert paths[1].read_text() == bench.deck(proof, result)
 
 

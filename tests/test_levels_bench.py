@@ -241,7 +241,6 @@ def test_deck_has_one_op_a_code_and_alters_only_the_changed_bits(proof, deck, ne
     assert echoed == list(range(proof.codes))
 
 
-def test_deck_is_not_one_that_signoff_runs(proof, tmp_path):
+def test_deck_is_not_one_that_signoff_runs():
     from beacon_weights import benches
-    written = benches.write(proof, None, {"bias": {"iref": 4e-7}}, tmp_path)
-    assert tmp_path / "levels.sp" not in written
+    assert "levels.sp" not in benches.DECKS

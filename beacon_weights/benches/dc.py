@@ -39,7 +39,7 @@ def deck(spec, result, vddd_drop=0.0):
         bits.append(f"Bd{bit} d{bit} 0 V={{vddd}}*(floor((v(code)+0.5)/{low}) - 2*floor((v(code)+0.5)/{high}))")
     ports = {"CLK": "vddd", "IREF": "iref", "OUTP": "outp", "OUTN": "outn", "VDDA": "vdda", "VDDD": "vddd", "VSS": "0"}
     nets = [ports.get(port, port.lower()) for port in top_ports(spec)]
-    control = [".control", "set filetype=ascii", f"dc vcode 0 {spec.codes - 1} 1", f"write {RAW} v(outp) v(outn) v(code)"]
+    control = [".control", "set filetype=ascii", f"dc vcode 0 {spec.codes - 1} 1", f"write {RAW} v(outp) v(outn) v(code) i(vvdda) i(vvddd)"]
     for code in resolved_codes(spec):
         control += [f"alter vcode dc = {code}", "op", f"let solved_{code} = v(outn) - v(outp)", f"print solved_{code}"]
     control += [".endc", ".end"]

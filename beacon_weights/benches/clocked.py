@@ -1,0 +1,141 @@
+"""The clocked benches of the whole block: a code sequence played into D0 to D7 at the update rate.
+
+CLK starts high, so the operating point leaves every latch transparent on the first code. Each later code
+reaches D halfway through CLK's low phase, and the output follows it at the next rising edge. The module also
+holds the waveform arithmetic that the step, fft and glitch post scripts share.
+"""
+
+import json
+import os
+from pathlib import Path
+
+import numpy as np
+
+from beacon_weights import kits
+from beacon_weights.netlist.block import top_ports
+from beacon_weights.results import CheckError
+
+# CLK and D edges, ns
+EDGE_NS = 0.1
+
+
+def period(spec):
+    return 1.0 / spec.update_rate
+
+
+def edges(spec, count):
+    """The rising CLK edges at VDDD/2 that load codes 1 to count of a sequence, s."""
+    step = period(spec)
+    return [0.75 * step + index * step + EDGE_NS * 1e-9 / 2 for index in range(count)]
+
+
+def _bit_source(name, node, levels, step):
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            change = 0.5 * step + (index - 1) * step
+            points += [(change, levels[index - 1]), (change + EDGE_NS * 1e-9, levels[index])]
+    text = " ".join(f"{time:.6g} {'{vddd}' if level else 0}" for time, level in points)
+    return f"{name} {node} 0 pwl({text})"
+
+
+def stimulus(spec, codes):
+    """CLK and the eight D sources for the code sequence codes, the first of which the operating point holds."""
+    if not codes or any(not 0 <= code < spec.codes for code in codes):
+        raise ValueError(f"codes must run from 0 to {spec.codes - 1}")
+    step = period(spec)
+    edge = EDGE_NS * 1e-9
+    lines = [f"Vclk clk 0 pulse({{vddd}} 0 {0.25 * step:.6g} {edge:g} {edge:g} {0.5 * step - edge:.6g} {step:.6g})"]
+    for bit in range(spec.resolution):
+        levels = [(code >> bit) & 1 for code in codes]
+        lines.append(_bit_source(f"Vd{bit}", f"d{bit}", levels, step))
+    return lines
+
+
+def supplies(spec, result, vddd_drop=0.0):
+    """Supplies, IREF from its own source at VDDA, and the loads with their capacitors, all returned to VDDA."""
+    return [
+        f".param iref={result['bias']['iref']:g} rload={spec.r_load:g} cload={spec.c_load:g}",
+        f".param vddd_low={spec.supply_low:g} drop={vddd_drop:g}",
+        ".param vddd={max(vdd - drop, vddd_low)}",
+        "",
+        "* supplies, the reference current and the loads",
+        "Vvdda vdda 0 {vdd}",
+        "Vvddd vddd 0 {vddd}",
+        "Vvref vref 0 {vdd}",
+        "Iref vref iref {iref}",
+        "Rloadp vdda outp {rload}",
+        "Rloadn vdda outn {rload}",
+        "Cloadp vdda outp {cload}",
+        "Cloadn vdda outn {cload}",
+    ]
+
+
+def block(spec):
+    ports = {"CLK": "clk", "IREF": "iref", "OUTP": "outp", "OUTN": "outn", "VDDA": "vdda", "VDDD": "vddd", "VSS": "0"}
+    return f"Xblock {' '.join(ports.get(port, port.lower()) for port in top_ports(spec))} {spec.name}"
+
+
+def corner_name():
+    """The corner that signoff runs, from $SIGNOFF_CORNER."""
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise CheckError("no corner: run under signoff, which sets SIGNOFF_CORNER")
+    return corner
+
+
+def sizing(spec):
+    """The build's sizing.json, read from the project's root."""
+    path = Path("build") / kits.load(spec.kit).BUILD / "sizing.json"
+    if not path.is_file():
+        raise CheckError(f"{path} is missing")
+    try:
+        return json.loads(path.read_text())
+    except ValueError:
+        raise CheckError(f"{path} is not JSON") from None
+
+
+# waveform arithmetic
+
+def waveform(time, value):
+    """Time and value as arrays of one length, the time rising, and every value a number."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise CheckError("the waveform needs a time and a value vector of one length, at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise CheckError("the waveform holds a value that is not a number")
+    if np.any(np.diff(time) < 0):
+        raise CheckError("the waveform's time does not rise")
+    return time, value
+
+
+def window(time, value, start, stop):
+    """The samples from start to stop, with the waveform interpolated at both ends."""
+    time, value = waveform(time, value)
+    if start < time[0] or stop > time[-1] or not start < stop:
+        raise CheckError(f"the waveform, {time[0]:.4g} to {time[-1]:.4g} s, does not cover {start:.4g} to {stop:.4g} s")
+    inside = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[inside], [stop]))
+    return times, np.interp(times, time, value)
+
+
+def mean(time, value, start, stop):
+    """The time average from start to stop."""
+    times, values = window(time, value, start, stop)
+    return float(np.trapezoid(values, times) / (stop - start))
+
+
+def settling_time(time, value, start, stop, final, band):
+    """Seconds from start until value enters final +- band for the last time before stop; a CheckError when it
+    is outside the band at stop."""
+    times, values = window(time, value, start, stop)
+    error = np.abs(values - final)
+    if error[-1] > band:
+        raise CheckError(f"the output is {error[-1] / band:.3g} bands from its final value at the end of the update")
+    outside = np.nonzero(error > band)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    # the crossing between the last sample outside the band and the next one inside it
+    t0, t1, e0, e1 = times[last], times[last + 1], error[last], error[last + 1]
+    return float(t0 + (e0 - band) / (e0 - e1) * (t1 - t0) - start)

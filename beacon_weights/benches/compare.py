@@ -1,0 +1,214 @@
+"""Second figures for the benches' own: each bench figure set beside a hand calculation or another run's.
+
+The script reads the run folders of one signoff run and the build's sizing.json. It compares the fft bench's
+SFDR with the dc bench's static curve played at the same codes and with (2.18), the supply current with the dc
+bench's currents plus C V f of the logic row, the glitch area with the feedthrough model, the noise density
+with (2.36), and the mc samples' sigma of DNL and INL with (2.21) and (2.22) at the samples' own unit sigma.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from beacon_weights import spec as specs
+from beacon_weights.benches import clocked, dc, fft, glitch, noise
+from beacon_weights.results import CheckError, read_vectors
+from beacon_weights.sizing import behavioural_yield, gate_capacitance, kit_devices
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+
+
+def step_values(sizing, name):
+    for step in sizing["steps"]:
+        if step["name"] == name:
+            return step["values"]
+    raise CheckError(f"sizing.json has no step {name}")
+
+
+# SFDR
+
+def static_sfdr(spec, difference):
+    """The fft bench's record with each update held at its static level from the dc curve."""
+    record = np.repeat(np.asarray(difference)[fft.sine_codes(spec)], fft.POINTS_PER_UPDATE)
+    return fft.sfdr(record, fft.TONE_BIN, fft.UPDATES)
+
+
+# supply current
+
+def slice_flips(spec, codes):
+    """The average number of slices whose switches move at an update of the periodic sequence codes."""
+    step = spec.segment_units
+    flips = 0
+    for before, after in zip(codes[-1:] + codes[:-1], codes):
+        flips += abs(before // step - after // step)
+        flips += bin((before % step) ^ (after % step)).count("1")
+    return flips / len(codes)
+
+
+def flip_capacitance(kit, devices):
+    """Gate capacitance that VDDD charges when one slice flips: the latch's inner nodes, its outputs with the
+    switch and dummy gates, and the latch input. Each node rises once in two flips, so half of it counts."""
+    nmos, pmos = kit.nmos, kit.pmos
+    inverter, keeper = devices["latch_inverter_n"], devices["latch_keeper_n"]
+    inverter_p, keeper_p = devices["latch_inverter_p"], devices["latch_keeper_p"]
+    driver_n, driver_p = devices["latch_driver_n"], devices["latch_driver_p"]
+    switch, dummy = devices["switch"], devices["dummy"]
+    inverter_pair = gate_capacitance(nmos, inverter["w"], inverter["l"]) + gate_capacitance(pmos, inverter_p["w"], inverter_p["l"])
+    keeper_pair = gate_capacitance(nmos, keeper["w"], keeper["l"]) + gate_capacitance(pmos, keeper_p["w"], keeper_p["l"])
+    driver_pair = gate_capacitance(nmos, driver_n["w"], driver_n["l"]) + gate_capacitance(pmos, driver_p["w"], driver_p["l"])
+    gates = gate_capacitance(pmos, switch["w"], switch["l"]) + gate_capacitance(pmos, dummy["w"], dummy["l"])
+    # D and DN drive an inverter each, S and R a keeper and a driver, Q and QN a driver and the slice's gates
+    total = 2 * inverter_pair + 2 * (keeper_pair + driver_pair) + 2 * (driver_pair + gates)
+    return total / 2
+
+
+def supply_current(spec, kit, sizing, dc_wave, fft_wave, vddd):
+    """{name: A} of the fft bench's average supply currents, the dc bench's static ones over the record's codes,
+    and C V f of the flips."""
+    start = clocked.edges(spec, 1)[0]
+    stop = start + fft.UPDATES * clocked.period(spec)
+    time = fft_wave["time"]
+    measured = {name: -clocked.mean(time, fft_wave[name], start, stop) for name in fft.SUPPLIES}
+    codes = fft.sine_codes(spec)
+    static_a = -float(np.mean(dc_wave["i(vvdda)"][codes]))
+    static_d = -float(np.mean(dc_wave["i(vvddd)"][codes]))
+    dynamic = slice_flips(spec, codes) * flip_capacitance(kit, sizing["devices"]) * vddd * spec.update_rate
+    return {"fft_vdda_and_iref": measured["i(vvdda)"] + measured["i(vvref)"], "fft_vddd": measured["i(vvddd)"],
+            "dc_vdda_and_iref": static_a, "dc_vddd": static_d, "cvf": dynamic,
+            "fft_total": sum(measured.values()), "estimate_total": static_a + static_d + dynamic}
+
+
+# glitch
+
+def carry_slices(spec):
+    """Slices that move at the mid-scale carry."""
+    middle = spec.codes // 2
+    return slice_flips(spec, [middle - 1, middle])
+
+
+def feedthrough_area(sizing, corner, slices):
+    """The feedthrough model's area with no cancellation by the dummies: each moving slice's step on OUTN - OUTP
+    decaying with the output pole, V s."""
+    model = sizing["model"]["corners"][corner]
+    return slices * model["feedthrough_v"] / model["p_out"]
+
+
+# noise
+
+def thermal_density(spec, sizing, celsius):
+    """(2.36) at the unit's gm/ID, V^2/Hz, from the sizing's quantisation-over-thermal ratio at celsius."""
+    ratios = step_values(sizing, "LSB current")["noise_ratio_by_temp"]
+    key = next((name for name in ratios if abs(float(name) - celsius) < 0.5), None)
+    if key is None:
+        raise CheckError(f"sizing.json has no noise ratio at {celsius:g} C")
+    return noise.quantisation(spec) / ratios[key], ratios[key]
+
+
+# mismatch
+
+def mc_spreads(spec, folders):
+    """(unit sigma, sigma of INL at mid-scale, sigma of DNL at mid-scale, share of samples that hold) over the
+    samples' curves."""
+    step, middle = spec.segment_units, spec.codes // 2
+    deviations, inl, dnl, held = [], [], [], []
+    for folder in folders:
+        wave = read_vectors(Path(folder) / "mc.raw", ["v(code)", "v(outp)", "v(outn)"])
+        difference = dc.transfer(wave["v(code)"], wave["v(outn)"] - wave["v(outp)"], spec.codes)
+        segments = np.diff(difference[::step][:spec.unary_segments + 1])
+        deviations += list(segments / np.mean(segments) - 1)
+        lsb = (difference[-1] - difference[0]) / (spec.codes - 1)
+        inl.append((difference[middle] - difference[0]) / lsb - middle)
+        dnl.append((difference[middle] - difference[middle - 1]) / lsb - 1)
+        worst_dnl, worst_inl, _ = dc.linearity(difference)
+        held.append(worst_dnl <= spec.dnl_limit and worst_inl <= spec.inl_limit)
+    if len(inl) < 2:
+        raise CheckError("fewer than two mc samples")
+    return (float(np.std(deviations, ddof=1) * np.sqrt(step)), float(np.std(inl, ddof=1)), float(np.std(dnl, ddof=1)),
+            float(np.mean(held)))
+
+
+PARTS = ("sfdr", "supply", "glitch", "noise", "mc")
+
+
+def report(spec, root, sizing, parts=PARTS):
+    kit = kit_devices(spec)
+    corners = sizing["model"]["corners"]
+    folder = Path(root) / "spec"
+    lines = []
+    for corner in CORNERS:
+        condition = corners[corner]
+        if "sfdr" in parts or "supply" in parts:
+            dc_wave = read_vectors(folder / "dc" / corner / dc.RAW, ["v(code)", "v(outp)", "v(outn)", "i(vvdda)", "i(vvddd)"])
+            difference = dc.transfer(dc_wave["v(code)"], dc_wave["v(outn)"] - dc_wave["v(outp)"], spec.codes)
+
+        if "sfdr" in parts:
+            simulated, _ = fft.measure(spec, folder / "fft" / corner)
+            rout_db = step_values(sizing, "LSB output resistance")["sfdr_rout_db"]
+            lines.append(f"{corner} sfdr: fft {simulated:.2f} dB, dc curve at the same codes "
+                         f"{static_sfdr(spec, difference):.2f} dB, (2.18) {rout_db:.1f} dB")
+
+        if "supply" in parts:
+            fft_wave = read_vectors(folder / "fft" / corner / fft.RAW, ["time", *fft.SUPPLIES])
+            vddd = max(condition["vdd"], spec.supply_low)
+            supply = supply_current(spec, kit, sizing, dc_wave, fft_wave, vddd)
+            lines.append(f"{corner} supply: fft {supply['fft_total'] * 1e6:.3f} uA (VDDA and IREF "
+                         f"{supply['fft_vdda_and_iref'] * 1e6:.3f}, VDDD {supply['fft_vddd'] * 1e6:.3f}); estimate "
+                         f"{supply['estimate_total'] * 1e6:.3f} uA (dc VDDA and IREF {supply['dc_vdda_and_iref'] * 1e6:.3f}, "
+                         f"dc VDDD {supply['dc_vddd'] * 1e6:.3f}, C V f {supply['cvf'] * 1e6:.3f}); fft over estimate "
+                         f"{supply['fft_total'] / supply['estimate_total']:.3f}, VDDD alone "
+                         f"{supply['fft_vddd'] / (supply['dc_vddd'] + supply['cvf']):.2f}")
+
+        if "glitch" in parts:
+            area, peak = glitch.measure(spec, folder / "glitch" / corner, condition["p_out"])
+            slices = carry_slices(spec)
+            model = feedthrough_area(sizing, corner, slices)
+            lines.append(f"{corner} glitch: {area * 1e12:.2f} pVs and a residue of {peak * 1e3:.3f} mV; the feedthrough "
+                         f"model without dummies, {slices:g} slices, {model * 1e12:.2f} pVs; ratio {area / model:.2f}")
+
+        if "noise" in parts:
+            ratio, density = noise.measure(spec, folder / "noise" / corner)
+            thermal, sized = thermal_density(spec, sizing, condition["temp"])
+            unit = noise.unit_density(spec, folder / "noise_unit" / corner)
+            loads = 8 * BOLTZMANN * (condition["temp"] + KELVIN) * spec.r_load
+            summed = spec.units * unit * spec.r_load ** 2 + loads
+            lines.append(f"{corner} noise: {density:.4g} V2/Hz at Fs/2 against (2.36) {thermal:.4g} V2/Hz, ratio "
+                         f"{density / thermal:.2f}, and against {spec.units} lone units and the loads {summed:.4g} V2/Hz, "
+                         f"ratio {density / summed:.3f}; q_to_thermal {ratio:.1f} against the sizing's {sized:.1f}")
+
+        if "mc" in parts:
+            samples = sorted((folder / "mc").glob(f"{corner}_sample_*"))
+            unit, inl, dnl, held = mc_spreads(spec, samples)
+            per_sigma = step_values(sizing, "segmentation")
+            lines.append(f"{corner} mc: {len(samples)} samples, unit sigma {unit * 100:.2f}%; INL at mid-scale sigma "
+                         f"{inl:.3f} LSB against (2.21) {per_sigma['sigma_inl_per_sigma'] * unit:.3f}; DNL {dnl:.3f} LSB "
+                         f"against (2.22) {per_sigma['sigma_dnl_per_sigma'] * unit:.3f}; {held:.2%} hold against the "
+                         f"behavioural Monte Carlo's {behavioural_yield(spec, unit):.2%}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="second figures for the dc, mc, fft, glitch and noise benches")
+    parser.add_argument("spec", help="the design's spec file")
+    parser.add_argument("--run", default="build/signoff/dac8_sky130", help="a signoff run's folder")
+    parser.add_argument("--parts", default=",".join(PARTS), help=f"some of {', '.join(PARTS)}")
+    args = parser.parse_args(argv)
+    parts = args.parts.split(",")
+    unknown = sorted(set(parts) - set(PARTS))
+    if unknown:
+        parser.error(f"no part {', '.join(unknown)}")
+    try:
+        spec = specs.load(args.spec)
+        for line in report(spec, args.run, clocked.sizing(spec), parts):
+            print(line)
+    except (CheckError, specs.SpecError, KeyError, ValueError) as error:
+        print(f"compare: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,96 @@
+"""The glitch bench of the whole block: the mid-scale carry, up and back down.
+
+At the mid-scale carry one unary segment turns on as every binary segment turns off, so their switching skew and
+the gates' feedthrough show at the output. The post script compares OUTN - OUTP after each CLK edge with a
+single-pole step of the output pole that the sizing found, between the settled values on both sides. It prints
+the area of the departure from that step and its peak, the feedthrough residue, each the larger of the two
+edges.
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from beacon_weights.benches import clocked, step
+from beacon_weights.benches.dc import post
+from beacon_weights.results import CheckError, read_vectors
+
+RAW = "glitch.raw"
+# the longest time step as a share of the output pole's time constant
+POLE_STEPS = 20
+
+
+def codes(spec):
+    middle = spec.codes // 2
+    return [middle - 1, middle, middle - 1]
+
+
+def deck(spec, result):
+    sequence = codes(spec)
+    stop = clocked.edges(spec, len(sequence) - 1)[-1] + clocked.period(spec)
+    longest = 1 / result["model"]["p_out"] / POLE_STEPS
+    return "\n".join([
+        f"{spec.name} glitch: code {sequence[0]} to {sequence[1]} and back at {spec.update_rate:g} updates a second",
+        *clocked.supplies(spec, result),
+        "",
+        "* CLK, and the codes on D while CLK is low",
+        *clocked.stimulus(spec, sequence),
+        "",
+        clocked.block(spec),
+        "",
+        ".control",
+        "set filetype=ascii",
+        f"tran {longest:.4g} {stop:.9g} 0 {longest:.4g}",
+        f"write {RAW} v(outp) v(outn)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def departure(time, value, start, stop, before, after, pole):
+    """(area in V s, peak in V) of value's departure from a step from before to after at start with a single pole
+    at pole rad/s, from start to stop."""
+    if not pole > 0:
+        raise CheckError(f"the output pole of {pole} rad/s is not positive")
+    times, values = clocked.window(time, value, start, stop)
+    ideal = after + (before - after) * np.exp(-(times - start) * pole)
+    error = np.abs(values - ideal)
+    return float(np.trapezoid(error, times)), float(np.max(error))
+
+
+def measure(spec, folder, pole):
+    """(largest area in V s, largest peak in V) of the two edges of a run's folder."""
+    wave = read_vectors(Path(folder) / RAW, ["time", "v(outp)", "v(outn)"])
+    time, difference = wave["time"], wave["v(outn)"] - wave["v(outp)"]
+    sequence = codes(spec)
+    finals = step.settled(spec, time, difference, sequence)
+    if not finals[1] > finals[0]:
+        raise CheckError(f"OUTN - OUTP does not rise from code {sequence[0]} to {sequence[1]}, so the output sense "
+                         f"is reversed or a segment is dead")
+    found = []
+    for index, edge in enumerate(clocked.edges(spec, len(sequence) - 1), start=1):
+        stop = edge + clocked.period(spec) - clocked.EDGE_NS * 1e-9
+        found.append(departure(time, difference, edge, stop, finals[index - 1], finals[index], pole))
+    return max(area for area, _ in found), max(peak for _, peak in found)
+
+
+def output_pole(sizing, corner):
+    try:
+        return float(sizing["model"]["corners"][corner]["p_out"])
+    except (KeyError, TypeError, ValueError):
+        raise CheckError(f"sizing.json holds no output pole for corner {corner}") from None
+
+
+def figures(spec, folder):
+    pole = output_pole(clocked.sizing(spec), clocked.corner_name())
+    area, peak = measure(spec, folder, pole)
+    return {"glitch_area_pvs": f"{area * 1e12:.6g}", "feedthrough_residue_mv": f"{peak * 1e3:.6g}"}
+
+
+def main(argv=None):
+    return post("glitch", "glitch area and feedthrough residue at the mid-scale carry", figures, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

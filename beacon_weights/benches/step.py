@@ -1,0 +1,106 @@
+"""The step bench of the whole block: code 0 to full scale and back at the update rate.
+
+The post script takes each step from the rising CLK edge at VDDD/2 to the instant at which OUTN - OUTP enters
+half an LSB of its final value for the last time in that update, and divides the slower step by the three-pole
+settling time that the sizing wrote into sizing.json for the corner.
+"""
+
+import sys
+from pathlib import Path
+
+from beacon_weights.benches import clocked
+from beacon_weights.benches.dc import post
+from beacon_weights.results import CheckError, read_vectors
+
+RAW = "step.raw"
+# the final value is the mean over this last share of each update
+FINAL_SHARE = 0.125
+# the settling band, in LSB of OUTN - OUTP
+BAND_LSB = 0.5
+# the longest time step as a share of the output pole's time constant
+POLE_STEPS = 5
+
+
+def codes(spec):
+    return [0, spec.codes - 1, 0]
+
+
+def deck(spec, result):
+    sequence = codes(spec)
+    stop = clocked.edges(spec, len(sequence) - 1)[-1] + clocked.period(spec)
+    longest = 1 / result["model"]["p_out"] / POLE_STEPS
+    return "\n".join([
+        f"{spec.name} step: code 0 to {spec.codes - 1} and back at {spec.update_rate:g} updates a second",
+        *clocked.supplies(spec, result),
+        "",
+        "* CLK, and the codes on D while CLK is low",
+        *clocked.stimulus(spec, sequence),
+        "",
+        clocked.block(spec),
+        "",
+        ".control",
+        "set filetype=ascii",
+        f"tran {longest:.4g} {stop:.9g} 0 {longest:.4g}",
+        f"write {RAW} v(outp) v(outn)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def settled(spec, time, difference, sequence):
+    """The settled OUTN - OUTP of each code of sequence: its mean over the last FINAL_SHARE of its update."""
+    step = clocked.period(spec)
+    ends = [edge - clocked.EDGE_NS * 1e-9 for edge in clocked.edges(spec, len(sequence) - 1)]
+    ends.append(ends[-1] + step)
+    return [clocked.mean(time, difference, end - FINAL_SHARE * step, end) for end in ends]
+
+
+def steps(spec, time, difference):
+    """{rise, fall: seconds from the CLK edge at VDDD/2 until OUTN - OUTP stays within BAND_LSB of its final
+    value}."""
+    sequence = codes(spec)
+    finals = settled(spec, time, difference, sequence)
+    if not finals[1] > finals[0]:
+        raise CheckError(f"OUTN - OUTP does not rise with the code to full scale ({finals[0] * 1e3:.3f} to "
+                         f"{finals[1] * 1e3:.3f} mV), so the output sense is reversed")
+    lsb = (finals[1] - finals[0]) / (sequence[1] - sequence[0])
+    step = clocked.period(spec)
+    found = {}
+    for index, edge in enumerate(clocked.edges(spec, len(sequence) - 1), start=1):
+        stop = edge + step - clocked.EDGE_NS * 1e-9
+        sense = "rise" if sequence[index] > sequence[index - 1] else "fall"
+        found[sense] = clocked.settling_time(time, difference, edge, stop, finals[index], BAND_LSB * lsb)
+    return found
+
+
+def model_settling(sizing, corner):
+    """The three-pole full-scale settling time that the sizing wrote for corner, s."""
+    try:
+        corners = sizing["model"]["corners"]
+        value = float(corners[corner]["settling_full_s"])
+    except (KeyError, TypeError, ValueError):
+        raise CheckError(f"sizing.json holds no settling time for corner {corner}") from None
+    if not value > 0:
+        raise CheckError(f"sizing.json gives a settling time of {value} s for corner {corner}")
+    return value
+
+
+def measure(spec, folder, sizing, corner):
+    """(rise, fall, the slower over the model's) of a run's folder."""
+    wave = read_vectors(Path(folder) / RAW, ["time", "v(outp)", "v(outn)"])
+    found = steps(spec, wave["time"], wave["v(outn)"] - wave["v(outp)"])
+    return found["rise"], found["fall"], max(found.values()) / model_settling(sizing, corner)
+
+
+def figures(spec, folder):
+    rise, fall, ratio = measure(spec, folder, clocked.sizing(spec), clocked.corner_name())
+    return {"settle_rise_ns": f"{rise * 1e9:.6g}", "settle_fall_ns": f"{fall * 1e9:.6g}",
+            "settling_model_ratio": f"{ratio:.6g}"}
+
+
+def main(argv=None):
+    return post("step", "settling of a full-scale step of the whole block, both ways", figures, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
