@@ -76,6 +76,29 @@ def block(spec):
     return f"Xblock {' '.join(ports.get(port, port.lower()) for port in top_ports(spec))} {spec.name}"
 
 
+def deck(spec, result, title, sequence, longest, raw, vectors, options=()):
+    """A transient of the whole block over the code sequence, with the longest time step longest, writing vectors
+    to raw."""
+    stop = edges(spec, len(sequence) - 1)[-1] + period(spec)
+    return "\n".join([
+        f"{spec.name} {title}",
+        *supplies(spec, result),
+        "",
+        "* CLK, and the codes on D while CLK is low",
+        *stimulus(spec, sequence),
+        "",
+        block(spec),
+        "",
+        ".control",
+        "set filetype=ascii",
+        *options,
+        f"tran {longest:.4g} {stop:.9g} 0 {longest:.4g}",
+        f"write {raw} {' '.join(vectors)}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
 def corner_name():
     """The corner that signoff runs, from $SIGNOFF_CORNER."""
     corner = os.environ.get("SIGNOFF_CORNER")

@@ -28,24 +28,9 @@ def codes(spec):
 
 def deck(spec, result):
     sequence = codes(spec)
-    stop = clocked.edges(spec, len(sequence) - 1)[-1] + clocked.period(spec)
+    title = f"glitch: code {sequence[0]} to {sequence[1]} and back at {spec.update_rate:g} updates a second"
     longest = 1 / result["model"]["p_out"] / POLE_STEPS
-    return "\n".join([
-        f"{spec.name} glitch: code {sequence[0]} to {sequence[1]} and back at {spec.update_rate:g} updates a second",
-        *clocked.supplies(spec, result),
-        "",
-        "* CLK, and the codes on D while CLK is low",
-        *clocked.stimulus(spec, sequence),
-        "",
-        clocked.block(spec),
-        "",
-        ".control",
-        "set filetype=ascii",
-        f"tran {longest:.4g} {stop:.9g} 0 {longest:.4g}",
-        f"write {RAW} v(outp) v(outn)",
-        ".endc",
-        ".end",
-    ]) + "\n"
+    return clocked.deck(spec, result, title, sequence, longest, RAW, ["v(outp)", "v(outn)"])
 
 
 def departure(time, value, start, stop, before, after, pole):
