@@ -1130,7 +1130,8 @@ gives 8 cores. The second run was held to two cores with ``taskset -c 0,1``, und
 The two-core run leaves 7 minutes of the 60-minute limit. The largest single part is the mc bench at ss_cold,
 where each sample takes about 44 s against 7 s at the other corners (see The block).
 
-The dynamic benches add about 58 minutes of CPU at the three corners, measured one run at a time in ``signoff
-sim``: the fft bench 13 to 16 minutes a corner, the step bench about 2 and the glitch bench about 3. On two
+The dynamic benches add about 58 minutes of CPU at the three corners, from the run times in ``signoff sim`` with
+the four benches side by side on six cores: the fft bench 13 to 16 minutes a corner, the step bench about 2 and
+the glitch bench about 3. On two
 cores that is about 29 minutes more, so the tree with the dynamic benches does not fit the 60-minute limit on
-two cores. The closing run of this tree is recorded with the CI time by stage.
+two cores.
