@@ -1130,8 +1130,41 @@ gives 8 cores. The second run was held to two cores with ``taskset -c 0,1``, und
 The two-core run leaves 7 minutes of the 60-minute limit. The largest single part is the mc bench at ss_cold,
 where each sample takes about 44 s against 7 s at the other corners (see The block).
 
-The dynamic benches add about 58 minutes of CPU at the three corners, from the run times in ``signoff sim`` with
-the four benches side by side on six cores: the fft bench 13 to 16 minutes a corner, the step bench about 2 and
-the glitch bench about 3. On two
-cores that is about 29 minutes more, so the tree with the dynamic benches does not fit the 60-minute limit on
-two cores.
+With the dynamic benches CI no longer fits on two cores. We ran ``.ci/run`` on clean clones of commit 9e72816 on
+two cores and of commit e64c612 on the other six at the same time. The second commit only joins the three
+transient deck writers into one and changes this document, and its decks are the same byte for byte.
+
+.. list-table:: CI stages with the dynamic benches
+   :header-rows: 1
+
+   * - Stage
+     - 6 cores, commit e64c612
+     - 2 cores, commit 9e72816
+   * - install, Python environment and build
+     - 36 s
+     - 28 s
+   * - pytest
+     - 52 s
+     - 49 s
+   * - make check-models
+     - 39 s
+     - 48 s
+   * - make check-window
+     - 127 s
+     - 166 s
+   * - make check-decoder
+     - 2 s
+     - 3 s
+   * - make check-levels
+     - 143 s
+     - 216 s
+   * - signoff
+     - 1,686 s, of which 1,285 s spec and 401 s faults
+     - 4,144 s, of which 3,368 s spec and 775 s faults
+   * - total
+     - 34.7 min, 138 minutes of CPU
+     - 77.6 min, 146 minutes of CPU
+
+The two-core run is 17.6 minutes over the limit. The fft bench takes 11 to 14 minutes a corner, about 37 minutes
+of CPU, and the 40 mc samples at ss_cold about 29. Those two are where CI must save before the layout checks
+join it.
