@@ -811,7 +811,7 @@ over the 128 updates. The glitch area is the area of OUTN - OUTP's departure fro
 corner's output pole between the settled values, and the residue is the peak of that departure, each the larger
 of the two edges. The noise ratio is (2.35) over the simulated density of OUTN - OUTP at Fs/2.
 
-.. list-table:: Dynamic benches on the schematic of the whole block, from signoff sim on the tree committed with this section
+.. list-table:: Dynamic benches on the schematic of the whole block, from signoff sim on the benches of commit 9e72816, whose figures signoff in CI at b59e5b0 repeats
    :header-rows: 1
 
    * - Corner
@@ -1142,7 +1142,7 @@ transient deck writers into one and changes this document, and its decks are the
      - 2 cores, commit 9e72816
    * - install, Python environment and build
      - 36 s
-     - 28 s
+     - 31 s
    * - pytest
      - 52 s
      - 49 s
@@ -1165,6 +1165,6 @@ transient deck writers into one and changes this document, and its decks are the
      - 34.7 min, 138 minutes of CPU
      - 77.6 min, 146 minutes of CPU
 
-The two-core run is 17.6 minutes over the limit. The fft bench takes 11 to 14 minutes a corner, about 37 minutes
-of CPU, and the 40 mc samples at ss_cold about 29. Those two are where CI must save before the layout checks
+The two-core run is 17.6 minutes over the limit. In the six-core run the fft bench took 11 to 14 minutes a
+corner, about 37 minutes of CPU, and the 40 mc samples at ss_cold about 29. Those two are where CI must save before the layout checks
 join it.
