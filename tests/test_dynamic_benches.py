@@ -37,6 +37,15 @@ def write_outputs(path, time, difference):
     write_raw(path, {"time": time, "v(outp)": COMMON - difference / 2, "v(outn)": COMMON + difference / 2})
 
 
+def write_log(folder, levels):
+    """A run's log with the static level of each code as ngspice prints it, among lines it also prints."""
+    lines = ["No. of Data Rows : 2563", 'ASCII raw file "synthetic.raw"']
+    for code, level in levels.items():
+        lines += ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "No. of Data Rows : 1",
+                  f"solved_{code} = {number(level)}"]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
 def single_pole(spec, levels, constants, breaks=()):
     """OUTN - OUTP stepping from level to level at each CLK edge, each step with its own time constant."""
     edges = clocked.edges(spec, len(levels) - 1)
@@ -127,10 +136,16 @@ def full_scale_steps(spec, rise, fall):
     return single_pole(spec, [-half, half, -half], [rise, fall])
 
 
+def full_scale_levels(spec):
+    half = (spec.codes - 1) * LSB / 2
+    return {0: -half, spec.codes - 1: half}
+
+
 @pytest.mark.parametrize("rise, fall", [(30 * NS, 15 * NS), (15 * NS, 30 * NS)],
                          ids=["slower_rise", "slower_fall"])
 def test_each_edge_settles_on_its_own_and_the_slower_sets_the_ratio(proof, tmp_path, rise, fall):
     write_outputs(tmp_path / step.RAW, *full_scale_steps(proof, rise, fall))
+    write_log(tmp_path, full_scale_levels(proof))
     found_rise, found_fall, ratio = step.measure(proof, tmp_path, SIZING, "tt")
     # the band is half an LSB of a step of 255 LSB
     assert found_rise == pytest.approx(rise * np.log(510), abs=0.05 * NS)
@@ -140,8 +155,92 @@ def test_each_edge_settles_on_its_own_and_the_slower_sets_the_ratio(proof, tmp_p
 
 def test_reversed_output_sense_fails(proof):
     time, difference = full_scale_steps(proof, 20 * NS, 20 * NS)
+    levels = full_scale_levels(proof)
+    finals = [-levels[code] for code in step.codes(proof)]
     with pytest.raises(CheckError, match="sense is reversed"):
-        step.steps(proof, time, -difference)
+        step.steps(proof, time, -difference, finals)
+
+
+def slow_tail(spec, amplitude, constant=5000 * NS):
+    """Full-scale steps of 20 ns, each with a tail of amplitude in LSB that approaches its level over constant."""
+    time, difference = full_scale_steps(spec, 20 * NS, 20 * NS)
+    for edge, sense in zip(clocked.edges(spec, 2), (1, -1)):
+        late = (time >= edge) & (time < edge + clocked.period(spec))
+        difference[late] -= sense * amplitude * LSB * np.exp(-(time[late] - edge) / constant)
+    return time, difference
+
+
+def test_slow_tail_fails_against_the_static_level(proof, tmp_path):
+    # 2 LSB over 5 us, 1.64 LSB off at the end of the update, which a final value from that update would miss
+    write_outputs(tmp_path / step.RAW, *slow_tail(proof, 2.0))
+    write_log(tmp_path, full_scale_levels(proof))
+    with pytest.raises(CheckError, match="bands from its final value"):
+        step.measure(proof, tmp_path, SIZING, "tt")
+
+
+# the tail at the end of the update, (1 us - 0.1 ns) after the edge, in LSB
+TAIL_END = np.exp((clocked.EDGE_NS * NS - 1000 * NS) / (5000 * NS))
+
+
+@pytest.mark.parametrize("at_end", [0.49, 0.51])
+def test_slow_tail_just_inside_and_just_past_the_band_at_the_end_of_the_update(proof, tmp_path, at_end):
+    amplitude = at_end / TAIL_END
+    write_outputs(tmp_path / step.RAW, *slow_tail(proof, amplitude))
+    write_log(tmp_path, full_scale_levels(proof))
+    if at_end > step.BAND_LSB:
+        with pytest.raises(CheckError, match="bands from its final value"):
+            step.measure(proof, tmp_path, SIZING, "tt")
+        return
+    rise, fall, _ = step.measure(proof, tmp_path, SIZING, "tt")
+    # the tail alone enters the band 5 us x ln(amplitude / 0.5) after the edge
+    expected = 5000 * NS * np.log(amplitude / step.BAND_LSB)
+    assert rise == pytest.approx(expected, abs=1 * NS)
+    assert fall == pytest.approx(expected, abs=1 * NS)
+
+
+@pytest.mark.parametrize("log, message", [
+    (None, "is missing"),
+    ("solved_0 = -0.1275\nsolved_255 = 0.1275\nsolved_0 = -0.1275\n", "twice"),
+    ("solved_0 = -0.1275\nsolved_255 = 0.12.75\n", "not a number"),
+    ("solved_0 = -0.1275\nsolved_255 = nan\n", "not a finite number"),
+    ("solved_0 = -0.1275\n", "no re-solve of code 255"),
+    ("solved_0 = -0.1275\nsolved_255 = 0.1275 V\n", "no re-solve of code 255"),
+], ids=["missing", "twice", "garbled", "nan", "one_code", "with_a_unit"])
+def test_static_levels_missing_twice_or_garbled_fail(proof, tmp_path, log, message):
+    write_outputs(tmp_path / step.RAW, *full_scale_steps(proof, 20 * NS, 20 * NS))
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
+    with pytest.raises(CheckError, match=message):
+        step.measure(proof, tmp_path, SIZING, "tt")
+
+
+def test_step_deck_solves_both_codes_after_the_transient(proof):
+    result = {"bias": {"iref": 4e-7}, "model": {"p_out": 1e8}}
+    deck = step.deck(proof, result)
+    control = deck.split(".control", 1)[1].splitlines()
+    tran = next(index for index, line in enumerate(control) if line.startswith("tran "))
+    for code in (0, 255):
+        solved = control.index(f"print solved_{code}")
+        assert solved > tran
+        # the eight D levels of the code, then op
+        alters = control[solved - 11:solved - 2]
+        assert alters[0] == "let high = @vvddd[dc]"
+        assert alters[1:] == [f"alter vd{bit} dc = {'high' if code else 0}" for bit in range(8)]
+        assert control[solved - 2:solved] == ["op", f"let solved_{code} = v(outn) - v(outp)"]
+    # op and the transient's first point both take the dc values, which hold code 0 with CLK high
+    assert "Vclk clk 0 dc {vddd} pulse({vddd} 0 " in deck
+    assert all(f"Vd{bit} d{bit} 0 dc 0 pwl(0 0 " in deck for bit in range(8))
+
+
+def test_fft_deck_has_no_static_levels(proof):
+    result = {"bias": {"iref": 4e-7}, "model": {"p_out": 1e8}}
+    deck = fft.deck(proof, result)
+    assert " dc " not in deck and "\nop\n" not in deck and "solved_" not in deck
+
+
+def test_static_level_of_a_code_outside_the_sequence_is_refused(proof):
+    with pytest.raises(ValueError, match="codes of the sequence"):
+        clocked.deck(proof, {"bias": {"iref": 4e-7}}, "t", [0, 255, 0], 1e-9, "t.raw", ["v(outp)"], statics=[128])
 
 
 @pytest.mark.parametrize("sizing", [
@@ -151,6 +250,7 @@ def test_reversed_output_sense_fails(proof):
 ])
 def test_sizing_without_a_settling_time_for_the_corner_fails(proof, tmp_path, sizing):
     write_outputs(tmp_path / step.RAW, *full_scale_steps(proof, 20 * NS, 20 * NS))
+    write_log(tmp_path, full_scale_levels(proof))
     with pytest.raises(CheckError, match="corner tt"):
         step.measure(proof, tmp_path, sizing, "tt")
 
@@ -194,9 +294,37 @@ def test_measure_takes_the_larger_of_the_two_edges(proof, tmp_path, glitches):
     for start, (height, width) in zip(starts, glitches):
         difference += pulse(time, start, height, width)[0]
     write_outputs(tmp_path / glitch.RAW, time, difference)
+    write_log(tmp_path, {127: -LSB / 2, 128: LSB / 2})
     area, peak = glitch.measure(proof, tmp_path, POLE)
     assert area == pytest.approx(2e-3 * 10 * NS, rel=1e-4)
     assert peak == pytest.approx(5e-3, rel=1e-4)
+
+
+def test_glitch_levels_come_from_the_static_levels(proof, tmp_path):
+    time, difference = single_pole(proof, [-LSB / 2, LSB / 2, -LSB / 2], [1 / POLE] * 2)
+    write_outputs(tmp_path / glitch.RAW, time, difference)
+    # code 128 a tenth of an LSB above where the transient settles, code 127 where it does
+    write_log(tmp_path, {127: -LSB / 2, 128: 0.6 * LSB})
+    area, peak = glitch.measure(proof, tmp_path, POLE)
+    span = clocked.period(proof) - clocked.EDGE_NS * NS
+    # the rising edge falls short by 0.1 LSB (1 - exp(-p t)), the falling edge starts 0.1 LSB high and decays
+    assert area == pytest.approx(0.1 * LSB * (span - 1 / POLE), rel=1e-4)
+    assert peak == pytest.approx(0.1 * LSB, rel=1e-3)
+
+
+@pytest.mark.parametrize("log, message", [
+    (None, "is missing"),
+    ("solved_127 = -0.0005\nsolved_128 = 0.0005\nsolved_128 = 0.0005\n", "twice"),
+    ("solved_127 = -0.0005\nsolved_128 = O.0005\n", "not a number"),
+    ("solved_128 = 0.0005\n", "no re-solve of code 127"),
+], ids=["missing", "twice", "garbled", "one_code"])
+def test_glitch_static_levels_missing_twice_or_garbled_fail(proof, tmp_path, log, message):
+    time, difference = single_pole(proof, [-LSB / 2, LSB / 2, -LSB / 2], [1 / POLE] * 2)
+    write_outputs(tmp_path / glitch.RAW, time, difference)
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
+    with pytest.raises(CheckError, match=message):
+        glitch.measure(proof, tmp_path, POLE)
 
 
 # noise

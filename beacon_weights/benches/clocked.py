@@ -1,8 +1,9 @@
 """The clocked benches of the whole block: a code sequence played into D0 to D7 at the update rate.
 
 CLK starts high, so the operating point leaves every latch transparent on the first code. Each later code
-reaches D halfway through CLK's low phase, and the output follows it at the next rising edge. The module also
-holds the waveform arithmetic that the step, fft and glitch post scripts share.
+reaches D halfway through CLK's low phase, and the output follows it at the next rising edge. A bench may ask for
+the static level of some codes, which the deck solves by op after the transient with CLK high and D at each code.
+The module also holds the waveform arithmetic that the step, fft and glitch post scripts share.
 """
 
 import json
@@ -12,11 +13,17 @@ from pathlib import Path
 import numpy as np
 
 from beacon_weights import kits
+from beacon_weights.benches.dc import read_solved
 from beacon_weights.netlist.block import top_ports
 from beacon_weights.results import CheckError
 
 # CLK and D edges, ns
 EDGE_NS = 0.1
+
+
+def seconds(value):
+    """A time for a source, to 12 significant digits, so that a 0.1 ns edge late in a long record keeps its width."""
+    return f"{value:.12g}"
 
 
 def period(spec):
@@ -29,27 +36,53 @@ def edges(spec, count):
     return [0.75 * step + index * step + EDGE_NS * 1e-9 / 2 for index in range(count)]
 
 
-def _bit_source(name, node, levels, step):
+def _level(level):
+    return "{vddd}" if level else "0"
+
+
+def _bit_source(name, node, levels, step, static=False):
     points = [(0.0, levels[0])]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
             change = 0.5 * step + (index - 1) * step
             points += [(change, levels[index - 1]), (change + EDGE_NS * 1e-9, levels[index])]
-    text = " ".join(f"{time:.6g} {'{vddd}' if level else 0}" for time, level in points)
-    return f"{name} {node} 0 pwl({text})"
+    text = " ".join(f"{seconds(time)} {_level(level)}" for time, level in points)
+    # Give the first level as the dc value too: op and the transient's first point both take it.
+    dc = f"dc {_level(levels[0])} " if static else ""
+    return f"{name} {node} 0 {dc}pwl({text})"
 
 
-def stimulus(spec, codes):
-    """CLK and the eight D sources for the code sequence codes, the first of which the operating point holds."""
+def stimulus(spec, codes, static=False):
+    """CLK and the eight D sources for the code sequence codes, the first of which the operating point holds; with
+    static, CLK is high and each D source at that first level for op, and alter can change the D levels."""
     if not codes or any(not 0 <= code < spec.codes for code in codes):
         raise ValueError(f"codes must run from 0 to {spec.codes - 1}")
     step = period(spec)
     edge = EDGE_NS * 1e-9
-    lines = [f"Vclk clk 0 pulse({{vddd}} 0 {0.25 * step:.6g} {edge:g} {edge:g} {0.5 * step - edge:.6g} {step:.6g})"]
+    high = "dc {vddd} " if static else ""
+    lines = [f"Vclk clk 0 {high}pulse({{vddd}} 0 {seconds(0.25 * step)} {seconds(edge)} {seconds(edge)} "
+             f"{seconds(0.5 * step - edge)} {seconds(step)})"]
     for bit in range(spec.resolution):
         levels = [(code >> bit) & 1 for code in codes]
-        lines.append(_bit_source(f"Vd{bit}", f"d{bit}", levels, step))
+        lines.append(_bit_source(f"Vd{bit}", f"d{bit}", levels, step, static))
     return lines
+
+
+def static_solves(spec, codes):
+    """Control lines that solve OUTN - OUTP of each of codes by op, CLK high, and print it as solved_CODE."""
+    lines = []
+    for code in codes:
+        # each op starts a new plot, so VDDD is read again into the plot in hand
+        lines.append("let high = @vvddd[dc]")
+        lines += [f"alter vd{bit} dc = {'high' if (code >> bit) & 1 else 0}" for bit in range(spec.resolution)]
+        lines += ["op", f"let solved_{code} = v(outn) - v(outp)", f"print solved_{code}"]
+    return lines
+
+
+def static_levels(folder, sequence):
+    """OUTN - OUTP of each code of sequence at its static level, from the solved_CODE lines of the run's log."""
+    solved = read_solved(Path(folder) / "run.log", sorted(set(sequence)))
+    return [solved[code] for code in sequence]
 
 
 def supplies(spec, result, vddd_drop=0.0):
@@ -76,24 +109,28 @@ def block(spec):
     return f"Xblock {' '.join(ports.get(port, port.lower()) for port in top_ports(spec))} {spec.name}"
 
 
-def deck(spec, result, title, sequence, longest, raw, vectors, options=()):
+def deck(spec, result, title, sequence, longest, raw, vectors, options=(), statics=()):
     """A transient of the whole block over the code sequence, with the longest time step longest, writing vectors
-    to raw."""
+    to raw, and then the static level of each code of statics."""
+    if any(code not in sequence for code in statics):
+        raise ValueError("the static levels are solved only for codes of the sequence")
     stop = edges(spec, len(sequence) - 1)[-1] + period(spec)
     return "\n".join([
         f"{spec.name} {title}",
         *supplies(spec, result),
         "",
         "* CLK, and the codes on D while CLK is low",
-        *stimulus(spec, sequence),
+        *stimulus(spec, sequence, static=bool(statics)),
         "",
         block(spec),
         "",
         ".control",
         "set filetype=ascii",
         *options,
+        f"save {' '.join(vectors)}",
         f"tran {longest:.4g} {stop:.9g} 0 {longest:.4g}",
         f"write {raw} {' '.join(vectors)}",
+        *static_solves(spec, statics),
         ".endc",
         ".end",
     ]) + "\n"

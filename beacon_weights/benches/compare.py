@@ -2,11 +2,15 @@
 
 The script reads the run folders of one signoff run and the build's sizing.json. It compares the fft bench's
 SFDR with the dc bench's static curve played at the same codes and with (2.18), the supply current with the dc
-bench's currents plus C V f of the logic row, the glitch area with the feedthrough model, the noise density
-with (2.36), and the mc samples' sigma of DNL and INL with (2.21) and (2.22) at the samples' own unit sigma.
+bench's currents plus C V f of the logic row, the glitch area with the feedthrough model and, at one corner,
+with a rerun of the glitch deck at a quarter of its time step, the noise density with (2.36), and the mc
+samples' sigma of DNL and INL with (2.21) and (2.22) at the samples' own unit sigma.
 """
 
 import argparse
+import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -97,6 +101,77 @@ def feedthrough_area(sizing, corner, slices):
     return slices * model["feedthrough_v"] / model["p_out"]
 
 
+# The glitch deck runs again at this corner with its longest time step divided by REFINE. The two carries differ
+# most at ss_cold (33.4 and 24.3 pVs), so there a swapped edge shows as well as a wrong scale or sense.
+REFINE_CORNER = "ss_cold"
+REFINE = 4
+SIMULATOR = ("ngspice", "-b", "run.sp")
+SIMULATOR_ERROR = re.compile(r"^.*(\berror\b|timestep too small|aborted).*$", re.I | re.M)
+
+
+def refined_deck(spec, sizing, run_deck):
+    """The glitch deck at a REFINE-th of its longest time step, between the kit header and the trailing lines of
+    run_deck, the run.sp that signoff assembled for the bench, so that it runs at the same corner and options."""
+    lines = run_deck.splitlines()
+    if ".include cells.spice" not in lines or ".endc" not in lines:
+        raise CheckError("the glitch run's run.sp has no '.include cells.spice' or no '.endc' line")
+    head = lines[:lines.index(".include cells.spice") + 1]
+    tail = lines[lines.index(".endc") + 1:]
+    body = glitch.deck(spec, sizing, glitch.POLE_STEPS * REFINE).splitlines()[1:]
+    body = body[:body.index(".endc") + 1]
+    return "\n".join(head + body + tail) + "\n"
+
+
+def rerun_glitch(spec, sizing, bench_folder, work, simulator=SIMULATOR):
+    """Runs the refined glitch deck in work, next to a copy of the bench run's cells.spice."""
+    bench_folder, work = Path(bench_folder), Path(work)
+    for name in ("run.sp", "cells.spice"):
+        if not (bench_folder / name).is_file():
+            raise CheckError(f"{bench_folder / name} is missing")
+    work.mkdir(parents=True, exist_ok=True)
+    # remove the last rerun's output, so that a failed run can't pass on it
+    for name in (glitch.RAW, "run.log"):
+        (work / name).unlink(missing_ok=True)
+    (work / "run.sp").write_text(refined_deck(spec, sizing, (bench_folder / "run.sp").read_text()))
+    shutil.copy(bench_folder / "cells.spice", work / "cells.spice")
+    with open(work / "run.log", "w") as log:
+        done = subprocess.run(list(simulator), cwd=work, stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise CheckError(f"the glitch rerun in {work} ended with status {done.returncode}")
+    # ngspice -b ends with status 0 after an aborted transient or a failed control line
+    failed = SIMULATOR_ERROR.search((work / "run.log").read_text(errors="replace"))
+    if failed:
+        raise CheckError(f"the glitch rerun in {work} failed: {failed.group(0).strip()}")
+
+
+def signed_areas(spec, folder, pole, raw=glitch.RAW):
+    """The signed area of OUTN - OUTP's departure from a single-pole step at pole rad/s at each carry, V s, an
+    overshoot positive. It takes the waveform's whole integral less the step's own in closed form, so it shares
+    no arithmetic with the glitch bench's pointwise departure."""
+    if not pole > 0:
+        raise CheckError(f"the output pole of {pole} rad/s is not positive")
+    wave = read_vectors(Path(folder) / raw, ["time", "v(outp)", "v(outn)"])
+    time, difference = wave["time"], wave["v(outn)"] - wave["v(outp)"]
+    levels = clocked.static_levels(folder, glitch.codes(spec))
+    if not levels[1] > levels[0]:
+        raise CheckError("OUTN - OUTP does not rise across the mid-scale carry, so the output sense is reversed")
+    found = []
+    for index, edge in enumerate(clocked.edges(spec, len(levels) - 1), start=1):
+        stop = edge + clocked.period(spec) - clocked.EDGE_NS * 1e-9
+        before, after, span = levels[index - 1], levels[index], stop - edge
+        step = after * span + (before - after) * (1 - np.exp(-pole * span)) / pole
+        area = clocked.mean(time, difference, edge, stop) * span - step
+        found.append(float(np.sign(after - before) * area))
+    return found
+
+
+def refined_ratios(spec, bench_folder, rerun_folder, pole):
+    """([signed area of the rerun], [area of the bench], [their ratios]) at the rising and the falling carry."""
+    bench = [area for area, _ in glitch.edge_departures(spec, bench_folder, pole)]
+    signed = signed_areas(spec, rerun_folder, pole)
+    return signed, bench, [rerun / area for rerun, area in zip(signed, bench)]
+
+
 # noise
 
 def thermal_density(spec, sizing, celsius):
@@ -132,9 +207,11 @@ def mc_spreads(spec, folders):
 
 
 PARTS = ("sfdr", "supply", "glitch", "noise", "mc")
+# the glitch rerun's folder
+WORK = Path("build/compare")
 
 
-def report(spec, root, sizing, parts=PARTS):
+def report(spec, root, sizing, parts=PARTS, work=WORK):
     kit = kit_devices(spec)
     corners = sizing["model"]["corners"]
     folder = Path(root) / "spec"
@@ -169,6 +246,15 @@ def report(spec, root, sizing, parts=PARTS):
             lines.append(f"{corner} glitch: {area * 1e12:.2f} pVs and a residue of {peak * 1e3:.3f} mV; the feedthrough "
                          f"model without dummies, {slices:g} slices, {model * 1e12:.2f} pVs; ratio {area / model:.2f}")
 
+        if "glitch" in parts and corner == REFINE_CORNER:
+            rerun = Path(work) / f"glitch_{corner}"
+            rerun_glitch(spec, sizing, folder / "glitch" / corner, rerun)
+            signed, bench, ratios = refined_ratios(spec, folder / "glitch" / corner, rerun, condition["p_out"])
+            lines.append(f"{corner} glitch at a 1/{REFINE} time step: signed areas {signed[0] * 1e12:.2f} and "
+                         f"{signed[1] * 1e12:.2f} pVs at the rising and falling carry against the bench's "
+                         f"{bench[0] * 1e12:.2f} and {bench[1] * 1e12:.2f} pVs; ratios {ratios[0]:.3f} and "
+                         f"{ratios[1]:.3f}")
+
         if "noise" in parts:
             ratio, density = noise.measure(spec, folder / "noise" / corner)
             thermal, sized = thermal_density(spec, sizing, condition["temp"])
@@ -195,6 +281,7 @@ def main(argv=None):
     parser.add_argument("spec", help="the design's spec file")
     parser.add_argument("--run", default="build/signoff/dac8_sky130", help="a signoff run's folder")
     parser.add_argument("--parts", default=",".join(PARTS), help=f"some of {', '.join(PARTS)}")
+    parser.add_argument("--work", default=str(WORK), help="a folder for the glitch rerun")
     args = parser.parse_args(argv)
     parts = args.parts.split(",")
     unknown = sorted(set(parts) - set(PARTS))
@@ -202,7 +289,7 @@ def main(argv=None):
         parser.error(f"no part {', '.join(unknown)}")
     try:
         spec = specs.load(args.spec)
-        for line in report(spec, args.run, clocked.sizing(spec), parts):
+        for line in report(spec, args.run, clocked.sizing(spec), parts, args.work):
             print(line)
     except (CheckError, specs.SpecError, KeyError, ValueError) as error:
         print(f"compare: {error}", file=sys.stderr)

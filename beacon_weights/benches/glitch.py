@@ -2,9 +2,9 @@
 
 At the mid-scale carry one unary segment turns on as every binary segment turns off, so their switching skew and
 the gates' feedthrough show at the output. The post script compares OUTN - OUTP after each CLK edge with a
-single-pole step of the output pole that the sizing found, between the settled values on both sides. It prints
-the area of the departure from that step and its peak, the feedthrough residue, each the larger of the two
-edges.
+single-pole step of the output pole that the sizing found, between the static levels of the two codes, which the
+deck solves by op after the transient. It prints the area of the departure from that step and its peak, the
+feedthrough residue, each the larger of the two edges.
 """
 
 import sys
@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from beacon_weights.benches import clocked, step
+from beacon_weights.benches import clocked
 from beacon_weights.benches.dc import post
 from beacon_weights.results import CheckError, read_vectors
 
@@ -26,11 +26,12 @@ def codes(spec):
     return [middle - 1, middle, middle - 1]
 
 
-def deck(spec, result):
+def deck(spec, result, pole_steps=POLE_STEPS):
     sequence = codes(spec)
     title = f"glitch: code {sequence[0]} to {sequence[1]} and back at {spec.update_rate:g} updates a second"
-    longest = 1 / result["model"]["p_out"] / POLE_STEPS
-    return clocked.deck(spec, result, title, sequence, longest, RAW, ["v(outp)", "v(outn)"])
+    longest = 1 / result["model"]["p_out"] / pole_steps
+    return clocked.deck(spec, result, title, sequence, longest, RAW, ["v(outp)", "v(outn)"],
+                        statics=sorted(set(sequence)))
 
 
 def departure(time, value, start, stop, before, after, pole):
@@ -44,12 +45,12 @@ def departure(time, value, start, stop, before, after, pole):
     return float(np.trapezoid(error, times)), float(np.max(error))
 
 
-def measure(spec, folder, pole):
-    """(largest area in V s, largest peak in V) of the two edges of a run's folder."""
+def edge_departures(spec, folder, pole):
+    """[(area in V s, peak in V)] of the rising and the falling carry of a run's folder."""
     wave = read_vectors(Path(folder) / RAW, ["time", "v(outp)", "v(outn)"])
     time, difference = wave["time"], wave["v(outn)"] - wave["v(outp)"]
     sequence = codes(spec)
-    finals = step.settled(spec, time, difference, sequence)
+    finals = clocked.static_levels(folder, sequence)
     if not finals[1] > finals[0]:
         raise CheckError(f"OUTN - OUTP does not rise from code {sequence[0]} to {sequence[1]}, so the output sense "
                          f"is reversed or a segment is dead")
@@ -57,6 +58,12 @@ def measure(spec, folder, pole):
     for index, edge in enumerate(clocked.edges(spec, len(sequence) - 1), start=1):
         stop = edge + clocked.period(spec) - clocked.EDGE_NS * 1e-9
         found.append(departure(time, difference, edge, stop, finals[index - 1], finals[index], pole))
+    return found
+
+
+def measure(spec, folder, pole):
+    """(largest area in V s, largest peak in V) of the two edges of a run's folder."""
+    found = edge_departures(spec, folder, pole)
     return max(area for area, _ in found), max(peak for _, peak in found)
 
 

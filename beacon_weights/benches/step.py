@@ -2,7 +2,8 @@
 
 The post script takes each step from the rising CLK edge at VDDD/2 to the instant at which OUTN - OUTP enters
 half an LSB of its final value for the last time in that update, and divides the slower step by the three-pole
-settling time that the sizing wrote into sizing.json for the corner.
+settling time that the sizing wrote into sizing.json for the corner. The final value of each code is its static
+level, which the deck solves by op after the transient, so a tail slower than the update fails.
 """
 
 import sys
@@ -13,8 +14,6 @@ from beacon_weights.benches.dc import post
 from beacon_weights.results import CheckError, read_vectors
 
 RAW = "step.raw"
-# the final value is the mean over this last share of each update
-FINAL_SHARE = 0.125
 # the settling band, in LSB of OUTN - OUTP
 BAND_LSB = 0.5
 # the longest time step as a share of the output pole's time constant
@@ -28,22 +27,14 @@ def codes(spec):
 def deck(spec, result):
     title = f"step: code 0 to {spec.codes - 1} and back at {spec.update_rate:g} updates a second"
     longest = 1 / result["model"]["p_out"] / POLE_STEPS
-    return clocked.deck(spec, result, title, codes(spec), longest, RAW, ["v(outp)", "v(outn)"])
+    return clocked.deck(spec, result, title, codes(spec), longest, RAW, ["v(outp)", "v(outn)"],
+                        statics=sorted(set(codes(spec))))
 
 
-def settled(spec, time, difference, sequence):
-    """The settled OUTN - OUTP of each code of sequence: its mean over the last FINAL_SHARE of its update."""
-    step = clocked.period(spec)
-    ends = [edge - clocked.EDGE_NS * 1e-9 for edge in clocked.edges(spec, len(sequence) - 1)]
-    ends.append(ends[-1] + step)
-    return [clocked.mean(time, difference, end - FINAL_SHARE * step, end) for end in ends]
-
-
-def steps(spec, time, difference):
+def steps(spec, time, difference, finals):
     """{rise, fall: seconds from the CLK edge at VDDD/2 until OUTN - OUTP stays within BAND_LSB of its final
-    value}."""
+    value}, with finals the static level of each code of the sequence."""
     sequence = codes(spec)
-    finals = settled(spec, time, difference, sequence)
     if not finals[1] > finals[0]:
         raise CheckError(f"OUTN - OUTP does not rise with the code to full scale ({finals[0] * 1e3:.3f} to "
                          f"{finals[1] * 1e3:.3f} mV), so the output sense is reversed")
@@ -72,7 +63,8 @@ def model_settling(sizing, corner):
 def measure(spec, folder, sizing, corner):
     """(rise, fall, the slower over the model's) of a run's folder."""
     wave = read_vectors(Path(folder) / RAW, ["time", "v(outp)", "v(outn)"])
-    found = steps(spec, wave["time"], wave["v(outn)"] - wave["v(outp)"])
+    finals = clocked.static_levels(folder, codes(spec))
+    found = steps(spec, wave["time"], wave["v(outn)"] - wave["v(outp)"], finals)
     return found["rise"], found["fall"], max(found.values()) / model_settling(sizing, corner)
 
 
