@@ -41,6 +41,40 @@ def test_one_wide_step_known_by_hand_first_middle_and_last(code):
     assert inl == pytest.approx(max(code - 1, 255 - code) * 0.6 / 255 / end_lsb, rel=1e-9)
 
 
+def bowed(peak):
+    """The ideal curve with a sine bow that leaves the end points in place and peaks at peak LSB at mid-scale."""
+    return ideal() + peak * LSB * np.sin(np.pi * np.arange(256) / 255)
+
+
+@pytest.mark.parametrize("peak", [0.99, 1.01])
+def test_inl_just_under_and_just_past_one_lsb(peak):
+    _, inl, _ = dc.linearity(bowed(peak))
+    # the bow's largest sample sits at code 127 or 128, half a code from its crest
+    assert inl == pytest.approx(peak * np.sin(np.pi * 127 / 255), rel=1e-9)
+    assert (inl > 1) is (peak > 1)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, -0.4), (-0.4, 0.3)])
+def test_worst_dnl_is_picked_whichever_error_comes_first(first, second):
+    curve = ideal()
+    curve[50:] += first * LSB
+    curve[200:] += second * LSB
+    end_lsb = (255 + first + second) / 255
+    dnl, _, _ = dc.linearity(curve)
+    # the narrow step, 0.6 wide against an end-point LSB of 254.9 / 255
+    assert dnl == pytest.approx(1 - 0.6 / end_lsb, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.6, -0.9), (-0.9, 0.6)])
+def test_worst_inl_is_picked_whichever_error_comes_first(first, second):
+    # two bumps of one code each, so the end points and the LSB stay ideal
+    curve = ideal()
+    curve[60] += first * LSB
+    curve[190] += second * LSB
+    _, inl, _ = dc.linearity(curve)
+    assert inl == pytest.approx(0.9, rel=1e-9)
+
+
 def test_reversed_sense_fails():
     with pytest.raises(CheckError, match="output sense is reversed"):
         dc.linearity(-ideal())
@@ -88,6 +122,9 @@ def test_solved_lines_are_read_strictly(proof, tmp_path):
         dc.read_solved(log, codes)
     log.write_text("solved_15 = one\n")
     with pytest.raises(CheckError, match="not a number"):
+        dc.read_solved(log, codes)
+    log.write_text("solved_15 = nan\n")
+    with pytest.raises(CheckError, match="not a finite number"):
         dc.read_solved(log, codes)
     with pytest.raises(CheckError, match="is missing"):
         dc.read_solved(tmp_path / "none.log", codes)

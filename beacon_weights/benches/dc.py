@@ -119,6 +119,8 @@ def read_solved(log_path, codes):
             found[code] = float(word)
         except ValueError:
             raise CheckError(f"{path}: solved_{code} = {word} is not a number") from None
+        if not np.isfinite(found[code]):
+            raise CheckError(f"{path}: solved_{code} = {word} is not a finite number")
     missing = sorted(set(codes) - set(found))
     if missing:
         raise CheckError(f"{path} has no re-solve of code{'s' * (len(missing) > 1)} {', '.join(map(str, missing))}")
