@@ -33,8 +33,9 @@ signoff: build
 check-models: build
 	$(PYTHON) -m beacon_weights.checks.models specs/$(DESIGN).py
 
+# CORNERS=ss_cold checks only the corners named
 check-window: build
-	$(PYTHON) -m beacon_weights.checks.window specs/$(DESIGN).py
+	$(PYTHON) -m beacon_weights.checks.window specs/$(DESIGN).py $(foreach corner,$(CORNERS),--corner $(corner))
 
 check-decoder: build
 	$(PYTHON) -m beacon_weights.checks.decoder specs/$(DESIGN).py

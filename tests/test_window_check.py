@@ -437,7 +437,7 @@ def test_failing_corner_prints_its_table_and_messages(monkeypatch, capsys):
     report.update(seed=4102, sweep=(0.688, 1.62, 0.002), sizing=FIGURES)
     absolute = check.absolute_rows("ss_cold", [0.92, 1.52], [1.55e-6, 1.6e-6], [400e6, 1e9], (1.52e-6, 1.68e-6, 275e6))
     outcome = check.Outcome([report], absolute, (1.52e-6, 1.68e-6, 275e6), {("ss_cold", "mismatch"): 50.0}, 51.0)
-    monkeypatch.setattr(check, "check", lambda *args: outcome)
+    monkeypatch.setattr(check, "check", lambda *args, **kwargs: outcome)
     assert check.main(["specs/dac8_sky130.py"]) == 1
     out, err = capsys.readouterr()
     assert "ss_cold: 3 of 40 samples flagged (at most 2), seed 4102" in out
@@ -451,6 +451,18 @@ def test_passing_corner_exits_0(monkeypatch, capsys):
     report.update(seed=4101, sweep=(0.688, 1.8, 0.002), sizing=FIGURES)
     absolute = check.absolute_rows("tt", [0.92, 1.52], [1.55e-6, 1.6e-6], [400e6, 1e9], (1.52e-6, 1.68e-6, 275e6))
     outcome = check.Outcome([report], absolute, (1.52e-6, 1.68e-6, 275e6), {}, 1.0)
-    monkeypatch.setattr(check, "check", lambda *args: outcome)
+    monkeypatch.setattr(check, "check", lambda *args, **kwargs: outcome)
     assert check.main(["specs/dac8_sky130.py"]) == 0
     assert capsys.readouterr().err == ""
+
+
+def test_one_corner_runs_alone_with_its_own_seed():
+    corners = [{"name": name} for name in ("tt", "ss_cold", "ff_hot")]
+    assert check.chosen(corners, []) == corners
+    assert check.chosen(corners, ["ff_hot", "tt"]) == [corners[0], corners[2]]
+    assert check.corner_seed(corners, corners[1]) == check.SEED + 1
+
+
+def test_corner_not_in_the_limits_file_fails():
+    with pytest.raises(CheckError, match="no corner slow_hot in the limits file, which has tt, ss_cold"):
+        check.chosen([{"name": "tt"}, {"name": "ss_cold"}], ["slow_hot"])

@@ -400,10 +400,29 @@ def measure(corner, figures, folders, sweep, limits):
     return nominal, samples, absolute_rows(corner, figures["window"], currents, routs, limits)
 
 
-def check(spec_path, build="build", limits=None, settings=None, work=None):
-    """Run the check and return its Outcome; a CheckError stops it."""
+def chosen(corners, names):
+    """The corners of the limits file that names lists, in the file's order, or all of them when names is empty."""
+    if not names:
+        return corners
+    known = [corner["name"] for corner in corners]
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise CheckError(f"no corner {', '.join(unknown)} in the limits file, which has {', '.join(known)}")
+    return [corner for corner in corners if corner["name"] in names]
+
+
+def corner_seed(corners, corner):
+    """The mismatch seed of corner, by its place in the limits file, so that a corner keeps its seed when it runs
+    alone."""
+    return SEED + corners.index(corner)
+
+
+def check(spec_path, build="build", limits=None, settings=None, work=None, names=()):
+    """Run the check at the corners that names lists (all when empty) and return its Outcome; a CheckError stops
+    it."""
     began = time.monotonic()
-    spec, kit, corners, options, ngspice = model_check.inputs(spec_path, limits, settings)
+    spec, kit, every_corner, options, ngspice = model_check.inputs(spec_path, limits, settings)
+    corners = chosen(every_corner, names)
     work = Path(work or Path(build) / "check-window")
     result = load_sizing(Path(build) / kit.BUILD / "sizing.json", corners)
     rows = segment_rows(Path(settings or LIMITS / f"{spec.name}.toml"))
@@ -412,10 +431,10 @@ def check(spec_path, build="build", limits=None, settings=None, work=None):
 
     # decks
     plans = []
-    for index, corner in enumerate(corners):
+    for corner in corners:
         figures = result["bias"]["corners"][corner["name"]]
         sweep = sweep_of(figures, corner)
-        seed = SEED + index
+        seed = corner_seed(every_corner, corner)
         try:
             written = {
                 MISMATCH: decks.deck(spec, result, corner, decks.mismatch_library(corner, root), options, cells, SAMPLES, seed,
@@ -524,9 +543,11 @@ def main(argv=None):
     parser.add_argument("--limits", help="the limits file whose corners are checked (default signoff/DESIGN.limits.toml)")
     parser.add_argument("--settings", help="the signoff file with the [spice] options and the segment rows "
                                            "(default signoff/DESIGN.toml)")
+    parser.add_argument("--corner", action="append", default=[], help="check only this corner of the limits file "
+                                                                      "(repeatable; default every corner)")
     args = parser.parse_args(argv)
     try:
-        outcome = check(args.spec, args.build, args.limits, args.settings)
+        outcome = check(args.spec, args.build, args.limits, args.settings, names=args.corner)
     except (CheckError, specs.SpecError) as error:
         print(f"check-window: {error}", file=sys.stderr)
         return 1
