@@ -21,11 +21,13 @@ UPDATES = 128
 POINTS_PER_UPDATE = 8
 # the first odd bin above Fs/5
 TONE_BIN = 27
-# the longest time step as a share of the output pole's time constant
-POLE_STEPS = 1
-# Loosen the truncation-error bound only; Newton still converges to the run's reltol. On 16 updates at tt this
-# moved the sampled output by at most 0.025 LSB against a 2 ns step with the default bound, in a third of the time.
-TRUNCATION = 70
+# Raise chgtol, the charge under which the truncation bound stops shrinking with a device's own charge, from
+# 10 fC to 1 pC. Under signoff's reltol = 1e-6 the default held the step near 10 ps while the logic switched at
+# every code edge. On 16 updates this moved the sampled output by at most 0.034 LSB against a 1 ns step with the
+# default bounds, and 2 pC reached 0.047 LSB. trtol and the run's reltol stay as they are.
+CHARGE_TOLERANCE = 1e-12
+# KLU factors the block's matrix in about half the time of Sparse
+OPTIONS = ("option klu", f"option chgtol={CHARGE_TOLERANCE:g}")
 # a coherent record keeps the bins beside the tone at least this far below it
 COHERENCE_DB = 40
 SUPPLIES = ("i(vvdda)", "i(vvddd)", "i(vvref)")
@@ -45,9 +47,10 @@ def codes(spec):
 
 def deck(spec, result):
     title = f"fft: a coherent sine of {UPDATES} updates at bin {TONE_BIN}, {spec.update_rate:g} updates a second"
-    longest = 1 / result["model"]["p_out"] / POLE_STEPS
+    # the longest step, one sample's share of an update
+    longest = clocked.period(spec) / POINTS_PER_UPDATE
     return clocked.deck(spec, result, title, codes(spec), longest, RAW, ["v(outp)", "v(outn)", *SUPPLIES],
-                        [f"option trtol={TRUNCATION}"])
+                        list(OPTIONS))
 
 
 def sample_times(spec, updates=UPDATES, points=POINTS_PER_UPDATE):
