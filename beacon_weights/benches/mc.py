@@ -1,9 +1,11 @@
 """The mc bench of the analog core with mismatch, and the post script that takes each sample's transfer curve.
 
 The deck drives the 38 switch gates of dac8_core from a code source through behavioural sources of the bench,
-at VSS or VDDD, and sweeps the code over every code. Signoff runs it once a sample, each with its own seed. The
-post script reads the sweep, prints linear_ok as 1 when DNL and INL keep the spec's limits and 0 otherwise, the
-worst DNL and INL, and the static SFDR of a coherent sine passed through the curve.
+at VSS or VDDD, and steps the code through every code in a slow transient, so that each code's solution starts
+from the last one. It then solves each segment's carry codes again by op. Signoff runs it once a sample, each with
+its own seed. The post script reads the sweep and the re-solves, fails where they differ by more than
+dc.RESOLVE_LSB, and prints linear_ok as 1 when DNL and INL keep the spec's limits and 0 otherwise, the worst DNL
+and INL, the largest re-solve gap, and the static SFDR of a coherent sine passed through the curve.
 """
 
 import sys
@@ -17,14 +19,30 @@ from beacon_weights.netlist.block import core_ports, lines_of
 from beacon_weights.spec import cell_name
 
 RAW = "mc.raw"
+# Under the kit's HSPICE mode every point of a .dc is a cold start, and at ss_cold half of those fall back to gmin
+# stepping, so the sweep is a transient whose code rises one a second. Each node settles within microseconds, and
+# steps of at most LONGEST_STEP s keep points on both sides of every whole second inside its code, so the values
+# that linearize takes there are the code's operating point.
+LONGEST_STEP = 0.49
+# V, where every operating point's Newton iteration starts each cascode source, below the sizing's VB2. From the
+# kit's own starting point a cold start at ss_cold falls back to gmin stepping at about half the codes, and from
+# 0.45 V it still did on 15 of 20 seeds. From 0.40 V none of the first operating points or carry re-solves did,
+# over seeds 1 to 40 at every corner.
+START_N2 = 0.40
 # the static SFDR's sine: a prime bin of a record of SINE_POINTS codes, at full scale
 SINE_POINTS = 4096
 SINE_BIN = 401
 
 
+def start_nets(spec):
+    """The core's nets that hold about the same voltage at every code, where each operating point starts."""
+    return ("VB2", *(net for _, net, _, _ in lines_of(spec)))
+
+
 def deck(spec, result, gate_drop=0.0):
     """The bench, with the switch gates' high level gate_drop below VDDA."""
     step = spec.segment_units
+    top = spec.codes - 1
     gates = []
     for segment, _, q, qn in lines_of(spec):
         if segment.startswith("U"):
@@ -36,11 +54,19 @@ def deck(spec, result, gate_drop=0.0):
         gates += [f"B{q.lower()} {q.lower()} 0 V={{vddd}}*{on}", f"B{qn.lower()} {qn.lower()} 0 V={{vddd}}*(1 - {on})"]
     ports = {"IREF": "iref", "OUTP": "outp", "OUTN": "outn", "VDDA": "vdda", "VSS": "0"}
     nets = [ports.get(port, port.lower()) for port in core_ports(spec)]
+    starts = {net.lower(): START_N2 for net in start_nets(spec)}
+    starts["vb2"] = result["bias"]["vb2"]
+    control = [".control", "set filetype=ascii", "save v(code) v(outp) v(outn)", f"tran 1 {top} 0 {LONGEST_STEP:g}",
+               "linearize v(code) v(outp) v(outn)", f"write {RAW} v(outp) v(outn) v(code)"]
+    for code in dc.resolved_codes(spec):
+        control += [f"alter vcode dc = {code}", "op", f"let solved_{code} = v(outn) - v(outp)", f"print solved_{code}"]
+
     return "\n".join([
         f"{spec.name} mc: every code of the analog core with mismatch, switch gates from the code"
         + (f", their high level {gate_drop:g} V below VDDA" if gate_drop else ""),
         f".param iref={result['bias']['iref']:g} rload={spec.r_load:g} drop={gate_drop:g}",
         ".param vddd={vdd - drop}",
+        ".option noinit",
         "",
         "* supplies, the reference current and the loads",
         "Vvdda vdda 0 {vdd}",
@@ -48,16 +74,16 @@ def deck(spec, result, gate_drop=0.0):
         "Rloadp vdda outp {rload}",
         "Rloadn vdda outn {rload}",
         "",
-        "* the code and the switch gates at VSS or VDDD",
-        "Vcode code 0 0",
+        "* the code, one a second in the transient, and the switch gates at VSS or VDDD",
+        f"Vcode code 0 dc 0 pwl(0 0 {top} {top})",
         *gates,
         "",
         f"Xcore {' '.join(nets)} {cell_name(spec.name, 'core')}",
         "",
-        ".control",
-        "set filetype=ascii",
-        f"dc vcode 0 {spec.codes - 1} 1",
-        f"write {RAW} v(outp) v(outn) v(code)",
+        "* where the first operating point and the re-solves start",
+        ".nodeset " + " ".join(f"v(xcore.{net})={value:g}" for net, value in starts.items()),
+        "",
+        *control,
         ".endc",
         ".end",
     ]) + "\n"
@@ -77,22 +103,34 @@ def static_sfdr(difference, points=SINE_POINTS, tone_bin=SINE_BIN):
     return float(10 * np.log10(tone / np.max(spurs)))
 
 
+def resolve_gap(difference, solved, lsb):
+    """The largest difference between a re-solved code and the sweep, in LSB."""
+    return max(abs(value - difference[code]) / lsb for code, value in solved.items())
+
+
 def measure(spec, folder):
-    """(linear_ok, dnl_max, inl_max, sfdr_static_db) of one sample's folder; a CheckError on any problem."""
-    wave = read_vectors(Path(folder) / RAW, ["v(code)", "v(outp)", "v(outn)"], flags=("real",))
+    """(linear_ok, dnl_max, inl_max, resolve_gap_lsb, sfdr_static_db) of one sample's folder; a CheckError on any
+    problem, a re-solve more than dc.RESOLVE_LSB from the sweep among them."""
+    folder = Path(folder)
+    wave = read_vectors(folder / RAW, ["v(code)", "v(outp)", "v(outn)"], flags=("real",))
     difference = dc.transfer(wave["v(code)"], wave["v(outn)"] - wave["v(outp)"], spec.codes)
-    dnl, inl, _ = dc.linearity(difference)
+    dnl, inl, lsb = dc.linearity(difference)
+    solved = dc.read_solved(folder / "run.log", dc.resolved_codes(spec))
+    problems = dc.resolve_problems(difference, solved, lsb)
+    if problems:
+        raise CheckError("; ".join(problems))
     linear = int(dnl <= spec.dnl_limit and inl <= spec.inl_limit)
-    return linear, dnl, inl, static_sfdr(difference)
+    return linear, dnl, inl, resolve_gap(difference, solved, lsb), static_sfdr(difference)
 
 
 def figures(spec, folder):
-    linear, dnl, inl, sfdr = measure(spec, folder)
-    return {"linear_ok": f"{linear}", "dnl_max": f"{dnl:.6g}", "inl_max": f"{inl:.6g}", "sfdr_static_db": f"{sfdr:.6g}"}
+    linear, dnl, inl, gap, sfdr = measure(spec, folder)
+    return {"linear_ok": f"{linear}", "dnl_max": f"{dnl:.6g}", "inl_max": f"{inl:.6g}", "resolve_gap_lsb": f"{gap:.6g}",
+            "sfdr_static_db": f"{sfdr:.6g}"}
 
 
 def main(argv=None):
-    return dc.post("mc", "linearity and static SFDR of one mc sample of the analog core", figures, argv)
+    return dc.post("mc", "linearity, re-solves and static SFDR of one mc sample of the analog core", figures, argv)
 
 
 if __name__ == "__main__":
