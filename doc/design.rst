@@ -771,7 +771,9 @@ Dynamic benches
 The step, fft, glitch and noise benches run the whole block on its schematic, with 10 kOhm and 1 pF on each
 output returned to VDDA and IREF fed from a source of its own. CLK starts high, so the operating point sets every
 latch on the first code. Each later code reaches D halfway through CLK's low phase, and the output follows it at
-the next rising edge, from which every time is measured at VDDD/2.
+the next rising edge, from which every time is measured at VDDD/2. The source times are printed to 12
+significant digits, so that every 0.1 ns edge keeps its width to the end of the longest record, and each deck
+saves only the vectors that its post script reads.
 
 .. list-table:: Dynamic benches
    :header-rows: 1
@@ -781,15 +783,15 @@ the next rising edge, from which every time is measured at VDDD/2.
      - Longest time step
      - Prints
    * - step
-     - code 0 to 255 and back
+     - code 0 to 255 and back, then the static level of codes 0 and 255
      - output pole / 5, 2.0 ns
      - settle_rise_ns, settle_fall_ns, settling_model_ratio
    * - fft
      - 128 updates of a full-scale sine at bin 27, led by its last code
-     - output pole, 10.0 ns, with trtol 70
+     - one sample's share of an update, 125 ns, with KLU and chgtol 1 pC
      - sfdr_db, idd_ua
    * - glitch
-     - code 127 to 128 and back
+     - code 127 to 128 and back, then the static level of both codes
      - output pole / 20, 0.5 ns
      - glitch_area_pvs, feedthrough_residue_mv
    * - noise
@@ -801,17 +803,20 @@ the next rising edge, from which every time is measured at VDDD/2.
      - none
      - unit_noise_pa
 
-A step settles when OUTN - OUTP enters half an LSB of its final value for the last time in its update, the final
-value being the mean over the update's last eighth. The model ratio divides the slower of the two steps by the
-three-pole time that the sizing wrote for the corner. The fft post script samples OUTN - OUTP at the middle of
-each eighth of an update and searches spurs from the first bin to Fs/2. It fails when the bins beside the tone
-lie less than 40 dB below it, which a record that is not coherent does. Bin 27 is the first odd bin above Fs/5,
-and an ideal staircase reads 58.2 dB there. The supply current is the average from VDDA, VDDD and IREF's source
-over the 128 updates. The glitch area is the area of OUTN - OUTP's departure from a single-pole step of the
-corner's output pole between the settled values, and the residue is the peak of that departure, each the larger
-of the two edges. The noise ratio is (2.35) over the simulated density of OUTN - OUTP at Fs/2.
+A step settles when OUTN - OUTP enters half an LSB of its final value for the last time in its update. The final
+value is the static level of the code, which the deck solves by ``op`` after the transient, with CLK high and D
+at the code, as the dc bench solves its codes. A tail slower than the update therefore leaves the output outside
+the band at the end of the update, and the post script fails. The model ratio divides the slower of the two
+steps by the three-pole time that the sizing wrote for the corner. The fft post script samples OUTN - OUTP at the
+middle of each eighth of an update and searches spurs from the first bin to Fs/2. It fails when the bins beside
+the tone lie less than 40 dB below it, which a record that is not coherent does. Bin 27 is the first odd bin
+above Fs/5, and an ideal staircase reads 58.2 dB there. The supply current is the average from VDDA, VDDD and
+IREF's source over the 128 updates. The glitch area is the area of OUTN - OUTP's departure from a single-pole step
+of the corner's output pole between the static levels of the two codes, and the residue is the peak of that
+departure, each the larger of the two edges. The noise ratio is (2.35) over the simulated density of OUTN - OUTP
+at Fs/2.
 
-.. list-table:: Dynamic benches on the schematic of the whole block, from signoff sim on the benches of commit 9e72816, whose figures signoff in CI at b59e5b0 repeats
+.. list-table:: Dynamic benches on the schematic of the whole block, from signoff sim on the benches of commit 09974e9 (noise from commit 9e72816, whose noise deck is the same)
    :header-rows: 1
 
    * - Corner
@@ -830,8 +835,8 @@ of the two edges. The noise ratio is (2.35) over the simulated density of OUTN -
      - 373
    * - ss_cold
      - 67.6 and 67.7 ns
-     - 1.026
-     - 57.97 dB
+     - 1.027
+     - 57.98 dB
      - 26.23 uA
      - 33.4 pVs, 2.95 mV
      - 446
@@ -844,14 +849,17 @@ of the two edges. The noise ratio is (2.35) over the simulated density of OUTN -
      - 323
 
 Every locked row holds on the schematic with margin: settling is a sixth of its 400 ns, SFDR 10 dB above its
-48 dB, the supply current 5.5 uA below its 32 uA and the noise ratio 32 times its 10.
+48 dB, the supply current 5.5 uA below its 32 uA and the noise ratio 32 times its 10. The static levels differ
+from the mean over the last eighth of each update by at most 0.00014 LSB at any corner, so no slow tail hides in
+the step, and the settling times moved by less than 0.1 ns from the figures taken with that mean.
 
 The glitch is a differential overshoot of about 1.7 mV above the new level 2 ns after the edge, which then decays
 with the output pole. The outputs dip together by about 5 mV at 1 ns, while the unary slice and the four binary
 slices cross over.
 
-``make compare`` puts each kind of figure beside a second one. The table below comes from the same runs, with the
-dc bench rerun to write its supply currents.
+``make compare`` puts each kind of figure beside a second one. The table below comes from the runs of the table
+above, with the dc bench rerun to write its supply currents, and the glitch rows from ``make compare`` on the
+glitch runs of commit 02533b9.
 
 .. list-table:: Second figures, make compare on the runs above
    :header-rows: 1
@@ -862,7 +870,7 @@ dc bench rerun to write its supply currents.
      - ff_hot
    * - SFDR, fft bench
      - 57.99 dB
-     - 57.97 dB
+     - 57.98 dB
      - 57.98 dB
    * - SFDR, dc bench's static curve at the fft bench's codes, held 8 points an update
      - 57.99 dB
@@ -880,6 +888,10 @@ dc bench rerun to write its supply currents.
      - 1.18
      - 1.10
      - 1.32
+   * - Glitch area, rerun at a quarter of the time step over the bench, signed, rising and falling carry
+     -
+     - 0.992 and 0.993
+     -
    * - Glitch area over the feedthrough model without dummies, 5 slices
      - 0.24
      - 0.33
@@ -899,19 +911,179 @@ resistance alone, far above both. C V f counts the gate capacitance of each latc
 rises when a slice moves, 26.5 fF a move, with 8.3 moves an update on this record. It leaves out the kit cells
 and the latch's own crowbar current, which is why the measured VDDD current lies 10 to 32% above it.
 
-The feedthrough model is not a tight second figure for the glitch. It gives each moving slice the full
-feedthrough step with no dummy, and the glitch area is 0.20 to 0.33 of it.
+The glitch's second figure reruns the glitch deck at ss_cold at a quarter of its time step and integrates the
+rerun's signed departure, overshoot positive, in closed form rather than with the bench's own arithmetic. At
+ss_cold the two carries differ most, 33.4 and 24.3 pVs, so a swapped edge would read 0.73 or 1.37, a factor of 2
+in the area 2 or 0.5, and a reversed sense -1. It catches an error of the post script or of the time step, but
+not one that both runs share, such as the deck writer or the sizing's output pole, which sets the reference step.
+The feedthrough model is only a bound. It gives each moving slice the full feedthrough step with no dummy, and
+the glitch area is 0.20 to 0.33 of it. Playing the unary slice and the binary slices of the carry apart and adding
+their departures did not give a second figure either, because the same binary edge gave 101 or 74 pVs depending
+on the code around it, and the sum came to 0.25 to 1.19 of the bench's area.
 
 The noise of the block is that of 255 lone units and the two loads to within 1.6%, so the bench adds nothing of
 its own. (2.36) gives half that density, because the unit's drain noise in the kit's model, 0.240 pA/rtHz at tt,
 is 2.9 times (8/3) kT gm at the unit's gm/ID. The sizing's quantisation-over-thermal ratio (invariant 3) is
 therefore 2.2 times too high, and the row still holds with a ratio of 323.
 
-The fft bench's step follows the output pole, as the design review's R5 asks. On 16 updates at tt a 10 ns step
-with trtol 70 moved the sampled output by at most 0.025 LSB against a 2 ns step at the default bound, in a third
-of the time. A whole record at tt with the default bound and a 10 ns step stopped after 27 minutes of CPU with
-"Timestep too small" at 125.5 us. With trtol 70 a record takes 12.6 to 16.0 minutes at each corner on one core
-of a machine that was running other simulations.
+fft time step
+~~~~~~~~~~~~~
+
+The fft bench's time step and tolerances come from accuracy. On a record of 16 updates, the first 17 codes of the
+bench's sequence, the output sampled as the post script samples it must lie within 0.05 LSB of a run at a 1 ns
+longest step with ngspice's default bounds, at each corner. One LSB of OUTN - OUTP is 1.984 mV. The reference runs
+took 268, 315 and 345 s of one core at tt, ss_cold and ff_hot. Every run keeps signoff's reltol of 1e-6 and vntol
+of 1e-9 unless the table says otherwise.
+
+.. list-table:: Settings tried on 16 updates at tt, one ngspice run a core on a machine shared with other runs
+   :header-rows: 1
+
+   * - Longest step
+     - Options
+     - CPU
+     - Newton iterations
+     - Worst difference
+   * - 10 ns
+     - none
+     - 149 s
+     - 43,300
+     - 0.008 LSB
+   * - 10 ns
+     - trtol 70, the former setting
+     - 94 s
+     - 23,200
+     - 0.028 LSB
+   * - 10 ns
+     - KLU
+     - 125 s
+     - 43,100
+     - 0.008 LSB
+   * - 10 ns
+     - bypass
+     - 136 s
+     - 43,300
+     - 0.008 LSB
+   * - 10 ns
+     - KLU, reltol 1e-5
+     - 79 s
+     - 22,600
+     - 0.028 LSB
+   * - 10 ns
+     - KLU, reltol 1e-4
+     - 57 s
+     - 13,200
+     - 0.081 LSB
+   * - 10 ns
+     - KLU, gear
+     - 214 s
+     - 56,300
+     - 0.019 LSB
+   * - 10 ns
+     - KLU, trtol 20
+     - 112 s
+     - 31,800
+     - 0.015 LSB
+   * - 20 ns
+     - KLU
+     - 144 s
+     - 41,000
+     - 0.004 LSB
+   * - 50 ns
+     - KLU
+     - 141 s
+     - 40,100
+     - 0.008 LSB
+   * - 50 ns
+     - KLU, trtol 100
+     - 53 s
+     - 17,900
+     - 0.018 LSB
+   * - 50 ns
+     - KLU, trtol 250
+     - 37 s
+     - 13,800
+     - 0.051 LSB
+   * - 50 ns
+     - KLU, chgtol 0.1 pC
+     - 56 s
+     - 21,800
+     - 0.008 LSB
+   * - 50 ns
+     - KLU, chgtol 1 pC
+     - 44 s
+     - 11,700
+     - 0.024 LSB
+   * - 50 ns
+     - KLU, chgtol 3 pC
+     - 29 s
+     - 8,800
+     - 0.055 LSB
+   * - 50 ns
+     - KLU, chgtol 10 pC
+     - 27 s
+     - 7,100
+     - 0.085 LSB
+   * - 125 ns
+     - KLU, chgtol 1 pC, the chosen setting
+     - 44 s
+     - 11,200
+     - 0.024 LSB
+   * - 125 ns
+     - KLU, chgtol 2 pC
+     - 30 s
+     - 9,200
+     - 0.039 LSB
+
+The chosen setting moves the sampled output by at most 0.024, 0.034 and 0.029 LSB at tt, ss_cold and ff_hot, all
+of it at the first sample after a CLK edge. Under signoff's reltol the default chgtol of 10 fC held the step near
+10 ps while the logic switched at every code edge. Raising trtol has the same effect as raising chgtol, since the
+step follows their product, and trtol 70 with chgtol 1 pC gave the same run as chgtol 10 pC. KLU cut the matrix
+time from 30.8 to 17.1 s at the same iteration count. Slower code edges, 1 ns in place of 0.1 ns, saved no
+iterations. chgtol 2 pC reached 0.047 LSB at ss_cold, too close to the bound to take.
+
+.. list-table:: Whole records of 128 updates, signoff sim on the fft bench
+   :header-rows: 1
+
+   * - Setting
+     - Corner
+     - CPU
+     - SFDR
+     - Supply current
+   * - 10 ns, trtol 70, the former setting
+     - tt
+     - 624 s
+     - 57.996 dB
+     - 26.368 uA
+   * - 125 ns, KLU, chgtol 1 pC
+     - tt
+     - 338 s (292 s alone)
+     - 57.993 dB
+     - 26.368 uA
+   * - 125 ns, KLU, chgtol 1 pC
+     - ss_cold
+     - 352 s
+     - 57.976 dB
+     - 26.230 uA
+   * - 125 ns, KLU, chgtol 1 pC
+     - ff_hot
+     - 317 s
+     - 57.977 dB
+     - 26.541 uA
+   * - 125 ns, KLU, chgtol 2 pC
+     - tt
+     - 251 s
+     - 57.986 dB
+     - 26.368 uA
+   * - 125 ns, KLU, chgtol 2 pC
+     - ss_cold
+     - 291 s
+     - 58.001 dB
+     - 26.230 uA
+
+The SFDR moved by at most 0.006 dB from the former setting's 57.99, 57.97 and 57.98 dB. A record takes 292 to
+352 s of one core a corner, which misses the target of 240 s. What remains is about 3,000 to 4,000 Newton
+iterations an update, 4.2 a time point, on the block's 5,145 equations, and no option that we tried lowered it
+further within the accuracy bound.
 
 Cells
 -----
