@@ -138,18 +138,11 @@ def test_raw_file_without_its_vector_fails(proof, tmp_path):
 
 
 def test_deck_drives_every_bit_and_the_block_once(proof):
-    text = dc.deck(proof, {"bias": {"iref": 4e-7, "vb2": 1.17}})
-    assert text.count("\nBd") == 8 and ".dc" not in text and "tran 1 255 0 0.49" in text
+    text = dc.deck(proof, {"bias": {"iref": 4e-7}})
+    assert text.count("\nBd") == 8 and ".dc" not in text and "dc vcode 0 255 1" in text
     assert sum(line.startswith("Xblock ") for line in text.splitlines()) == 1
     assert text.count("print solved_") == 30 and "drop=0" in text
-    assert "drop=0.36" in dc.deck(proof, {"bias": {"iref": 4e-7, "vb2": 1.17}}, 0.36)
-
-
-def test_sweep_writes_the_supplies_and_starts_inside_the_block(proof):
-    lines = dc.deck(proof, {"bias": {"iref": 4e-7, "vb2": 1.17}}).splitlines()
-    assert "write dc.raw v(code) v(outp) v(outn) i(vvdda) i(vvddd)" in lines
-    nodeset = [line for line in lines if line.startswith(".nodeset ")][0].split()[1:]
-    assert nodeset[0] == "v(xblock.xcore.vb2)=1.17" and len(nodeset) == 20
+    assert "drop=0.36" in dc.deck(proof, {"bias": {"iref": 4e-7}}, 0.36)
 
 
 def test_block_netlists_join_every_segment(proof):

@@ -129,7 +129,7 @@ def test_skewed_deck_lowers_the_gates_high_level(proof):
 def test_deck_sweeps_by_transient_then_solves_every_carry_again(proof):
     lines = mc.deck(proof, SIZING).splitlines()
     assert "Vcode code 0 dc 0 pwl(0 0 255 255)" in lines and "tran 1 255 0 0.49" in lines
-    written = lines.index("write mc.raw v(code) v(outp) v(outn)")
+    written = lines.index("write mc.raw v(outp) v(outn) v(code)")
     assert lines.index("tran 1 255 0 0.49") < lines.index("linearize v(code) v(outp) v(outn)") < written
     after = lines[written:]
     assert [int(line.split()[-1]) for line in after if line.startswith("alter vcode dc = ")] == CARRIES

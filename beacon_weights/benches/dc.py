@@ -1,10 +1,10 @@
-"""The dc bench of the whole block, the code sweep that it shares with the mc bench, and its post script.
+"""The dc bench of the whole block, and the post script that takes its transfer curve.
 
-The deck holds CLK high, so the latches are transparent, and steps a code source through every code with D0 to D7
-following it through behavioural sources of the bench. The sweep is a slow transient from a nodeset, and each
-segment's carry codes are then solved again by op. The post script prints the worst DNL and INL of OUTN - OUTP
-against its end points and the full-scale current, and fails where a re-solved code differs from the sweep by
-more than RESOLVE_LSB.
+The deck holds CLK high, so the latches are transparent, and sweeps a code source over every code with D0 to D7
+following it through behavioural sources of the bench. It writes OUTP and OUTN of the sweep to a raw file, and
+then solves each segment's carry codes again by op and prints their outputs. The post script reads both and
+prints the worst DNL and INL of OUTN - OUTP against its end points and the full-scale current, and fails where a
+re-solved code differs from the sweep by more than RESOLVE_LSB.
 """
 
 import argparse
@@ -17,19 +17,9 @@ import numpy as np
 
 from beacon_weights import spec as specs
 from beacon_weights.results import CheckError, read_vectors
-from beacon_weights.netlist.block import lines_of, top_ports
+from beacon_weights.netlist.block import top_ports
 
 RAW = "dc.raw"
-# Under the kit's HSPICE mode every point of a .dc is a cold start, and at ss_cold half of those fall back to gmin
-# stepping, so the sweep is a transient whose code rises one a second. Each node settles within microseconds, and
-# steps of at most LONGEST_STEP s keep points on both sides of every whole second inside its code, so the values
-# that linearize takes there are the code's operating point.
-LONGEST_STEP = 0.49
-# V, where every operating point's Newton iteration starts each cascode source, below the sizing's VB2. From the
-# kit's own starting point a cold start at ss_cold falls back to gmin stepping at about half the codes, and from
-# 0.45 V it still did on 15 of 20 seeds of the core. From 0.40 V none of the core's first operating points or
-# carry re-solves did, over seeds 1 to 40 at every corner.
-START_N2 = 0.40
 # a re-solved code may differ from the sweep by this share of an LSB
 RESOLVE_LSB = 0.05
 SOLVED = re.compile(r"^\s*solved_(\d+)\s*=\s*(\S+)\s*$", re.M)
@@ -41,31 +31,6 @@ def resolved_codes(spec):
     return sorted({code for k in range(1, spec.unary_segments + 1) for code in (k * step - 1, k * step)})
 
 
-def start_nets(spec):
-    """The core's nets that hold about the same voltage at every code, where each operating point starts."""
-    return ("VB2", *(net for _, net, _, _ in lines_of(spec)))
-
-
-def nodeset(spec, result, core):
-    """The nodeset of the start nets inside the core instance named core, such as xcore."""
-    starts = {net.lower(): START_N2 for net in start_nets(spec)}
-    starts["vb2"] = result["bias"]["vb2"]
-    return ".nodeset " + " ".join(f"v({core}.{net})={value:g}" for net, value in starts.items())
-
-
-def sweep(spec, raw, vectors):
-    """The code source, ramping one code a second, and the control lines that sweep it, write vectors to raw and
-    then solve each carry code again by op."""
-    top = spec.codes - 1
-    source = f"Vcode code 0 dc 0 pwl(0 0 {top} {top})"
-    control = [".control", "set filetype=ascii", f"save v(code) {' '.join(vectors)}",
-               f"tran 1 {top} 0 {LONGEST_STEP:g}", f"linearize v(code) {' '.join(vectors)}",
-               f"write {raw} v(code) {' '.join(vectors)}"]
-    for code in resolved_codes(spec):
-        control += [f"alter vcode dc = {code}", "op", f"let solved_{code} = v(outn) - v(outp)", f"print solved_{code}"]
-    return source, control + [".endc", ".end"]
-
-
 def deck(spec, result, vddd_drop=0.0):
     """The bench, with VDDD vddd_drop below VDDA and held inside its band."""
     bits = []
@@ -74,12 +39,14 @@ def deck(spec, result, vddd_drop=0.0):
         bits.append(f"Bd{bit} d{bit} 0 V={{vddd}}*(floor((v(code)+0.5)/{low}) - 2*floor((v(code)+0.5)/{high}))")
     ports = {"CLK": "vddd", "IREF": "iref", "OUTP": "outp", "OUTN": "outn", "VDDA": "vdda", "VDDD": "vddd", "VSS": "0"}
     nets = [ports.get(port, port.lower()) for port in top_ports(spec)]
-    source, control = sweep(spec, RAW, ["v(outp)", "v(outn)", "i(vvdda)", "i(vvddd)"])
+    control = [".control", "set filetype=ascii", f"dc vcode 0 {spec.codes - 1} 1", f"write {RAW} v(outp) v(outn) v(code) i(vvdda) i(vvddd)"]
+    for code in resolved_codes(spec):
+        control += [f"alter vcode dc = {code}", "op", f"let solved_{code} = v(outn) - v(outp)", f"print solved_{code}"]
+    control += [".endc", ".end"]
     return "\n".join([
         f"{spec.name} dc: every code of the whole block, CLK high" + (f", VDDD {vddd_drop:g} V below VDDA" if vddd_drop else ""),
         f".param iref={result['bias']['iref']:g} rload={spec.r_load:g} vddd_low={spec.supply_low:g} drop={vddd_drop:g}",
         ".param vddd={max(vdd - drop, vddd_low)}",
-        ".option noinit",
         "",
         "* supplies, the reference current and the loads",
         "Vvdda vdda 0 {vdd}",
@@ -88,14 +55,11 @@ def deck(spec, result, vddd_drop=0.0):
         "Rloadp vdda outp {rload}",
         "Rloadn vdda outn {rload}",
         "",
-        "* the code, one a second in the transient, and D0 to D7 from its bits at VDDD",
-        source,
+        "* the code, and D0 to D7 from its bits at VDDD",
+        "Vcode code 0 0",
         *bits,
         "",
         f"Xblock {' '.join(nets)} {spec.name}",
-        "",
-        "* where the first operating point and the re-solves start",
-        nodeset(spec, result, "xblock.xcore"),
         "",
         *control,
     ]) + "\n"

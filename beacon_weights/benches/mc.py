@@ -19,14 +19,30 @@ from beacon_weights.netlist.block import core_ports, lines_of
 from beacon_weights.spec import cell_name
 
 RAW = "mc.raw"
+# Under the kit's HSPICE mode every point of a .dc is a cold start, and at ss_cold half of those fall back to gmin
+# stepping, so the sweep is a transient whose code rises one a second. Each node settles within microseconds, and
+# steps of at most LONGEST_STEP s keep points on both sides of every whole second inside its code, so the values
+# that linearize takes there are the code's operating point.
+LONGEST_STEP = 0.49
+# V, where every operating point's Newton iteration starts each cascode source, below the sizing's VB2. From the
+# kit's own starting point a cold start at ss_cold falls back to gmin stepping at about half the codes, and from
+# 0.45 V it still did on 15 of 20 seeds. From 0.40 V none of the first operating points or carry re-solves did,
+# over seeds 1 to 40 at every corner.
+START_N2 = 0.40
 # the static SFDR's sine: a prime bin of a record of SINE_POINTS codes, at full scale
 SINE_POINTS = 4096
 SINE_BIN = 401
 
 
+def start_nets(spec):
+    """The core's nets that hold about the same voltage at every code, where each operating point starts."""
+    return ("VB2", *(net for _, net, _, _ in lines_of(spec)))
+
+
 def deck(spec, result, gate_drop=0.0):
     """The bench, with the switch gates' high level gate_drop below VDDA."""
     step = spec.segment_units
+    top = spec.codes - 1
     gates = []
     for segment, _, q, qn in lines_of(spec):
         if segment.startswith("U"):
@@ -38,7 +54,12 @@ def deck(spec, result, gate_drop=0.0):
         gates += [f"B{q.lower()} {q.lower()} 0 V={{vddd}}*{on}", f"B{qn.lower()} {qn.lower()} 0 V={{vddd}}*(1 - {on})"]
     ports = {"IREF": "iref", "OUTP": "outp", "OUTN": "outn", "VDDA": "vdda", "VSS": "0"}
     nets = [ports.get(port, port.lower()) for port in core_ports(spec)]
-    source, control = dc.sweep(spec, RAW, ["v(outp)", "v(outn)"])
+    starts = {net.lower(): START_N2 for net in start_nets(spec)}
+    starts["vb2"] = result["bias"]["vb2"]
+    control = [".control", "set filetype=ascii", "save v(code) v(outp) v(outn)", f"tran 1 {top} 0 {LONGEST_STEP:g}",
+               "linearize v(code) v(outp) v(outn)", f"write {RAW} v(outp) v(outn) v(code)"]
+    for code in dc.resolved_codes(spec):
+        control += [f"alter vcode dc = {code}", "op", f"let solved_{code} = v(outn) - v(outp)", f"print solved_{code}"]
 
     return "\n".join([
         f"{spec.name} mc: every code of the analog core with mismatch, switch gates from the code"
@@ -54,15 +75,17 @@ def deck(spec, result, gate_drop=0.0):
         "Rloadn vdda outn {rload}",
         "",
         "* the code, one a second in the transient, and the switch gates at VSS or VDDD",
-        source,
+        f"Vcode code 0 dc 0 pwl(0 0 {top} {top})",
         *gates,
         "",
         f"Xcore {' '.join(nets)} {cell_name(spec.name, 'core')}",
         "",
         "* where the first operating point and the re-solves start",
-        dc.nodeset(spec, result, "xcore"),
+        ".nodeset " + " ".join(f"v(xcore.{net})={value:g}" for net, value in starts.items()),
         "",
         *control,
+        ".endc",
+        ".end",
     ]) + "\n"
 
 
