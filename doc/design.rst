@@ -624,12 +624,25 @@ The netlister writes ``dac8_array``, ``dac8_core`` and ``dac8_sky130`` beside th
 instance. Signoff lists them and the logic row with no layout yet, so it only notes their layouts and holds
 each of their rows to the schematic. The rows' own pending entries stay until the block is drawn.
 
-The dc bench holds CLK high and sweeps a code source over all 256 codes, with D0 to D7 following it through
-behavioural sources of the bench, and then solves the 30 codes on either side of each unary carry again by
+The dc bench holds CLK high and sweeps a code source over all 256 codes with ``.dc``, with D0 to D7 following it
+through behavioural sources of the bench, and then solves the 30 codes on either side of each unary carry again by
 ``op``. Its post script fails when a re-solved code differs from the sweep by more than 0.05 LSB, and when OUTN -
 OUTP does not rise from code 0 to full scale. DNL and INL are taken on OUTN - OUTP against its end points.
 
-.. list-table:: dc bench on the schematic of the whole block, from signoff in CI on a clean clone of commit 470dd9e
+Signoff runs ngspice in its HSPICE mode, where every point of a ``.dc`` is a cold start from the kit's default
+voltages rather than from the last code's solution. On a diode and a resistor that mode took 14 Newton iterations
+a point against 2. A cold start throws VB2 up to 3.87 V on the way to its level, which drives the slices' cascode
+and switch nodes far from theirs, and at ss_cold, where the switches sit only about 0.2 V above their threshold,
+about half of the core's cold starts fall back to gmin stepping. The mc bench therefore sweeps the code in a
+transient from a nodeset, as its section below says. The dc bench keeps its ``.dc`` sweep, whose points and
+re-solves are each a cold start and so the same computation. The mc bench's sweep gave the same DNL, INL and full
+scale on the whole block at every corner in 53, 90 and 64 s, but with VDDD 0.36 V below VDDA at ff_hot it stopped
+on a time step of 1.4 ps at code 223.5, where the logic row switched on an input that jumped at once. D inputs
+with 1 us edges ran for more than four minutes a corner, and we stopped them. The mc bench's nodeset on the dc bench's
+``.dc`` sweep made it slower, 283 s at tt against 141 s, with 93 codes still stepping. The dc bench's sweep
+therefore still falls back to gmin stepping, at 114 codes at tt in one run.
+
+.. list-table:: dc bench on the schematic of the whole block, from .ci/run on a clean clone of commit a2a946b on two cores
    :header-rows: 1
 
    * - Corner
@@ -654,17 +667,24 @@ OUTP does not rise from code 0 to full scale. DNL and INL are taken on OUTN - OU
      - 25.29 uA
 
 The rows dnl_nominal, inl_rout_share and full_scale hold there at every corner, with 0.5 LSB, 0.5 LSB and 22.95
-to 28.05 uA. The skew case is the pair of rows dnl_vddd_low and inl_vddd_low, on the same limits at ff_hot. They
-are stretch rows, which signoff prints and which gate nothing, because a new row can't wait on the pending list
-until the block is drawn.
+to 28.05 uA. The skew case is the pair of rows dnl_vddd_low and inl_vddd_low, on the same limits at ff_hot. The
+locked pending list takes no row of ours, so these rows can't wait there as binding rows until the block is
+drawn. They stay stretch rows, and a goal on each row's schematic figure, at the row's own limit, fails signoff
+when the schematic misses it.
 
 The mc bench runs the analog core alone, with its 38 switch gates driven from the code at VSS or VDDD by
 behavioural sources of the bench, so that the logic, which only delivers rail levels, stays out of the 120
-samples. Its post script prints linear_ok, 1 when a sample keeps DNL at 0.5 LSB and INL at 1 LSB and 0
-otherwise, the worst DNL and INL and the static SFDR of a full-scale sine of 4,096 codes at bin 401 through the
-sample's curve. A sample whose sweep does not finish fails its run.
+samples. It sweeps the code in a transient in which the code rises by one each second, with steps of at most
+0.49 s, so that each code starts from the last one's solution, and ``linearize`` takes each code's value at its
+whole second. A nodeset puts VB2 at the sizing's level and each segment line at 0.40 V, from which the first
+operating point and the re-solves converge without gmin stepping. From 0.45 V the first operating point still
+fell back to gmin stepping on 15 of 20 seeds at ss_cold. The deck then solves the dc bench's 30 carry codes again
+by ``op``, and the post script fails a sample whose re-solve differs from the sweep by more than 0.05 LSB. It
+prints linear_ok, 1 when a sample keeps DNL at 0.5 LSB and INL at 1 LSB and 0 otherwise, the worst DNL and INL,
+the largest re-solve gap and the static SFDR of a full-scale sine of 4,096 codes at bin 401 through the sample's
+curve. A sample whose sweep does not finish fails its run.
 
-.. list-table:: mc bench on the schematic of the analog core, 40 samples a corner, from signoff in CI on a clean clone of commit 470dd9e
+.. list-table:: mc bench on the schematic of the analog core, 40 samples a corner, from .ci/run on a clean clone of commit a2a946b on two cores
    :header-rows: 1
 
    * - Corner
@@ -689,8 +709,36 @@ sample's curve. A sample whose sweep does not finish fails its run.
      - 61.8 to 67.6 dB
 
 The skew case runs the same 40 samples at ff_hot with the switch gates' high level 0.36 V below VDDA, as the
-stretch row linearity_vddd_low. In ``signoff sim`` on the schematic before commit all 40 held, with a worst
-DNL of 0.317 LSB and a worst INL of 0.322 LSB.
+stretch row linearity_vddd_low, which a goal on its schematic figure binds as for the dc skew. All 40 hold, with
+a worst DNL of 0.317 LSB and a worst INL of 0.322 LSB.
+
+The 40 samples of each corner give the same worst DNL and INL as they did with the ``.dc`` sweep, to the
+printed digits, and the largest re-solve gap is 0.00024 LSB at ss_cold and below 0.00001 LSB elsewhere. Over 8
+samples a corner the new curves lie within 0.00025 LSB of the ``.dc`` curves, and the gmin-stepping notes fell
+from 1,019 to none at ss_cold.
+
+.. list-table:: CPU time of one mc sample, 8 samples a corner, each run.sp rerun alone under /usr/bin/time, two at once
+   :header-rows: 1
+
+   * - Corner
+     - .dc sweep, no re-solves
+     - Transient sweep and 30 re-solves
+   * - tt
+     - 6.8 s mean, 7.3 s longest
+     - 7.4 s mean, 8.7 s longest
+   * - ss_cold
+     - 48.0 s mean, 59.2 s longest
+     - 6.7 s mean, 8.4 s longest
+   * - ff_hot
+     - 11.6 s mean, 14.4 s longest
+     - 6.4 s mean, 7.9 s longest
+   * - ff_hot, skew
+     - 11.5 s mean, 12.9 s longest
+     - 6.0 s mean, 6.6 s longest
+
+A sample at ff_hot run alone took 6.9 s, of which about 1.6 s parse the netlist, 3.6 s run the transient of 528
+points and 2.3 s the 30 re-solves. Inside signoff, with other simulations on the machine, a few samples took up
+to 13.2 s of wall time.
 
 ``make mc SAMPLES=400 SEED=7`` runs 400 samples a corner through ``signoff sim``. We ran it once on the schematic
 of commit a36313d, which took 54 minutes and 356 CPU minutes on 8 cores shared with other simulations.
@@ -723,12 +771,9 @@ of commit a36313d, which took 54 minutes and 356 CPU minutes on 8 cores shared w
      - 58.4 dB
      - 8.2 s
 
-The sample that fails at ss_cold has a DNL of 0.510 LSB. A sample at ss_cold takes five times as long as one at
-the other corners, because ngspice falls back to gmin stepping at about half of its 256 codes there (49,571 times
-in the 400 samples, against 138 at tt and 447 at ff_hot). Raising itl2, adding rshunt or changing gmin did not
-stop it. Fixed gmin steps (gminsteps=10) in place of the dynamic stepping gave codes up to 1.1 LSB apart on one
-sample, so the solution of the core's sweep at ss_cold depends on the solver's path. The dc bench re-solves its
-carry codes and holds them to 0.05 LSB, but the mc bench does not yet, and this stays open.
+The sample that fails at ss_cold has a DNL of 0.510 LSB. This run took the ``.dc`` sweep, which at ss_cold fell
+back to gmin stepping 49,571 times in the 400 samples, against 138 at tt and 447 at ff_hot, and so took five times
+as long a sample there. We have not rerun the 400 samples with the transient sweep.
 
 ``beacon_weights/benches/compare.py`` (``make compare``) compares the samples with the sizing's expressions. The
 unit sigma is four times the spread of the unary segments' currents over their mean, pooled over the samples, and
@@ -816,7 +861,7 @@ of the corner's output pole between the static levels of the two codes, and the 
 departure, each the larger of the two edges. The noise ratio is (2.35) over the simulated density of OUTN - OUTP
 at Fs/2.
 
-.. list-table:: Dynamic benches on the schematic of the whole block, from signoff sim on the benches of commit 09974e9 (noise from commit 9e72816, whose noise deck is the same)
+.. list-table:: Dynamic benches on the schematic of the whole block, from .ci/run on a clean clone of commit a2a946b on two cores
    :header-rows: 1
 
    * - Corner
@@ -835,7 +880,7 @@ at Fs/2.
      - 373
    * - ss_cold
      - 67.6 and 67.7 ns
-     - 1.027
+     - 1.026
      - 57.98 dB
      - 26.23 uA
      - 33.4 pVs, 2.95 mV
@@ -1265,78 +1310,84 @@ The planted fault ``cascode_short_l`` draws the cascode 0.1 um shorter in the la
 ``vb2_window_no_mismatch`` and ``thermometer_swap`` and finds the window check's flag message and the decoder
 check's "not monotonic", as the sections on those checks say.
 
-We ran ``.ci/run`` on a clean clone of commit a36313d, with an empty HOME, twice on this machine, where nproc
-gives 8 cores. The second run was held to two cores with ``taskset -c 0,1``, under which signoff also uses two.
+We ran ``.ci/run`` on clean clones of commit a2a946b with an empty HOME on this machine, where nproc gives 8
+cores: once held to two cores with ``taskset -c 0,1``, under which signoff also uses two, and at the same time
+once on the other six cores.
 
-.. list-table:: CI stages at commit a36313d
+.. list-table:: CI stages at commit a2a946b
    :header-rows: 1
 
    * - Stage
-     - 8 cores
      - 2 cores
-   * - install, Python environment and build
-     - 27 s
-     - 26 s
+     - 6 cores, at the same time
+   * - install and Python environment
+     - 23 s
+     - 25 s
+   * - build
+     - 3 s
+     - 3 s
    * - pytest
-     - 42 s
-     - 42 s
+     - 62 s
+     - 56 s
    * - make check-models
-     - 27 s
-     - 42 s
+     - 51 s
+     - 35 s
    * - make check-window
-     - 60 s
-     - 136 s
+     - 141 s
+     - 95 s
    * - make check-decoder
      - 2 s
      - 3 s
    * - make check-levels
-     - 95 s
-     - 170 s
+     - 176 s
+     - 103 s
    * - signoff
-     - 683 s
-     - 2,753 s, of which 1,965 s spec and 787 s faults
+     - 2,084 s, of which 1,659 s spec and 424 s faults
+     - 1,011 s, of which 548 s spec and 461 s faults
    * - total
-     - 15.6 min
-     - 52.9 min, 96 minutes of CPU
+     - 42.4 min
+     - 22.2 min
 
-The two-core run leaves 7 minutes of the 60-minute limit. The largest single part is the mc bench at ss_cold,
-where each sample takes about 44 s against 7 s at the other corners (see The block).
+Both runs ended in SIGNOFF OPEN with every open row on the pending list. On two cores the spec stage's runs
+added up to 3,255 s, which the table below splits by bench. The fft bench took 260, 269 and 252 s of one core at
+tt, ss_cold and ff_hot, against 12.6 to 16.0 minutes before, and an mc sample 7.4, 7.0 and 8.4 s on average at
+tt, ss_cold and ff_hot, 8.3 s with the skew, and 12.5 s at the longest.
 
-With the dynamic benches CI no longer fits on two cores. We ran ``.ci/run`` on clean clones of commit 9e72816 on
-two cores and of commit e64c612 on the other six at the same time. The second commit only joins the three
-transient deck writers into one and changes this document, and its decks are the same byte for byte.
-
-.. list-table:: CI stages with the dynamic benches
+.. list-table:: The spec stage's runs by bench, two-core run at commit a2a946b, wall time of each run
    :header-rows: 1
 
-   * - Stage
-     - 6 cores, commit e64c612
-     - 2 cores, commit 9e72816
-   * - install, Python environment and build
-     - 36 s
-     - 31 s
-   * - pytest
-     - 52 s
-     - 49 s
-   * - make check-models
-     - 39 s
-     - 48 s
-   * - make check-window
-     - 127 s
-     - 166 s
-   * - make check-decoder
-     - 2 s
-     - 3 s
-   * - make check-levels
-     - 143 s
-     - 216 s
-   * - signoff
-     - 1,686 s, of which 1,285 s spec and 401 s faults
-     - 4,144 s, of which 3,368 s spec and 775 s faults
-   * - total
-     - 34.7 min, 138 minutes of CPU
-     - 77.6 min, 146 minutes of CPU
+   * - Bench
+     - Runs
+     - Time
+   * - mc
+     - 120
+     - 913 s
+   * - fft
+     - 3
+     - 781 s
+   * - dc
+     - 3
+     - 464 s, of which 258 s at ss_cold
+   * - mc_skew
+     - 40
+     - 332 s
+   * - glitch
+     - 3
+     - 297 s
+   * - latch
+     - 6
+     - 217 s
+   * - step
+     - 3
+     - 142 s
+   * - dc_skew, bias, noise, noise_unit, segment
+     - 19
+     - 108 s
 
-The two-core run is 17.6 minutes over the limit. In the six-core run the fft bench took 11 to 14 minutes a
-corner, about 37 minutes of CPU, and the 40 mc samples at ss_cold about 29. Those two are where CI must save before the layout checks
-join it.
+The planted faults took 424 s on two cores, against 775 s before. Each fault copies the project with its build,
+the Python environment included, but a copy of it took about a second, so copying was not where the time went.
+``vb2_window_no_mismatch`` ran ``make check-window`` over all three corners twice, once on a clean copy and once
+patched, about 6 minutes of one core each. It flags 23 of 40 samples at every corner, so its command now checks
+ss_cold alone (``make check-window CORNERS=ss_cold``), with that corner's own seed, and the two runs took 52 and 40 s.
+What remains is ``msb_unit_widened``, whose dc bench at the three corners took 7 minutes, most of it at ss_cold,
+where the dc bench's ``.dc`` sweep still falls back to gmin stepping.

@@ -237,3 +237,49 @@ The review of the revised plan also held that the crossing rule at or below VpSW
 the MSB segment kept its full current with both gates up to 0.34 V. The latch bench measures VpSW on a slice
 whose outputs both sit at the lowest output level, which is stricter, and finds 189 mV at ss_cold against 306 mV
 from (3.8). The extracted latch crosses at 14 and 22 mV there, in the signoff run in CI at commit f8a6e83.
+
+Review of the bench figures and of CI time
+------------------------------------------
+
+A third review ran the landed benches of the schematic block and found V1 to V4, and the review of the layout
+step found L4, that CI on two cores would not fit its hour. This table gives each with what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1 the code sources lose their edges after 100 us
+     - high
+     - PWL times printed with 6 significant digits gave two equal times for every 0.1 ns edge from 100 us on, and
+       a record with the default truncation bound stopped with "Timestep too small" at 125.5 us.
+     - Source times to 12 significant digits, and the fft bench's time step and tolerances found again from
+       accuracy on 16-update records.
+     - ``clocked.seconds`` and ``tests/test_fft_bench.py``, which reads the longest record's edges back as numbers
+       and fails them with 6 digits. The fft bench runs at a longest step of 125 ns with KLU and chgtol 1 pC,
+       within 0.034 LSB of a 1 ns step at the default bounds at every corner (design document, fft time step).
+   * - V2 the step's final value comes from the same update
+     - medium
+     - A tail of 2 LSB decaying over 5 us read as settled.
+     - The final level is the code's static level, solved by ``op`` in the same run.
+     - ``step.py`` and ``glitch.py`` read the static levels from the run's log, and
+       ``tests/test_dynamic_benches.py`` fails the slow tail and a tail 0.51 LSB off at the end of the update.
+   * - V3 the mc bench re-solves nothing and falls back to gmin stepping at ss_cold
+     - high
+     - 44 s a sample at ss_cold against 7 s at tt, with 1,019 gmin-stepping notes in 8 samples.
+     - A transient sweep from a nodeset, since every ``.dc`` point is a cold start under the kit's HSPICE mode, and
+       ``op`` re-solves of the 30 carry codes held to 0.05 LSB.
+     - ``mc.py`` and ``tests/test_mc_bench.py``. No gmin stepping in 160 samples, re-solve gaps of at most
+       0.00024 LSB, 6.0 to 7.4 s of CPU a sample on average (design document, The block). The dc bench keeps
+       its ``.dc`` sweep, which still steps (design document, The block).
+   * - V4 the supply-skew rows gate nothing
+     - medium
+     - dnl_vddd_low, inl_vddd_low and linearity_vddd_low were stretch rows.
+     - Goals on the rows' schematic figures, at the rows' limits, since the locked pending list takes no row of
+       ours.
+     - The three ``[[goal]]`` entries of ``signoff/dac8_sky130.toml``. In a CI run on the way to this change the
+       goals failed signoff when the dc_skew bench gave no figure.

@@ -13,7 +13,7 @@ Two commands do all of the set-up on a fresh machine. Both create a Python envir
 | `make` | builds the default design (dac8_sky130) from source: sizing, netlists, layouts and benches under `build/sky130/` |
 | `make test` | builds, runs pytest and the own checks (`make check-models`, `check-window`, `check-decoder` and `check-levels`), and then `signoff run signoff/dac8_sky130.toml` |
 
-Other targets are `make size`, `make netlist`, `make layout`, `make benches` and `make kit-table KIT=sky130A`, which regenerates the committed device table from ngspice runs on the kit's own models. The sizing alone is `build/venv/bin/beacon-weights size specs/dac8_sky130.py`; it prints one line per step of the strategy and writes `build/sky130/sizing.json`. `make check-models` compares the sizing's settling and feedthrough models with ngspice at every corner. `make check-window` proves the VB2 window over corners and mismatch. `make check-decoder` runs the gate-level decoder against the behavioural model in Icarus over all codes, and `make check-levels` runs the logic row's schematic at every corner over all codes. `make views` rewrites the behavioural model under `views/` from the spec. `make mc SAMPLES=400 SEED=7` runs a larger Monte Carlo of the analog core through `signoff sim` and prints the yield and the spread of DNL and INL. `make compare` sets the figures of a signoff run's dc, mc, fft, glitch and noise benches beside a second figure for each (`RUN=` names the run's folder, `PARTS=` some of them). `make sweep` sizes every spec of `tests/cases/spec_sweep.py` and prints a table with the sizes chosen for each, or the step and inequality that refuse it.
+Other targets are `make size`, `make netlist`, `make layout`, `make benches` and `make kit-table KIT=sky130A`, which regenerates the committed device table from ngspice runs on the kit's own models. The sizing alone is `build/venv/bin/beacon-weights size specs/dac8_sky130.py`; it prints one line per step of the strategy and writes `build/sky130/sizing.json`. `make check-models` compares the sizing's settling and feedthrough models with ngspice at every corner. `make check-window` proves the VB2 window over corners and mismatch, and `make check-window CORNERS=ss_cold` at the named corners alone. `make check-decoder` runs the gate-level decoder against the behavioural model in Icarus over all codes, and `make check-levels` runs the logic row's schematic at every corner over all codes. `make views` rewrites the behavioural model under `views/` from the spec. `make mc SAMPLES=400 SEED=7` runs a larger Monte Carlo of the analog core through `signoff sim` and prints the yield and the spread of DNL and INL. `make compare` sets the figures of a signoff run's dc, mc, fft, glitch and noise benches beside a second figure for each (`RUN=` names the run's folder, `PARTS=` some of them). `make sweep` sizes every spec of `tests/cases/spec_sweep.py` and prints a table with the sizes chosen for each, or the step and inequality that refuse it.
 
 ## Tools the project needs
 
