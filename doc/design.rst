@@ -1311,8 +1311,8 @@ The planted fault ``cascode_short_l`` draws the cascode 0.1 um shorter in the la
 check's "not monotonic", as the sections on those checks say.
 
 We ran ``.ci/run`` on clean clones of commit a2a946b with an empty HOME on this machine, where nproc gives 8
-cores: once held to two cores with ``taskset -c 0,1``, under which signoff also uses two, and at the same time
-once on the other six cores.
+cores: once held to two cores with ``taskset -c 0,1``, under which signoff also uses two, at the same time once on
+the other six cores, and then once on all eight with the machine to itself.
 
 .. list-table:: CI stages at commit a2a946b
    :header-rows: 1
@@ -1320,35 +1320,47 @@ once on the other six cores.
    * - Stage
      - 2 cores
      - 6 cores, at the same time
+     - 8 cores
    * - install and Python environment
      - 23 s
+     - 25 s
      - 25 s
    * - build
      - 3 s
      - 3 s
+     - 4 s
    * - pytest
      - 62 s
      - 56 s
+     - 55 s
    * - make check-models
      - 51 s
      - 35 s
+     - 30 s
    * - make check-window
      - 141 s
      - 95 s
+     - 107 s
    * - make check-decoder
      - 2 s
+     - 3 s
      - 3 s
    * - make check-levels
      - 176 s
      - 103 s
+     - 115 s
    * - signoff
      - 2,084 s, of which 1,659 s spec and 424 s faults
      - 1,011 s, of which 548 s spec and 461 s faults
+     - 772 s, of which 466 s spec and 305 s faults
    * - total
      - 42.4 min
      - 22.2 min
+     - 18.6 min
 
-Both runs ended in SIGNOFF OPEN with every open row on the pending list. On two cores the spec stage's runs
+All three runs ended in SIGNOFF OPEN with every open row on the pending list. On eight cores, all busy, each
+run was slower than on two: the fft bench took 297, 336 and 268 s and an mc sample 7.5 to 9.0 s on average and
+14.5 s at the longest. On two cores the spec stage's runs
 added up to 3,255 s, which the table below splits by bench. The fft bench took 260, 269 and 252 s of one core at
 tt, ss_cold and ff_hot, against 12.6 to 16.0 minutes before, and an mc sample 7.4, 7.0 and 8.4 s on average at
 tt, ss_cold and ff_hot, 8.3 s with the skew, and 12.5 s at the longest.

@@ -283,3 +283,12 @@ step found L4, that CI on two cores would not fit its hour. This table gives eac
        ours.
      - The three ``[[goal]]`` entries of ``signoff/dac8_sky130.toml``. In a CI run on the way to this change the
        goals failed signoff when the dc_skew bench gave no figure.
+   * - L4 CI on two cores reaches its hour only with figures below the measured ones
+     - high
+     - Measured on two cores: faults 12.9 min, fft 12.6 to 16.0 min of one core a corner, mc 44 s a sample at
+       ss_cold. CI with the dynamic benches took 77.6 min on two cores.
+     - The fft bench's step and tolerances from accuracy, the mc bench's gmin stepping removed at its cause, and
+       the window fault run at one corner.
+     - ``.ci/run`` on clean clones of commit a2a946b took 42.4 min on two cores and 18.6 min on eight, with the fft
+       bench at 252 to 269 s a corner and the faults at 424 s on two cores (design document, Sign-off). The fft
+       bench misses the target of 4 minutes of one core a corner.
