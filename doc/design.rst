@@ -637,7 +637,7 @@ of the core's cold starts fell back to gmin stepping, since the switches there s
 threshold. The mc bench therefore sweeps the code in a transient from a nodeset, as its section below says. The dc
 bench keeps its ``.dc`` sweep, whose points and re-solves are each a cold start and so the same computation. We
 tried the mc bench's sweep on the dc bench (``signoff sim`` on commit 782770a, three runs at once). It gave the same
-DNL, INL and full scale at every corner in 53, 90 and 64 s, but in CI at that commit, with VDDD 0.36 V below VDDA
+DNL, INL and full scale at every corner in 53, 90 and 64 s, but in .ci/run at commit cc30b36, with VDDD 0.36 V below VDDA
 at ff_hot, it stopped on a time step of 1.4 ps at code 223.5, where the logic row switched on an input that jumped
 at once. D inputs with 1 us edges ran for more than four minutes a corner in ``signoff sim``, and we stopped them.
 The mc bench's nodeset on the dc bench's ``.dc`` sweep made it slower in ``signoff sim``, 283 s at tt against 141 s
