@@ -630,19 +630,19 @@ through behavioural sources of the bench, and then solves the 30 codes on either
 OUTP does not rise from code 0 to full scale. DNL and INL are taken on OUTN - OUTP against its end points.
 
 Signoff runs ngspice in its HSPICE mode, where every point of a ``.dc`` is a cold start from the kit's default
-voltages rather than from the last code's solution. On a one-off deck of a diode and a resistor that mode took
-14 Newton iterations a point against 2. In one-off decks of the core at ss_cold, a cold start threw VB2 up to
-3.87 V on the way to its level, which drove the slices' cascode and switch nodes far from theirs, and about half
-of the core's cold starts fell back to gmin stepping, since the switches there sit only about 0.2 V above their
-threshold. The mc bench therefore sweeps the code in a transient from a nodeset, as its section below says. The dc
-bench keeps its ``.dc`` sweep, whose points and re-solves are each a cold start and so the same computation. We
-tried the mc bench's sweep on the dc bench (``signoff sim`` on commit 782770a, three runs at once). It gave the same
-DNL, INL and full scale at every corner in 53, 90 and 64 s, but in .ci/run at commit cc30b36, with VDDD 0.36 V below VDDA
-at ff_hot, it stopped on a time step of 1.4 ps at code 223.5, where the logic row switched on an input that jumped
-at once. D inputs with 1 us edges ran for more than four minutes a corner in ``signoff sim``, and we stopped them.
-The mc bench's nodeset on the dc bench's ``.dc`` sweep made it slower in ``signoff sim``, 283 s at tt against 141 s
-in CI, with 93 codes still stepping. The dc bench's sweep therefore still falls back to gmin stepping, at 114
-codes at tt in one run.
+voltages rather than from the last code's solution. On a one-off deck of a diode and a resistor that mode took 14
+Newton iterations a point against 2. In one-off decks of the core at ss_cold, a cold start threw VB2 up to 3.87 V
+on the way to its level, which drove the slices' cascode and switch nodes far from theirs, and about half of the
+core's cold starts fell back to gmin stepping, since the switches there sit only about 0.2 V above their threshold.
+The mc bench therefore sweeps the code in a transient from a nodeset, as its section below says. The dc bench keeps
+its ``.dc`` sweep, whose points and re-solves are each a cold start and so the same computation. We tried the mc
+bench's sweep on the dc bench (``signoff sim`` on commit 782770a, three runs at once). It gave the same DNL, INL
+and full scale at every corner in 53, 90 and 64 s, but in .ci/run at commit cc30b36, with VDDD 0.36 V below VDDA at
+ff_hot, it stopped on a time step of 1.4 ps at code 223.5, where the logic row switched on an input that jumped at
+once. D inputs with 1 us edges ran for more than four minutes a corner in ``signoff sim``, and we stopped them. The
+mc bench's nodeset on the dc bench's ``.dc`` sweep made it slower in ``signoff sim``, 283 s at tt against 141 s in
+CI, with 93 codes still stepping. The dc bench's sweep therefore still falls back to gmin stepping, at 114 codes at
+tt in one run.
 
 .. list-table:: dc bench on the schematic of the whole block, from .ci/run on a clean clone of commit a2a946b on two cores
    :header-rows: 1
