@@ -31,6 +31,15 @@ def resolved_codes(spec):
     return sorted({code for k in range(1, spec.unary_segments + 1) for code in (k * step - 1, k * step)})
 
 
+def resolves(spec):
+    """Control lines that solve each carry code again by op, with the code source at it, and print
+    solved_CODE."""
+    lines = []
+    for code in resolved_codes(spec):
+        lines += [f"alter vcode dc = {code}", "op", f"let solved_{code} = v(outn) - v(outp)", f"print solved_{code}"]
+    return lines
+
+
 def deck(spec, result, vddd_drop=0.0):
     """The bench, with VDDD vddd_drop below VDDA and held inside its band."""
     bits = []
@@ -39,10 +48,8 @@ def deck(spec, result, vddd_drop=0.0):
         bits.append(f"Bd{bit} d{bit} 0 V={{vddd}}*(floor((v(code)+0.5)/{low}) - 2*floor((v(code)+0.5)/{high}))")
     ports = {"CLK": "vddd", "IREF": "iref", "OUTP": "outp", "OUTN": "outn", "VDDA": "vdda", "VDDD": "vddd", "VSS": "0"}
     nets = [ports.get(port, port.lower()) for port in top_ports(spec)]
-    control = [".control", "set filetype=ascii", f"dc vcode 0 {spec.codes - 1} 1", f"write {RAW} v(outp) v(outn) v(code) i(vvdda) i(vvddd)"]
-    for code in resolved_codes(spec):
-        control += [f"alter vcode dc = {code}", "op", f"let solved_{code} = v(outn) - v(outp)", f"print solved_{code}"]
-    control += [".endc", ".end"]
+    control = [".control", "set filetype=ascii", f"dc vcode 0 {spec.codes - 1} 1",
+               f"write {RAW} v(outp) v(outn) v(code) i(vvdda) i(vvddd)", *resolves(spec), ".endc", ".end"]
     return "\n".join([
         f"{spec.name} dc: every code of the whole block, CLK high" + (f", VDDD {vddd_drop:g} V below VDDA" if vddd_drop else ""),
         f".param iref={result['bias']['iref']:g} rload={spec.r_load:g} vddd_low={spec.supply_low:g} drop={vddd_drop:g}",

@@ -57,9 +57,7 @@ def deck(spec, result, gate_drop=0.0):
     starts = {net.lower(): START_N2 for net in start_nets(spec)}
     starts["vb2"] = result["bias"]["vb2"]
     control = [".control", "set filetype=ascii", "save v(code) v(outp) v(outn)", f"tran 1 {top} 0 {LONGEST_STEP:g}",
-               "linearize v(code) v(outp) v(outn)", f"write {RAW} v(outp) v(outn) v(code)"]
-    for code in dc.resolved_codes(spec):
-        control += [f"alter vcode dc = {code}", "op", f"let solved_{code} = v(outn) - v(outp)", f"print solved_{code}"]
+               "linearize v(code) v(outp) v(outn)", f"write {RAW} v(outp) v(outn) v(code)", *dc.resolves(spec)]
 
     return "\n".join([
         f"{spec.name} mc: every code of the analog core with mismatch, switch gates from the code"
