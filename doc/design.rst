@@ -719,7 +719,7 @@ printed digits, and the largest re-solve gap is 0.00024 LSB at ss_cold and below
 samples a corner the new curves lie within 0.00025 LSB of the ``.dc`` curves, and the gmin-stepping notes fell
 from 1,019 to none at ss_cold.
 
-.. list-table:: CPU time of one mc sample, 8 samples a corner, each run.sp rerun alone under /usr/bin/time, two at once
+.. list-table:: CPU time of one mc sample, 8 samples a corner from signoff sim at commit 6ab24b4 and at the mc bench of commit 603bf3b, each run.sp rerun under /usr/bin/time, two at once
    :header-rows: 1
 
    * - Corner
@@ -896,19 +896,22 @@ at Fs/2.
      - 323
 
 Every locked row holds on the schematic with margin: settling is a sixth of its 400 ns, SFDR 10 dB above its
-48 dB, the supply current 5.5 uA below its 32 uA and the noise ratio 32 times its 10. The static levels differ
-from the mean over the last eighth of each update by at most 0.00014 LSB at any corner, so no slow tail hides in
-the step, and the settling times moved by less than 0.1 ns from the figures taken with that mean.
+48 dB, the supply current 5.5 uA below its 32 uA and the noise ratio 32 times its 10. In ``signoff sim`` on the
+step bench of commit 02533b9 the static levels differ from the mean over the last eighth of each update by at most
+0.00014 LSB at any corner, so no slow tail hides in the step, and the settling times moved by less than 0.1 ns from
+the figures taken with that mean.
 
 The glitch is a differential overshoot of about 1.7 mV above the new level 2 ns after the edge, which then decays
 with the output pole. The outputs dip together by about 5 mV at 1 ns, while the unary slice and the four binary
 slices cross over.
 
-``make compare`` puts each kind of figure beside a second one. The table below comes from the runs of the table
-above, with the dc bench rerun to write its supply currents, and the glitch rows from ``make compare`` on the
-glitch runs of commit 02533b9.
+``make compare`` puts each kind of figure beside a second one. The fft bench's rows of the table below come from
+the CI run of the table above. The rows of the dc bench's static curve, of the supply estimate, of VDDD and of the
+noise come from ``make compare`` on the runs of commit 9e72816, whose fft figures were the same to the printed
+digits, and we did not run them again. The glitch rows come from ``make compare`` on the glitch runs of ``signoff
+sim`` on commit 02533b9.
 
-.. list-table:: Second figures, make compare on the runs above
+.. list-table:: Second figures, from the runs that the paragraph above names
    :header-rows: 1
 
    * - Figure
@@ -982,7 +985,7 @@ longest step with ngspice's default bounds, at each corner. One LSB of OUTN - OU
 took 268, 315 and 345 s of one core at tt, ss_cold and ff_hot. Every run keeps signoff's reltol of 1e-6 and vntol
 of 1e-9 unless the table says otherwise.
 
-.. list-table:: Settings tried on 16 updates at tt, one ngspice run a core on a machine shared with other runs
+.. list-table:: Settings tried on 16 updates at tt, one-off runs of the fft deck writer of commit 09974e9, one ngspice run a core on a machine shared with other runs
    :header-rows: 1
 
    * - Longest step
@@ -1088,7 +1091,7 @@ step follows their product, and trtol 70 with chgtol 1 pC gave the same run as c
 time from 30.8 to 17.1 s at the same iteration count. Slower code edges, 1 ns in place of 0.1 ns, saved no
 iterations. chgtol 2 pC reached 0.047 LSB at ss_cold, too close to the bound to take.
 
-.. list-table:: Whole records of 128 updates, signoff sim on the fft bench
+.. list-table:: Whole records of 128 updates, signoff sim on the fft bench of commit 09974e9 and, for the former setting, of commit 02533b9; the chgtol 2 pC rows and the run marked alone are one-off runs of the same deck
    :header-rows: 1
 
    * - Setting
