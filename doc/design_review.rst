@@ -273,16 +273,17 @@ step found L4, that CI on two cores would not fit its hour. This table gives eac
      - 44 s a sample at ss_cold against 7 s at tt, with 1,019 gmin-stepping notes in 8 samples.
      - A transient sweep from a nodeset, since every ``.dc`` point is a cold start under the kit's HSPICE mode, and
        ``op`` re-solves of the 30 carry codes held to 0.05 LSB.
-     - ``mc.py`` and ``tests/test_mc_bench.py``. No gmin stepping in 160 samples, re-solve gaps of at most
-       0.00024 LSB, 6.0 to 7.4 s of CPU a sample on average (design document, The block). The dc bench keeps
+     - ``mc.py`` and ``tests/test_mc_bench.py``. No gmin stepping in 160 samples of ``signoff sim`` on the
+       deck of commit 603bf3b, and in ``.ci/run`` at commit a2a946b re-solve gaps of at most 0.00024 LSB and 7.0
+       to 8.4 s a sample on average (design document, The block and Sign-off). The dc bench keeps
        its ``.dc`` sweep, which still steps (design document, The block).
    * - V4 the supply-skew rows gate nothing
      - medium
      - dnl_vddd_low, inl_vddd_low and linearity_vddd_low were stretch rows.
      - Goals on the rows' schematic figures, at the rows' limits, since the locked pending list takes no row of
        ours.
-     - The three ``[[goal]]`` entries of ``signoff/dac8_sky130.toml``. In a CI run on the way to this change the
-       goals failed signoff when the dc_skew bench gave no figure.
+     - The three ``[[goal]]`` entries of ``signoff/dac8_sky130.toml``. In ``.ci/run`` at commit cc30b36 the goals
+       failed signoff when the dc_skew bench gave no figure.
    * - L4 CI on two cores reaches its hour only with figures below the measured ones
      - high
      - Measured on two cores: faults 12.9 min, fft 12.6 to 16.0 min of one core a corner, mc 44 s a sample at
