@@ -86,7 +86,8 @@ the table names one. A stretch row is reported without gating the verdict.
    | area            | dac8_sky130.area_um2      | at most 50,000 um2        | bounding box of the whole block |
    +-----------------+---------------------------+---------------------------+---------------------------------+
    | noise_ratio     | noise.q_to_thermal        | at least 10               | quantisation over thermal noise |
-   |                 |                           |                           | density                         |
+   |                 |                           |                           | density, at mid-scale (code     |
+   |                 |                           |                           | 128) and Fs/2                   |
    +-----------------+---------------------------+---------------------------+---------------------------------+
    | settling_model  | step.settling_model_ratio | 0.5 to 2                  | ngspice settling over the       |
    |                 |                           |                           | three-pole model                |
@@ -177,8 +178,9 @@ order, one function a step, then the latch step of Section 3.2 and the bias, and
    | 3.1.3   | load resistance   | R_L is fixed. The output pole settles a full-scale step to 0.5 LSB in 62 ns of |
    |         |                   | the 1,000 ns period.                                                           |
    +---------+-------------------+--------------------------------------------------------------------------------+
-   | 3.1.4   | LSB current       | I_LSB is fixed. Quantisation noise is 712 times the thermal noise at 125 C,    |
-   |         |                   | against the 10 of (3.2).                                                       |
+   | 3.1.4   | LSB current       | I_LSB is fixed. Quantisation noise is 712 times the units' own thermal noise   |
+   |         |                   | of (2.36) at 125 C, which leaves out the noise of the bias that all units      |
+   |         |                   | share, against the 10 of (3.2).                                                |
    +---------+-------------------+--------------------------------------------------------------------------------+
    | 3.1.5   | output resistance | R_LSB of at least 0.65 GOhm holds (3.4) to 0.5 LSB. At that resistance the     |
    |         |                   | end-point INL of OUTN - OUTP over all codes is 1.9e-4 LSB, and (2.18) gives an |
@@ -920,7 +922,9 @@ bins beside the tone lie less than 40 dB below it, as in a record that is not co
 bin above Fs/5, where an ideal staircase reads 58.2 dB. The supply current is the average from VDDA, VDDD and
 IREF's source over the record. The glitch area is that of OUTN - OUTP's departure from a single-pole step between
 the two codes' static levels, and the residue is its peak, each the larger of the two edges. The noise ratio is
-(2.35) over the simulated density of OUTN - OUTP at Fs/2.
+(2.35) over the simulated density of OUTN - OUTP at Fs/2. At mid-scale the noise of the reference units and the
+bias, which every unit shares through VB1, cancels between OUTP and OUTN. Toward codes 0 and 255 it does not, and
+below the VB1 node's pole the ratio then fails its limit of 10.
 
 .. table:: Dynamic benches on the schematic of the whole block, .ci/run on a clean clone of commit a2a946b on two
    cores
@@ -979,10 +983,10 @@ departure in closed form. A swapped edge would read 0.73 or 1.37, an area off by
 pole, goes unseen. The feedthrough model is only a bound, since it gives each moving slice the full step with no
 dummy.
 
-The noise of the block is that of 255 lone units and the two loads to within 1.6%. (2.36) gives half that density,
-because the unit's drain noise in the kit's model, 0.240 pA/rtHz at tt in the runs of commit 9e72816, is 2.9 times
-(8/3) kT gm. The sizing's ratio of quantisation over thermal noise is therefore 2.2 times too high, and the row
-still holds.
+At mid-scale and Fs/2 the noise of the block is that of 255 lone units and the two loads to within 1.6%. (2.36)
+gives half that density, because the unit's drain noise in the kit's model, 0.240 pA/rtHz at tt in the runs of
+commit 9e72816, is 2.9 times (8/3) kT gm. The sizing's ratio of quantisation over thermal noise is therefore 2.2
+times too high, and the row still holds.
 
 fft time step
 ~~~~~~~~~~~~~
